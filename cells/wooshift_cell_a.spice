@@ -1,0 +1,35 @@
+.subckt wooshift_cell_a a an ob obb clamp clamp_n oa oab vddhc vss
+
+* INPUT PULL-DOWNS
+* gated at VDDL, so sized for 1.5 V at ss -40 C; no pull-up fights them
+Xpd_oab oab a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpd_oa oa an vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CROSS-COUPLED PULL-UPS
+Xpu_oa mid_oa oab vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xpu_oab mid_oab oa vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* SERIES SWITCHES
+* opened by cell B before this side is pulled down
+Xsw_oa oa ob mid_oa vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xsw_oab oab obb mid_oab vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* CHARGE DUMMIES
+* source and drain on the node, gated by the opposite input, so the pull-down's overlap kick is cancelled
+Xdm_oa oa a oa vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xdm_oab oab an oab vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* SWITCH KICK CANCELLATION
+* the dummy channel forms just after the switch opens and takes back its injected charge
+Xiob_p obi ob vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xiob_n obi ob vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xiobb_p obbi obb vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xiobb_n obbi obb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdk_oa oa obi oa vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xdk_oab oab obbi oab vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* CLAMP FORCING
+Xf_oa oa clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xf_oab oab clamp_n vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.ends

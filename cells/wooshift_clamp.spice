@@ -1,0 +1,61 @@
+.subckt wooshift_clamp vddl pd pdn r clamp clamp_n vddh vss
+
+* VDDL SENSE
+* The pull-up gates sit on vddl, so the stack draws least while VDDL is present
+* and pulls hardest once it has gone.
+Xpullup1 pullup1 vddl vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 24 x 5 um, under 0.4 uA
+Xpullup2 pullup2 vddl pullup1 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 um, as 20 um ones pull their own nodes below 0 V on a ramp
+Xpullup3 pullup3 vddl pullup2 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup4 pullup4 vddl pullup3 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup5 pullup5 vddl pullup4 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup6 pullup6 vddl pullup5 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup7 pullup7 vddl pullup6 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup8 pullup8 vddl pullup7 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup9 pullup9 vddl pullup8 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup10 pullup10 vddl pullup9 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup11 pullup11 vddl pullup10 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup12 pullup12 vddl pullup11 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup13 pullup13 vddl pullup12 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup14 pullup14 vddl pullup13 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup15 pullup15 vddl pullup14 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup16 pullup16 vddl pullup15 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup17 pullup17 vddl pullup16 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup18 pullup18 vddl pullup17 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup19 pullup19 vddl pullup18 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup20 pullup20 vddl pullup19 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup21 pullup21 vddl pullup20 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup22 pullup22 vddl pullup21 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup23 pullup23 vddl pullup22 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xpullup24 sense vddl pullup23 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack
+Xsense sense vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the VDDL threshold
+Xsensecap vddh sense sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ holds sense high on a VDDH ramp
+
+Xpresentp present sense vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, holds present against kicks from clamp
+Xpresentn present sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low trip, blocks reset early
+
+* LATCH
+* Short latch pfets behind long limiters keep the gate charge small. Long latch
+* pfets coupled clamp and clamp_n enough to drive them 50 mV outside the rails.
+Xlimit1 supply1 vss vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, pd must overpower it at 1.5 V
+Xlatchp1 clamp_n clamp supply1 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, little gate charge
+Xlatchn1 clamp_n clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xlimit2 supply2 vss vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, reset must overpower it
+Xlatchp2 clamp clamp_n supply2 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, little gate charge
+Xlatchn2 clamp clamp_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, holds clamp at 0 V through r edges
+Xbiasset clamp vddh sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ tips the latch to set on a VDDH ramp
+Xbiasclear clamp_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds clamp_n near 0 V on a VDDH ramp
+
+* SET
+Xsetsense clamp_n sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate swings to VDDH
+Xsetpd clamp_n pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, beats limit1 at 1.5 V
+
+* RESET
+* The present device sits next to clamp so that reset_mid stays a threshold below
+* it. With r or pdn on top, edge kicks pushed that node below 0 V and the top
+* device saw more than VDDH.
+Xresetpresent clamp present reset_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate swings to VDDH
+Xresetcap reset_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ swamps r edge charge while present is off
+Xresetr reset_mid r reset_low vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears in 27 ns at 1.5 V
+Xresetpdn reset_low pdn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears in 27 ns at 1.5 V
+
+.ends wooshift_clamp

@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """A figure cannot be measured from the run folder."""

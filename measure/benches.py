@@ -1,0 +1,237 @@
+import numpy as np
+
+from . import MeasureError
+from .signals import FALL, RISE
+
+SENSE = {RISE: "rising", FALL: "falling"}
+NOTE_LIMIT = 5  # failures listed by name before the rest are only counted
+
+
+def ns(seconds):
+    return seconds * 1e9
+
+
+def swing(run, name, direction, start, stop):
+    """Times at which a signal crosses 10 % then 90 % of VDDH (reversed for falling) in [start, stop)."""
+    low, high = 0.1 * run.vddh, 0.9 * run.vddh
+    first, second = (low, high) if direction == RISE else (high, low)
+    entered = run.find_edge(name, first, direction, start, stop=stop)
+    if entered is None:
+        return None
+    completed = run.find_edge(name, second, direction, entered, stop=stop)
+    if completed is None:
+        return None
+    return entered, completed
+
+
+def input_edges(run, name, start, count, param):
+    times, directions = run.edges(name, run.vdd / 2)
+    keep = times >= start
+    times, directions = times[keep], directions[keep]
+    if times.size < count:
+        raise MeasureError(
+            f"{times.size} crossings of {name} after {ns(start):.6g} ns, {param} needs {count}")
+    return times, directions
+
+
+def propagation(run, source, target, level_in, level_out, start, prefix):
+    figures = []
+    for direction, label in ((RISE, "rise"), (FALL, "fall")):
+        cause = run.edge(source, level_in, direction, start)
+        effect = run.edge(target, level_out, direction, cause, inclusive=False)
+        run.note(f"{SENSE[direction]} {source} at {ns(cause):.6g} ns, {target} at {ns(effect):.6g} ns")
+        figures.append((f"{prefix}_{label}_ns", ns(effect - cause)))
+    return figures
+
+
+# BENCHES
+def delay(run):
+    return propagation(run, "in", "out", run.vdd / 2, run.vddh / 2, run.param("t_measure"), "tpd")
+
+
+def toggle(run):
+    start = run.param("t_start")
+    periods = run.count("half_periods")
+    times, directions = input_edges(run, "in", start, periods + 1, "half_periods")
+
+    missed = 0
+    for k in range(periods):
+        if swing(run, "out", directions[k], times[k], times[k + 1]) is None:
+            missed += 1
+            if missed <= NOTE_LIMIT:
+                run.note(f"missed {SENSE[directions[k]]} half period {k} from {ns(times[k]):.6g} ns")
+
+    figures = [("missed_half_periods", missed)]
+    figures += propagation(run, "xdut.a", "xdut.b", run.vdd / 2, run.vdd / 2, start, "td")
+    return figures
+
+
+def energy(run):
+    start, stop = run.param("t_energy_start"), run.param("t_energy_stop")
+    cycles = run.positive("cycles")
+    current = -run.vector("vhc#branch")
+    if run.has("vddhc"):
+        supply = run.vector("vddhc")
+    else:
+        supply = np.full_like(run.time, run.vddh)
+        run.note("no vddhc vector, cell supply taken as the vddh param")
+    joules = run.integral(supply * current, start, stop)
+    return [("e_cells_pj", joules / cycles * 1e12)]
+
+
+def idle(run):
+    level = run.vdd / 2
+    vddh = run.vddh
+    windows, droops = [], []
+    for phase, node in (("high", "xdut.oa"), ("low", "xdut.oab")):
+        start, stop = run.param(f"t_{phase}_start"), run.param(f"t_{phase}_stop")
+        opening = run.find_edge("rch", level, FALL, start, inclusive=False, stop=stop)
+        if opening is None:
+            raise MeasureError(f"no rch pulse in the {phase} phase ({ns(start):.6g} ns to {ns(stop):.6g} ns)")
+        droop = vddh - run.minimum(node, opening, stop)
+        run.note(f"{phase} phase from {ns(opening):.6g} ns to {ns(stop):.6g} ns, {node} droop {droop:.6g} V")
+        windows.append((opening, stop))
+        droops.append(droop)
+
+    span = sum(stop - start for start, stop in windows)
+
+    def average(values):
+        return sum(run.integral(values, start, stop) for start, stop in windows) / span
+
+    vddh_current = -(run.vector("vh#branch") + run.vector("vhc#branch"))
+    return [
+        ("droop_v", max(droops)),
+        ("ivddh_avg_ua", average(vddh_current) * 1e6),
+        ("ivddl_avg_ua", average(-run.vector("vl#branch")) * 1e6),
+        ("sense_pullup_ua", average(np.abs(run.vector("isense"))) * 1e6),
+    ]
+
+
+def mismatch(run):
+    start = run.param("t_measure")
+    count = run.count("edges")
+    limit = run.positive("window")
+    times, directions = input_edges(run, "in", start, count, "edges")
+
+    failed, worst = 0, 0.0
+    for k in range(count):
+        moment, direction = times[k], directions[k]
+        following = times[k + 1] if k + 1 < times.size else np.inf
+        passed = swing(run, "out", direction, moment, min(moment + limit, following))
+        if passed is None:
+            failed += 1
+            elapsed = limit
+            if failed <= NOTE_LIMIT:
+                run.note(f"failed {SENSE[direction]} transition {k} at {ns(moment):.6g} ns")
+        else:
+            middle = run.edge("out", run.vddh / 2, direction, passed[0])
+            elapsed = middle - moment
+        worst = max(worst, elapsed)
+    return [("failed_transitions", failed), ("tpd_max_ns", ns(worst))]
+
+
+def powerdown(run):
+    level = run.vdd / 2
+    settle = run.param("t_pd_settle")
+
+    ramps = []
+    while (ramp_start := run.optional_param(f"ramp_start_{len(ramps) + 1}")) is not None:
+        ramps.append((ramp_start, run.param(f"ramp_stop_{len(ramps) + 1}")))
+    if not ramps:
+        raise MeasureError("no .param ramp_start_1, at least one ramp window is needed")
+
+    # PD ASSERTED
+    times, directions = run.edges("pd", level)
+    rises = list(times[directions == RISE])
+    if run.vector("pd")[0] >= level:
+        rises.insert(0, float(run.time[0]))
+    held = []
+    for rise in rises:
+        fall = run.find_edge("pd", level, FALL, rise, inclusive=False)
+        start, stop = rise + settle, run.end if fall is None else fall
+        if start >= stop:
+            continue
+        if run.minimum("vddl", start, stop) < 0.9 * run.vdd:
+            run.note(f"pd interval from {ns(start):.6g} ns left to the ramp figure, vddl is low")
+            continue
+        held.append(run.maximum("out", start, stop))
+    if not held:
+        raise MeasureError("no pd-high interval with vddl up, out_pd_max_v cannot be measured")
+
+    ramp_max = max(run.maximum("out", start, stop) for start, stop in ramps)
+
+    # WAKE
+    wakes = []
+    for release in times[directions == FALL]:
+        if run.at("in", release) <= level:
+            continue
+        woken = run.find_edge("out", 0.9 * run.vddh, RISE, release, inclusive=False)
+        if woken is None:
+            run.note(f"out never rises after the release at {ns(release):.6g} ns")
+            woken = run.end
+        wakes.append(woken - release)
+    if not wakes:
+        raise MeasureError("no fall of pd with in high, wake_ns cannot be measured")
+    wake_limit = run.optional_param("t_wake_limit")
+    if wake_limit is not None:
+        run.note(f"{len(wakes)} releases, wake limit {ns(wake_limit):.6g} ns")
+
+    return [("out_pd_max_v", max(held)), ("out_ramp_max_v", ramp_max), ("wake_ns", ns(max(wakes)))]
+
+
+def startup(run):
+    return [("out_max_v", float(run.vector("out").max()))]
+
+
+def macro(run):
+    level = run.vdd / 2
+    start = run.param("t_start")
+    delay_limit, wake_limit = run.positive("t_delay_limit"), run.positive("t_wake_limit")
+    margin = 1e-9  # gap samples are placed this far ahead of the next event
+
+    events = []
+    for name in ("in", "pd"):
+        times, directions = run.edges(name, level)
+        events += [(float(t), name, int(d)) for t, d in zip(times, directions) if t >= start]
+    events.sort()
+    pd_times, pd_directions = run.edges("pd", level)
+    releases = pd_times[pd_directions == FALL]
+
+    def waking(moment):
+        return bool(np.any((releases <= moment) & (moment < releases + wake_limit)))
+
+    samples = []
+    for k, (moment, name, direction) in enumerate(events):
+        limit = wake_limit if (name, direction) == ("pd", FALL) else delay_limit
+        following = events[k + 1][0] if k + 1 < len(events) else run.end
+        settled = moment + limit
+        if settled < following or (k + 1 == len(events) and settled <= run.end):
+            if not (name == "in" and waking(settled)):
+                samples.append(settled)
+        late = following - margin
+        if following - moment > limit and late > settled and not waking(late):
+            samples.append(late)
+    if not samples:
+        raise MeasureError(f"no samples after {ns(start):.6g} ns, the macro bench checks nothing")
+
+    errors = 0
+    for moment in samples:
+        expected = run.at("in", moment) >= level and run.at("pd", moment) < level
+        out = run.at("out", moment)
+        if (expected and out < 0.9 * run.vddh) or (not expected and out > 0.1 * run.vddh):
+            errors += 1
+            if errors <= NOTE_LIMIT:
+                run.note(f"error at {ns(moment):.6g} ns, expected {int(expected)}, out {out:.4g} V")
+    return [("errors", errors), ("samples", len(samples))]
+
+
+BENCHES = {
+    "delay": delay,
+    "toggle": toggle,
+    "energy": energy,
+    "idle": idle,
+    "mismatch": mismatch,
+    "powerdown": powerdown,
+    "startup": startup,
+    "macro": macro,
+}

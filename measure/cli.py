@@ -1,0 +1,61 @@
+import argparse
+import math
+import os
+import sys
+
+from . import MeasureError
+from .benches import BENCHES
+from .devices import device_voltage
+from .run import Run
+
+
+def format_figure(name, value):
+    if isinstance(value, int):
+        return f"{name} = {value}"
+    return f"{name} = {value:.6g}"
+
+
+def measure(folder, bench, instance="xdut"):
+    """Figures and notes of one bench run."""
+    run = Run(folder, bench)
+    figures = BENCHES[bench](run)
+    value, note = device_voltage(run, instance)
+    run.note(note)
+    figures.append(("device_v_max", value))
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number")
+    return figures, run.notes
+
+
+def main(argv=None, environ=None, stdout=None, stderr=None):
+    environ = os.environ if environ is None else environ
+    stdout = stdout or sys.stdout
+    stderr = stderr or sys.stderr
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure",
+        description="Print the figures of one bench from the ngspice run in SIGNOFF_DIR.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--instance", default="xdut", help="top-level instance checked for device voltage")
+    parser.add_argument("--drop-raw", action="store_true",
+                        help="delete BENCH.raw once measured (kept if MEASURE_KEEP_RAW is set)")
+    args = parser.parse_args(argv)
+
+    folder = environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figures, notes = measure(folder, args.bench, args.instance)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=stderr)
+        return 1
+
+    # The raw file holds every net and runs to hundreds of MB on long benches.
+    if args.drop_raw and not environ.get("MEASURE_KEEP_RAW"):
+        os.remove(os.path.join(folder, f"{args.bench}.raw"))
+
+    for note in notes:
+        print(note, file=stdout)
+    for name, value in figures:
+        print(format_figure(name, value), file=stdout)
+    return 0

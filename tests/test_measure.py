@@ -1,0 +1,580 @@
+import io
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure import benches  # noqa: E402
+from measure.cli import main, measure  # noqa: E402
+from measure.netlist import Deck, spice_number  # noqa: E402
+from measure.rawfile import read_raw  # noqa: E402
+from measure.run import Run  # noqa: E402
+
+NS = 1e-9
+
+DECK = """* wooshift {bench} testbench
+.param vdd=1.8 vddh=5
+{params}
+.subckt wooshift in pd rch out vddl vddh vddhc vss
+xcella in a vddhc vss wooshift_cell_a w = 2
++ l=0.5
+m1 out a vss vss nlevel1 w=1u l=1u $ output stage
+c1 out vss 1f ; extracted
+rbig hv vss 1meg
+.ends
+vh vddh 0 {{vddh}}
+{instance} in pd rch out vddl vddh vddhc 0 wooshift
+.control
+tran 0.1n 1u
+write {bench}.raw
+.endc
+.end
+"""
+
+CELLS = """* leaf cells
+.subckt wooshift_cell_a i o vp vn params: w=1 l=1
+xn o i vn vn sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}
+xp o n1 vp vp
++ sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}
+r1 i n1 1k
+.ends
+"""
+
+
+# WAVEFORM HELPERS
+def grid(stop, step=0.1 * NS):
+    return np.linspace(0, stop, int(round(stop / step)) + 1)
+
+
+def steps(time, initial, changes, slew=0.2 * NS):
+    """Piecewise-linear signal whose transitions are centred on the given times."""
+    points_t, points_v = [time[0]], [initial]
+    value = initial
+    for middle, target in changes:
+        points_t += [middle - slew / 2, middle + slew / 2]
+        points_v += [value, target]
+        value = target
+    points_t.append(time[-1])
+    points_v.append(value)
+    return np.interp(time, points_t, points_v)
+
+
+def bump(time, centre, height, base=0.0, width=2 * NS):
+    return base + height * np.clip(1 - np.abs(time - centre) / (width / 2), 0, None)
+
+
+def write_raw(path, time, vectors, binary=True, flags="real"):
+    names = ["time"] + list(vectors)
+    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    for number, name in enumerate(names):
+        kind = "time" if number == 0 else "current" if "#" in name else "voltage"
+        label = name if number == 0 or "#" in name or name.startswith("i(") else f"v({name})"
+        lines.append(f"\t{number}\t{label}\t{kind}")
+    table = np.column_stack([time] + [np.broadcast_to(np.asarray(v, float), time.shape) for v in vectors.values()])
+    if binary:
+        data = ("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes()
+    else:
+        body = "".join(f" {k}\t{row[0]:.15e}\n" + "".join(f"\t{x:.15e}\n" for x in row[1:]) + "\n"
+                       for k, row in enumerate(table))
+        data = ("\n".join(lines) + "\nValues:\n" + body).encode()
+    Path(path).write_bytes(data)
+
+
+def make_case(folder, bench, time, vectors, params="", binary=True, deck=DECK, cells=CELLS, instance="xdut"):
+    """A run folder with the default device nets held quiet unless overridden."""
+    folder.mkdir(parents=True, exist_ok=True)
+    quiet = {"in": 0.0, "out": 0.0, "vddhc": 5.0, "xdut.a": 0.0, "xdut.xcella.n1": 0.0}
+    quiet.update(vectors)
+    (folder / "run.sp").write_text(deck.format(bench=bench, params=params, instance=instance))
+    (folder / "cells.spice").write_text(cells)
+    write_raw(folder / f"{bench}.raw", time, {k: v for k, v in quiet.items() if v is not None}, binary)
+    return folder
+
+
+def figures(folder, bench, instance="xdut"):
+    return dict(measure(folder, bench, instance)[0])
+
+
+def cli(folder, bench, environ=None):
+    stdout, stderr = io.StringIO(), io.StringIO()
+    environ = {"SIGNOFF_DIR": str(folder)} if environ is None else environ
+    code = main([bench], environ, stdout, stderr)
+    return code, stdout.getvalue(), stderr.getvalue()
+
+
+# PARAMETERS
+@pytest.mark.parametrize("text, value", [
+    ("1.5", 1.5), ("6n", 6e-9), ("500n", 5e-7), ("10u", 1e-5), ("5m", 5e-3),
+    ("2meg", 2e6), ("3k", 3e3), ("1e-9", 1e-9), ("-2.5p", -2.5e-12), ("4fs", 4e-15)])
+def test_spice_numbers(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["{vdd/2}", "'vdd*2'", "abc", "1.2.3", ""])
+def test_spice_number_rejects_expressions(text):
+    assert spice_number(text) is None
+
+
+def test_params_last_definition_wins_and_expressions_fail(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* title .param vdd=9\n.param vdd=1.8 vddh = 5\n.param t_stop={10*t_step} vdd=1.5\n"
+                    ".subckt local a\n.param vdd=3\n.ends\n")
+    parsed = Deck()
+    parsed.read(deck, main=True)
+    assert parsed.param("VDD") == 1.5
+    assert parsed.param("vddh") == 5.0
+    with pytest.raises(MeasureError, match="not a plain number"):
+        parsed.param("t_stop")
+    with pytest.raises(MeasureError, match="no .param t_measure"):
+        parsed.param("t_measure")
+
+
+# RAW FILES
+def test_raw_binary_and_ascii_agree(tmp_path):
+    time = grid(20 * NS)
+    vectors = {"out": np.sin(time * 1e9), "xdut.xcella.n1": time * 1e8, "i(vh)": -time * 1e3}
+    write_raw(tmp_path / "b.raw", time, vectors, binary=True)
+    write_raw(tmp_path / "a.raw", time, vectors, binary=False)
+    binary, ascii = read_raw(tmp_path / "b.raw"), read_raw(tmp_path / "a.raw")
+    assert sorted(binary.vectors) == sorted(ascii.vectors) == ["out", "vh#branch", "xdut.xcella.n1"]
+    for name in binary.vectors:
+        np.testing.assert_allclose(binary.vector(name), ascii.vector(name), rtol=1e-13, atol=1e-300)
+    assert binary.vector("V(OUT)") is binary.vector("out")
+
+
+def test_raw_rejects_bad_files(tmp_path):
+    time = grid(5 * NS)
+    good = tmp_path / "good.raw"
+    write_raw(good, time, {"out": time})
+    data = good.read_bytes()
+
+    cases = {
+        "garbled": data.replace(b"No. Variables: 2", b"No. Variables: two"),
+        "truncated": data[:-8],
+        "twoplots": data + data,
+        "noheader": b"just some bytes\n" * 4,
+        "noflags": data.replace(b"Flags: real\n", b""),
+    }
+    for name, content in cases.items():
+        (tmp_path / f"{name}.raw").write_bytes(content)
+        with pytest.raises(MeasureError):
+            read_raw(tmp_path / f"{name}.raw")
+
+    write_raw(tmp_path / "complex.raw", time, {"out": time}, flags="complex")
+    with pytest.raises(MeasureError, match="complex"):
+        read_raw(tmp_path / "complex.raw")
+    write_raw(tmp_path / "ascii.raw", time, {"out": time}, binary=False)
+    text = (tmp_path / "ascii.raw").read_bytes()
+    (tmp_path / "twoascii.raw").write_bytes(text + text)
+    with pytest.raises(MeasureError, match="more than one plot"):
+        read_raw(tmp_path / "twoascii.raw")
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_raw(tmp_path / "missing.raw")
+
+
+def test_nan_vector_fails(tmp_path):
+    time = grid(10 * NS)
+    out = np.zeros_like(time)
+    out[5] = np.nan
+    folder = make_case(tmp_path, "startup", time, {"out": out})
+    with pytest.raises(MeasureError, match="NaN"):
+        figures(folder, "startup")
+
+
+# NGSPICE
+NGSPICE_DECK = """* measure package check
+.param vdd=1.8 vddh=5
+vh vddh 0 {vddh}
+vin in 0 pulse(0 1.8 2n 0.2n 0.2n 4n 10n)
+xdut in out vddh 0 wooshift
+cload out 0 10f
+.subckt wooshift a y vp vn
+r1 a g 1k
+m1 y g vn vn nlevel1 w=10u l=1u
+r2 vp y 10k
+.ends
+.model nlevel1 nmos level=1 vto=0.5 kp=100u
+.control
+set num_threads=1
+set filetype=binary
+tran 0.05n 20n
+write startup.raw
+set filetype=ascii
+write ascii.raw
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_ngspice_raw_files(tmp_path):
+    (tmp_path / "run.sp").write_text(NGSPICE_DECK)
+    (tmp_path / "cells.spice").write_text("")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+
+    binary, ascii = read_raw(tmp_path / "startup.raw"), read_raw(tmp_path / "ascii.raw")
+    assert binary.time.size > 100
+    assert sorted(binary.vectors) == sorted(ascii.vectors)
+    for name in ("in", "out", "vddh", "xdut.g", "vh#branch", "vin#branch"):
+        assert binary.has(name), name
+        np.testing.assert_allclose(binary.vector(name), ascii.vector(name), rtol=1e-12, atol=1e-18)
+    np.testing.assert_allclose(binary.time, ascii.time, rtol=1e-12)
+    assert binary.vector("vh#branch").max() < 0  # the supply delivers current
+
+    result = figures(tmp_path, "startup")
+    assert result["out_max_v"] == pytest.approx(5.0, abs=1e-3)
+    assert result["device_v_max"] == pytest.approx(5.0, abs=1e-3)
+
+
+# DEVICE VOLTAGE
+def device_case(tmp_path, **vectors):
+    time = grid(100 * NS)
+    return make_case(tmp_path, "startup", time, {"out": 5.0, **{k: v(time) for k, v in vectors.items()}})
+
+
+def test_device_voltage_worst_output_stage(tmp_path):
+    folder = device_case(tmp_path, out=lambda t: bump(t, 30 * NS, 0.6, base=5.0))
+    measured, notes = measure(folder, "startup")
+    assert dict(measured)["device_v_max"] == pytest.approx(5.6)
+    assert "worst device xdut.m1" in notes[-1] and "30 ns" in notes[-1]
+
+
+def test_device_voltage_worst_cell_device(tmp_path):
+    folder = device_case(tmp_path, **{"xdut.xcella.n1": lambda t: bump(t, 70 * NS, -1.2)})
+    measured, notes = measure(folder, "startup")
+    assert dict(measured)["device_v_max"] == pytest.approx(6.2)
+    assert "xdut.xcella.xp" in notes[-1] and "70 ns" in notes[-1]
+    assert "s (vddhc) to g (xdut.xcella.n1)" in notes[-1]
+
+
+def test_device_voltage_needs_every_device_net(tmp_path):
+    folder = make_case(tmp_path, "startup", grid(10 * NS), {"xdut.xcella.n1": None})
+    with pytest.raises(MeasureError, match="xdut.xcella.n1"):
+        figures(folder, "startup")
+
+
+def test_device_voltage_port_count_mismatch(tmp_path):
+    deck = DECK.replace("xcella in a vddhc vss wooshift_cell_a", "xcella in a vddhc wooshift_cell_a")
+    folder = make_case(tmp_path, "startup", grid(10 * NS), {}, deck=deck)
+    with pytest.raises(MeasureError, match="3 nodes given to subcircuit wooshift_cell_a"):
+        figures(folder, "startup")
+
+
+def test_device_voltage_kit_fet_terminal_count(tmp_path):
+    cells = CELLS.replace("xn o i vn vn sky130", "xn o i vn sky130")
+    folder = make_case(tmp_path, "startup", grid(10 * NS), {}, cells=cells)
+    with pytest.raises(MeasureError, match="4 terminals, 3 given"):
+        figures(folder, "startup")
+
+
+def test_device_voltage_instance_name(tmp_path):
+    vectors = {"out": 5.0, "xdut.a": None, "xdut.xcella.n1": None, "xshift.a": 0.0, "xshift.xcella.n1": 0.0}
+    folder = make_case(tmp_path, "startup", grid(10 * NS), vectors, instance="xshift")
+    with pytest.raises(MeasureError, match="no top-level instance xdut"):
+        figures(folder, "startup")
+    assert figures(folder, "startup", instance="xshift")["device_v_max"] == pytest.approx(5.0)
+
+
+# DELAY
+def delay_case(tmp_path, fall_changes=True):
+    time = grid(200 * NS)
+    vin = steps(time, 0, [(20 * NS, 1.8), (35 * NS, 0), (60 * NS, 1.8), (110 * NS, 0)])
+    changes = [(21 * NS, 5), (36 * NS, 0), (62.5 * NS, 5)] + ([(114 * NS, 0)] if fall_changes else [])
+    out = steps(time, 0, changes, slew=1 * NS)
+    return make_case(tmp_path, "delay", time, {"in": vin, "out": out}, ".param t_measure=50n")
+
+
+def test_delay(tmp_path):
+    result = figures(delay_case(tmp_path), "delay")
+    assert result["tpd_rise_ns"] == pytest.approx(2.5)
+    assert result["tpd_fall_ns"] == pytest.approx(4.0)
+
+
+def test_delay_without_output_edge_fails(tmp_path):
+    code, stdout, stderr = cli(delay_case(tmp_path, fall_changes=False), "delay")
+    assert code != 0 and stdout == ""
+    assert "no falling crossing of out" in stderr
+
+
+def test_delay_missing_param_fails(tmp_path):
+    folder = delay_case(tmp_path)
+    (folder / "run.sp").write_text((folder / "run.sp").read_text().replace(".param t_measure=50n", ""))
+    code, stdout, stderr = cli(folder, "delay")
+    assert code != 0 and stdout == "" and "t_measure" in stderr
+
+
+# TOGGLE
+def toggle_case(tmp_path, out_changes):
+    time = grid(200 * NS)
+    edges = [60, 80, 100, 120, 140]
+    vin = steps(time, 0, [(t * NS, 1.8 * (k % 2 == 0)) for k, t in enumerate(edges)])
+    out = steps(time, 0, [(t * NS, v) for t, v in out_changes], slew=1 * NS)
+    a = steps(time, 0, [(61 * NS, 1.8), (81 * NS, 0)])
+    b = steps(time, 0, [(62.5 * NS, 1.8), (83.5 * NS, 0)])
+    vectors = {"in": vin, "out": out, "xdut.a": a, "xdut.b": b}
+    return make_case(tmp_path, "toggle", time, vectors, ".param t_start=50n half_periods=4")
+
+
+def test_toggle_counts_partial_swing(tmp_path):
+    folder = toggle_case(tmp_path, [(63, 5), (83, 0), (103, 5), (123, 1.0), (143, 5)])
+    result = figures(folder, "toggle")
+    assert result["missed_half_periods"] == 1
+    assert result["td_rise_ns"] == pytest.approx(1.5)
+    assert result["td_fall_ns"] == pytest.approx(2.5)
+
+
+def test_toggle_inverted_output_misses_every_half_period(tmp_path):
+    folder = toggle_case(tmp_path, [(10, 5), (63, 0), (83, 5), (103, 0), (123, 5), (143, 0)])
+    assert figures(folder, "toggle")["missed_half_periods"] == 4
+
+
+def test_toggle_needs_enough_edges(tmp_path):
+    folder = toggle_case(tmp_path, [(63, 5)])
+    (folder / "run.sp").write_text((folder / "run.sp").read_text().replace("half_periods=4", "half_periods=5"))
+    with pytest.raises(MeasureError, match="needs 6"):
+        figures(folder, "toggle")
+
+
+# ENERGY
+def energy_case(tmp_path, supply=True):
+    time = grid(100 * NS)
+    vectors = {"vhc#branch": -1e-3 * time / (100 * NS), "vddhc": 5.0 if supply else None}
+    params = ".param t_energy_start=20.05n t_energy_stop=80.05n cycles=3"
+    return make_case(tmp_path, "energy", time, vectors, params)
+
+
+def test_energy(tmp_path):
+    start, stop = 20.05 * NS, 80.05 * NS
+    expected = 5.0 * 1e-3 / (100 * NS) * (stop ** 2 - start ** 2) / 2 / 3 * 1e12
+    assert figures(energy_case(tmp_path), "energy")["e_cells_pj"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_energy_without_supply_vector_uses_vddh(tmp_path):
+    run = Run(energy_case(tmp_path, supply=False), "energy")
+    start, stop = 20.05 * NS, 80.05 * NS
+    expected = 5.0 * 1e-3 / (100 * NS) * (stop ** 2 - start ** 2) / 2 / 3 * 1e12
+    assert dict(benches.energy(run))["e_cells_pj"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_energy_window_outside_run_fails(tmp_path):
+    folder = energy_case(tmp_path)
+    (folder / "run.sp").write_text((folder / "run.sp").read_text().replace("80.05n", "180n"))
+    with pytest.raises(MeasureError, match="outside the run"):
+        figures(folder, "energy")
+
+
+# IDLE
+def idle_case(tmp_path, droop_high, droop_low, low_pulse=True):
+    time = grid(400 * NS)
+    rch = steps(time, 0, [(20 * NS, 1.95), (30 * NS, 0)] + ([(230 * NS, 1.95), (240 * NS, 0)] if low_pulse else []))
+    high = (time >= 30 * NS) & (time <= 200 * NS)
+    vectors = {
+        "rch": rch,
+        "xdut.oa": bump(time, 100 * NS, -droop_high, 5.5) + bump(time, 10 * NS, -1.0) + bump(time, 300 * NS, -2.0),
+        "xdut.oab": bump(time, 300 * NS, -droop_low, 5.5) + bump(time, 100 * NS, -2.5),
+        "vh#branch": -1e-6 + bump(time, 10 * NS, -1e-3),
+        "vhc#branch": np.full_like(time, -0.5e-6),
+        "vl#branch": np.full_like(time, -0.2e-6),
+        "isense": np.where(high, 2e-6, -3e-6),
+        "vddhc": 5.5,
+    }
+    params = (".param vdd=1.95 vddh=5.5\n"
+              ".param t_high_start=0 t_high_stop=200n t_low_start=200n t_low_stop=400n")
+    return make_case(tmp_path, "idle", time, vectors, params)
+
+
+@pytest.mark.parametrize("droop_high, droop_low", [(0.2, 0.35), (0.35, 0.2)])
+def test_idle(tmp_path, droop_high, droop_low):
+    result = figures(idle_case(tmp_path, droop_high, droop_low), "idle")
+    assert result["droop_v"] == pytest.approx(0.35)
+    assert result["ivddh_avg_ua"] == pytest.approx(1.5, rel=1e-6)
+    assert result["ivddl_avg_ua"] == pytest.approx(0.2, rel=1e-6)
+    assert result["sense_pullup_ua"] == pytest.approx((2 * 170 + 3 * 160) / 330, rel=1e-3)
+
+
+def test_idle_without_recharge_pulse_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no rch pulse in the low phase"):
+        figures(idle_case(tmp_path, 0.1, 0.1, low_pulse=False), "idle")
+
+
+# MISMATCH
+def mismatch_case(tmp_path, delays, window="20n"):
+    time = grid(220 * NS)
+    edges = [60, 90, 120, 150, 180]
+    vin = steps(time, 0, [(t * NS, 1.8 * (k % 2 == 0)) for k, t in enumerate(edges)])
+    out = steps(time, 0, [((t + d) * NS, 5 * (k % 2 == 0)) for k, (t, d) in enumerate(zip(edges, delays))],
+                slew=1 * NS)
+    params = f".param t_measure=50n edges=4 window={window}"
+    return make_case(tmp_path, "mismatch", time, {"in": vin, "out": out}, params)
+
+
+@pytest.mark.parametrize("delays", [[7, 2, 3, 2, 2], [2, 3, 2, 7, 2]])
+def test_mismatch_worst_delay(tmp_path, delays):
+    result = figures(mismatch_case(tmp_path, delays), "mismatch")
+    assert result["failed_transitions"] == 0
+    assert result["tpd_max_ns"] == pytest.approx(7.0)
+
+
+def test_mismatch_slow_edge_counts_window(tmp_path):
+    result = figures(mismatch_case(tmp_path, [2, 3, 25, 2, 2]), "mismatch")
+    assert result["failed_transitions"] == 1
+    assert result["tpd_max_ns"] == pytest.approx(20.0)
+
+
+def test_mismatch_response_after_next_edge_fails(tmp_path):
+    result = figures(mismatch_case(tmp_path, [2, 3, 32, 4, 2], window="40n"), "mismatch")
+    assert result["failed_transitions"] == 1
+    assert result["tpd_max_ns"] == pytest.approx(40.0)
+
+
+# POWERDOWN
+def powerdown_case(tmp_path, wakes, bumps, ramp_params=".param ramp_start_1=0 ramp_stop_1=150n"):
+    time = grid(2000 * NS, 0.5 * NS)
+    vddl = np.interp(time, [0, 100 * NS], [0, 1.8])
+    pd = steps(time, 1.8, [(300 * NS, 0), (700 * NS, 1.8), (1000 * NS, 0), (1500 * NS, 1.8), (1900 * NS, 0)])
+    vin = steps(time, 0, [(250 * NS, 1.8), (1450 * NS, 0)])
+    changes = [(300 * NS + wakes[0], 5), (702 * NS, 0)]
+    if wakes[1] is not None:
+        changes += [(1000 * NS + wakes[1], 5), (1502 * NS, 0)]
+    out = steps(time, 0, changes, slew=1 * NS)
+    out += bump(time, 50 * NS, 0.2) + bump(time, 200 * NS, 0.45) + bump(time, 703.5 * NS, 2.0, width=1 * NS)
+    out += bump(time, 850 * NS, bumps[0]) + bump(time, 1700 * NS, bumps[1])
+    params = ".param t_pd_settle=6n t_wake_limit=500n\n" + ramp_params
+    return make_case(tmp_path, "powerdown", time, {"vddl": vddl, "pd": pd, "in": vin, "out": out}, params)
+
+
+@pytest.mark.parametrize("wakes, bumps", [((200, 350), (0.3, 0.4)), ((350, 200), (0.4, 0.3))])
+def test_powerdown(tmp_path, wakes, bumps):
+    wakes = [w * NS - 0.5 * NS for w in wakes]  # 90 % of the 1 ns output edge lies 0.4 ns after its centre
+    result = figures(powerdown_case(tmp_path, wakes, bumps), "powerdown")
+    assert result["out_pd_max_v"] == pytest.approx(0.4)
+    assert result["out_ramp_max_v"] == pytest.approx(0.2)
+    assert result["wake_ns"] == pytest.approx(349.9)
+
+
+def test_powerdown_output_that_never_wakes(tmp_path):
+    result = figures(powerdown_case(tmp_path, [100 * NS, None], (0.1, 0.1)), "powerdown")
+    assert result["wake_ns"] == pytest.approx(1000.0)
+
+
+def test_powerdown_needs_ramp_windows(tmp_path):
+    folder = powerdown_case(tmp_path / "none", [100 * NS, 100 * NS], (0.1, 0.1), ramp_params="")
+    with pytest.raises(MeasureError, match="ramp_start_1"):
+        figures(folder, "powerdown")
+    folder = powerdown_case(tmp_path / "half", [100 * NS, 100 * NS], (0.1, 0.1),
+                            ramp_params=".param ramp_start_1=0 ramp_stop_1=150n ramp_start_2=1u")
+    with pytest.raises(MeasureError, match="ramp_stop_2"):
+        figures(folder, "powerdown")
+
+
+# STARTUP
+def test_startup(tmp_path):
+    time = grid(100 * NS)
+    folder = make_case(tmp_path, "startup", time, {"out": bump(time, 40 * NS, 0.37)})
+    result = figures(folder, "startup")
+    assert result["out_max_v"] == pytest.approx(0.37)
+    assert result["device_v_max"] == pytest.approx(5.0)
+
+
+# MACRO
+def macro_case(tmp_path, stuck=False, t_start="50n"):
+    time = grid(2000 * NS, 0.5 * NS)
+    vin = steps(time, 0, [(t * NS, v) for t, v in [(100, 1.8), (200, 0), (300, 1.8), (303, 0), (400, 1.8),
+                                                   (1200, 0), (1250, 1.8), (1600, 0)]])
+    pd = steps(time, 0, [(600 * NS, 1.8), (900 * NS, 0)])
+    changes = [(102, 5), (202, 0), (302, 5), (305, 0), (402, 5), (602, 0), (1100, 5), (1202, 0), (1252, 5)]
+    if not stuck:
+        changes.append((1602, 0))
+    out = steps(time, 0, [(t * NS, v) for t, v in changes], slew=1 * NS)
+    params = f".param t_start={t_start} t_delay_limit=6n t_wake_limit=500n"
+    return make_case(tmp_path, "macro", time, {"in": vin, "pd": pd, "out": out}, params)
+
+
+def test_macro(tmp_path):
+    result = figures(macro_case(tmp_path), "macro")
+    assert result["errors"] == 0
+    assert result["samples"] == 13
+
+
+def test_macro_stuck_output(tmp_path):
+    result = figures(macro_case(tmp_path, stuck=True), "macro")
+    assert result["errors"] == 2
+    assert result["samples"] == 13
+
+
+def test_macro_without_samples_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no samples"):
+        figures(macro_case(tmp_path, t_start="1950n"), "macro")
+
+
+# COMMAND LINE
+def test_cli_prints_figures(tmp_path):
+    folder = delay_case(tmp_path)
+    code, stdout, stderr = cli(folder, "delay")
+    assert code == 0, stderr
+    lines = stdout.splitlines()
+    figure_lines = [line for line in lines if "=" in line]
+    assert figure_lines == ["tpd_rise_ns = 2.5", "tpd_fall_ns = 4", "device_v_max = 5"]
+    assert len(lines) > len(figure_lines)
+
+
+def test_cli_failures(tmp_path):
+    code, stdout, stderr = cli(tmp_path, "startup", environ={})
+    assert code != 0 and stdout == "" and "SIGNOFF_DIR" in stderr
+
+    folder = make_case(tmp_path, "startup", grid(10 * NS), {})
+    (folder / "startup.raw").unlink()
+    code, stdout, stderr = cli(folder, "startup")
+    assert code != 0 and stdout == "" and "startup.raw" in stderr
+
+    make_case(tmp_path, "startup", grid(10 * NS), {"out": None})
+    code, stdout, stderr = cli(folder, "startup")
+    assert code != 0 and stdout == "" and "no vector 'out'" in stderr
+
+
+def test_module_entry_point(tmp_path):
+    time = grid(20 * NS)
+    folder = make_case(tmp_path, "startup", time, {"out": bump(time, 10 * NS, 0.25)})
+    environ = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, "-m", "measure", "startup"], cwd=ROOT, env=environ,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "out_max_v = 0.25" in result.stdout.splitlines()
+
+    environ.pop("SIGNOFF_DIR")
+    result = subprocess.run([sys.executable, "-m", "measure", "startup"], cwd=ROOT, env=environ,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+
+# RAW FILE CLEAN-UP
+def test_drop_raw_removes_the_file_after_success(tmp_path):
+    folder = device_case(tmp_path, out=lambda t: bump(t, 30 * NS, 0.6, base=5.0))
+    stdout, stderr = io.StringIO(), io.StringIO()
+    assert main(["startup", "--drop-raw"], {"SIGNOFF_DIR": str(folder)}, stdout, stderr) == 0
+    assert "out_max_v = 5.6" in stdout.getvalue()
+    assert not (folder / "startup.raw").exists()
+
+
+def test_drop_raw_keeps_the_file_when_asked(tmp_path):
+    folder = device_case(tmp_path)
+    environ = {"SIGNOFF_DIR": str(folder), "MEASURE_KEEP_RAW": "1"}
+    assert main(["startup", "--drop-raw"], environ, io.StringIO(), io.StringIO()) == 0
+    assert (folder / "startup.raw").exists()
+
+
+def test_drop_raw_keeps_the_file_after_a_failure(tmp_path):
+    folder = make_case(tmp_path, "startup", grid(10 * NS), {"xdut.xcella.n1": None})
+    assert main(["startup", "--drop-raw"], {"SIGNOFF_DIR": str(folder)}, io.StringIO(), io.StringIO()) == 1
+    assert (folder / "startup.raw").exists()

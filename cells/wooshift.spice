@@ -3,7 +3,7 @@
 Xdelay in pd rch clamp a an b bn r rn pdn vddl vss wooshift_delay
 Xcell_a a an ob obb clamp clamp_n oa oab vddhc vss wooshift_cell_a
 Xcell_b b bn oa oab ob obb vddhc vss wooshift_cell_b
-Xrecharge a an r rn clamp oa oab vddh vss wooshift_recharge
+Xrecharge r rn clamp oa oab vddh vss wooshift_recharge
 Xbuffer oa clamp_n out vddh vss wooshift_buffer
 Xclamp vddl pd pdn r clamp clamp_n vddh vss wooshift_clamp
 

@@ -25,7 +25,7 @@ The static VDDH current while VDDL is present is the sense current plus leakage.
 
 ## Measured figures
 
-Every figure below comes from a schematic simulation with the kit models in ngspice 45. Loads are 10 fF to vss and 10 fF to vddh on each output unless stated. The r, pd and pdn drivers follow VDDL through 5 kOhm with 1 ns edges. The corners are typical (27 C, VDDH 5.0 V, VDDL 1.8 V), slow cold (-40 C, 4.5 V, 1.5 V), slow hot (125 C, 4.5 V, 1.5 V), fast hot (125 C, 5.5 V, 1.95 V) and fast cold (-40 C, 5.5 V, 1.95 V).
+Every figure below comes from a schematic simulation of the clamp alone, with the kit models in ngspice 45. The block-level decks named below were scratch runs and are not kept in the repository. The macro benches (startup, powerdown, idle) repeat the same cases at the top level. Loads are 10 fF to vss and 10 fF to vddh on each output unless stated. The r, pd and pdn drivers follow VDDL through 5 kOhm with 1 ns edges. The corners are typical (27 C, VDDH 5.0 V, VDDL 1.8 V), slow cold (-40 C, 4.5 V, 1.5 V), slow hot (125 C, 4.5 V, 1.5 V), fast hot (125 C, 5.5 V, 1.95 V) and fast cold (-40 C, 5.5 V, 1.95 V).
 
 ### Sense threshold and current
 

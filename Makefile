@@ -4,7 +4,7 @@ CONFIG := signoff/wooshift.toml
 
 include logic/logic.mk
 
-.PHONY: all sim-typ corners mc test check-args
+.PHONY: all sim-typ corners mc test check-args python-packages
 
 all: monitor
 
@@ -15,15 +15,19 @@ check-args:
 	  || { echo "SEEDS must be a whole number from 1 to 1000 (got '$(SEEDS)')"; exit 2; }
 
 # MAIN JOB
-sim-typ: check-args monitor
+sim-typ: check-args python-packages monitor
 	signoff sim $(CONFIG) macro --corner tt --at vdd=$(VDDL)
 
-corners: monitor
+corners: python-packages monitor
 	signoff run $(CONFIG)
 
-mc: check-args monitor
+mc: check-args python-packages monitor
 	signoff sim $(CONFIG) mismatch --corner ss_cold --samples $(SEEDS)
 
 # TESTS
-test: monitor
+python-packages:
+	@python3 -c "import numpy, pytest" 2>/dev/null \
+	  || python3 -m pip install --no-cache-dir --disable-pip-version-check -q pytest numpy
+
+test: python-packages monitor
 	python3 -m pytest tests -q

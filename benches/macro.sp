@@ -6,6 +6,8 @@ wooshift macro with its activity monitor, 1 pF load
 .param t_start=800n
 .param t_delay_limit=6n
 .param t_wake_limit=500n
+* datasheet minimum pulse width; shorter pulses are stretched and checked only for their final state
+.param t_min_pulse=5n
 
 * SUPPLIES
 vh vddh 0 {vddh}
@@ -64,8 +66,9 @@ vsweep in_src in_b60 pwl(0 0
 rin in_src in 50
 
 * POWER-DOWN
-* Released 20 ns ahead of a clock edge with in high, so the wake pulse
-* arrives at 11550 ns, two clock cycles later.
+* in toggles while pd is high, and the idle recharge pulse at 11150 ns falls
+* inside. Release is with in high, 20 ns ahead of a clock edge, so the wake
+* pulse starts at 11550 ns.
 vpd pd_src 0 pwl(0 0 9719.9n 0 9720.1n {vdd} 11329.9n {vdd} 11330.1n 0)
 rpd pd_src pd 50
 

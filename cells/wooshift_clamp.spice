@@ -53,9 +53,9 @@ Xsetpd clamp_n pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as
 * The present device sits next to clamp so that reset_mid stays a threshold below
 * it. With r or pdn on top, edge kicks pushed that node below 0 V and the top
 * device saw more than VDDH.
-Xresetpresent clamp present reset_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate swings to VDDH
+Xresetpresent clamp present reset_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate swings to VDDH, wide enough not to limit the stack
 Xresetcap reset_mid vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ swamps r edge charge while present is off
-Xresetr reset_mid r reset_low vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears in 27 ns at 1.5 V
-Xresetpdn reset_low pdn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clears in 27 ns at 1.5 V
+Xresetr reset_mid r reset_low vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, so a 1.2 V wake pulse still beats limit2
+Xresetpdn reset_low pdn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, so a 1.2 V wake pulse still beats limit2
 
 .ends wooshift_clamp

@@ -187,6 +187,7 @@ def macro(run):
     level = run.vdd / 2
     start = run.param("t_start")
     delay_limit, wake_limit = run.positive("t_delay_limit"), run.positive("t_wake_limit")
+    min_pulse = run.positive("t_min_pulse")
     margin = 1e-9  # gap samples are placed this far ahead of the next event
 
     events = []
@@ -200,13 +201,21 @@ def macro(run):
     def waking(moment):
         return bool(np.any((releases <= moment) & (moment < releases + wake_limit)))
 
+    # The trailing edge of a pulse shorter than t_min_pulse is stretched by the front end, so it has
+    # no delay sample. The sample just before the next event still checks that the cells ended right.
+    in_times = [moment for moment, name, _ in events if name == "in"]
+
+    def short_pulse_end(moment):
+        earlier = [t for t in in_times if t < moment]
+        return bool(earlier) and moment - earlier[-1] < min_pulse
+
     samples = []
     for k, (moment, name, direction) in enumerate(events):
         limit = wake_limit if (name, direction) == ("pd", FALL) else delay_limit
         following = events[k + 1][0] if k + 1 < len(events) else run.end
         settled = moment + limit
         if settled < following or (k + 1 == len(events) and settled <= run.end):
-            if not (name == "in" and waking(settled)):
+            if not (name == "in" and (waking(settled) or short_pulse_end(moment))):
                 samples.append(settled)
         late = following - margin
         if following - moment > limit and late > settled and not waking(late):

@@ -487,7 +487,7 @@ def test_startup(tmp_path):
 
 
 # MACRO
-def macro_case(tmp_path, stuck=False, t_start="50n"):
+def macro_case(tmp_path, stuck=False, t_start="50n", min_pulse="1n"):
     time = grid(2000 * NS, 0.5 * NS)
     vin = steps(time, 0, [(t * NS, v) for t, v in [(100, 1.8), (200, 0), (300, 1.8), (303, 0), (400, 1.8),
                                                    (1200, 0), (1250, 1.8), (1600, 0)]])
@@ -496,8 +496,17 @@ def macro_case(tmp_path, stuck=False, t_start="50n"):
     if not stuck:
         changes.append((1602, 0))
     out = steps(time, 0, [(t * NS, v) for t, v in changes], slew=1 * NS)
-    params = f".param t_start={t_start} t_delay_limit=6n t_wake_limit=500n"
+    params = f".param t_start={t_start} t_delay_limit=6n t_wake_limit=500n t_min_pulse={min_pulse}"
     return make_case(tmp_path, "macro", time, {"in": vin, "pd": pd, "out": out}, params)
+
+
+def short_pulse_case(tmp_path, min_pulse, out_fall):
+    """A 2 ns input pulse at 300 ns whose output is stretched to end at out_fall ns."""
+    time = grid(600 * NS, 0.5 * NS)
+    vin = steps(time, 0, [(300 * NS, 1.8), (302 * NS, 0)])
+    out = steps(time, 0, [(302 * NS, 5), (out_fall * NS, 0)], slew=1 * NS)
+    params = f".param t_start=50n t_delay_limit=6n t_wake_limit=500n t_min_pulse={min_pulse}"
+    return make_case(tmp_path, "macro", time, {"in": vin, "pd": 0.0, "out": out}, params)
 
 
 def test_macro(tmp_path):
@@ -510,6 +519,25 @@ def test_macro_stuck_output(tmp_path):
     result = figures(macro_case(tmp_path, stuck=True), "macro")
     assert result["errors"] == 2
     assert result["samples"] == 13
+
+
+def test_macro_stretched_short_pulse_is_not_sampled_at_its_end(tmp_path):
+    assert figures(short_pulse_case(tmp_path / "long", "5n", 310), "macro")["errors"] == 0
+    assert figures(short_pulse_case(tmp_path / "short", "1n", 310), "macro")["errors"] == 1
+
+
+def test_macro_stretched_pulse_must_still_end(tmp_path):
+    result = figures(short_pulse_case(tmp_path, "5n", 650), "macro")
+    assert result["errors"] == 1
+    assert result["samples"] == 1
+
+
+def test_macro_needs_min_pulse(tmp_path):
+    folder = macro_case(tmp_path)
+    deck = (folder / "run.sp").read_text().replace(" t_min_pulse=1n", "")
+    (folder / "run.sp").write_text(deck)
+    with pytest.raises(MeasureError, match="t_min_pulse"):
+        figures(folder, "macro")
 
 
 def test_macro_without_samples_fails(tmp_path):

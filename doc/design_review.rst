@@ -73,12 +73,12 @@ First review
    * - 12
      - Input pulses shorter than t_d plus cell B's delay are stretched with contention.
      - Minor
-     - The front end now holds a new input in a C-element until cell B has followed the last one, so a short pulse is stretched without splitting the cells.
+     - The front end now holds a new input in a C-element until cell B has followed the last one, so a short pulse is stretched without splitting the cells. The minimum pulse width is 5 ns. Shorter pulses are checked only for the level that they leave.
      - macro bench, pulses of 0.2 to 12 ns
    * - 13
      - The sense may read 1.2 V at typical as absent.
      - Minor
-     - The sense threshold is 0.96 V at typical and 1.04 V at ss_cold (doc/clamp.md).
+     - The sense threshold is 0.96 V at typical and 1.04 V at ss_cold (doc/clamp.md), and the reset stack was widened so that a 1.2 V wake pulse clears the clamp. The row still reads 55 errors, from the 60 MHz burst, which the slower front end at 1.2 V cannot follow.
      - macro bench at VDDL 1.2 V, typical (stretch row function_1v2)
    * - 14
      - The CI budget left out the planted faults and the builds.
@@ -101,8 +101,8 @@ Second review
    * - 1
      - A 2.5 ns input pulse at ss_cold flips cell A but not cell B, and out sticks at the wrong level until the next recharge.
      - Serious
-     - The front end's C-element lets a follow a new input only once the delayed b has followed the last one, so every pulse is stretched to about t_d plus cell B's delay and the cells end in the right state.
-     - macro bench, high and low pulses of 0.2 to 12 ns at every corner
+     - The front end's C-element lets a follow a new input only once the delayed b has followed the last one, so every pulse is stretched to about t_d plus cell B's delay and the cells end in the right state. The C-element is a static majority gate, since a keeper version hung on a runt (doc/failures).
+     - macro bench, high and low pulses of 0.2 to 12 ns at every corner (rows function_typ, function)
    * - 2
      - A 30 ns PD pulse between two clock edges sets the clamp, but the monitor's synchroniser misses it and no wake pulse follows.
      - Serious

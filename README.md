@@ -82,4 +82,4 @@ make test           # the measurement and monitor tests
 
 ## CI
 
-`.ci/run` installs what it needs, builds the monitor, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On 8 cores the whole run takes about 6 minutes, of which `signoff run` takes about 5.
+`.ci/run` installs what it needs, builds the monitor, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On 8 cores the whole run took 5 minutes 23 seconds on a clean clone with an empty HOME (32 CPU minutes), almost all of it in `signoff run`.

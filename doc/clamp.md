@@ -19,7 +19,7 @@ The clamp is a set-reset latch in the VDDH domain that decides whether the outpu
 - **Present.** An inverter on `sense` makes `present`, which is high only while VDDL is present. It gates the top device of the reset stack, so reset is impossible whenever the sense reads absent, and the set side wins.
 - **Latch.** Two cross-coupled inverters. Each pull-up is a short pfet behind a long limiter pfet (0.42/8 um, gate on vss). The latch is weak enough that a minimum nfet gated at 1.5 V can flip it, and the switching devices carry little gate charge.
 - **Set.** Minimum nfets from `clamp_n` to vss, one gated by `sense` and one by `pd`. A 5 x 5 um MIM capacitor holds `clamp_n` near 0 V and a 3 x 3 um one from vddh tips `clamp` high on a VDDH ramp.
-- **Reset.** Three minimum nfets in series from `clamp` to vss, gated by `present`, `r` and `pdn` from the top. A 4 x 4 um MIM capacitor sits on the node below the `present` device.
+- **Reset.** Three nfets in series from `clamp` to vss, gated by `present` (1 um), `r` and `pdn` (2 um each) from the top. A 4 x 4 um MIM capacitor sits on the node below the `present` device. The stack was first built of minimum devices, and the figures in this note come from that version. In the macro bench at VDDL 1.2 V a wake pulse then pulled `clamp` only to 3.6 V, so the stack was widened. The block-level decks have not been run again on the wider stack, whose effect is seen only in the macro benches.
 
 The static VDDH current while VDDL is present is the sense current plus leakage. With VDDL absent, `sense` sits at VDDH, every path is off and only leakage flows.
 

@@ -9,8 +9,9 @@ Xry_p ry rx vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 Xry_n ry rx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * R DRIVERS
-* fast rise, slow fall: the falling one of r and rn must lag, so that the shifter output it
-* releases is already driven when its overlap kick arrives
+* 0.5 um pull-downs make the falling one of r and rn lag a little behind the rising one, so
+* the shifter output it releases is already being pulled up. Longer ones put their own channel
+* charge on r and took it 0.4 V below vss.
 Xr_p r rx vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xr_n r rx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xrn_p rn ry vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

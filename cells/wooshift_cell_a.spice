@@ -5,14 +5,16 @@
 Xpd_oab oab a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpd_oa oa an vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* CROSS-COUPLED PULL-UPS
-Xpu_oa mid_oa oab vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xpu_oab mid_oab oa vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
 * SERIES SWITCHES
-* opened by cell B before this side is pulled down
-Xsw_oa oa ob mid_oa vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xsw_oab oab obb mid_oab vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Opened by cell B before this side is pulled down. They sit at the supply, so the
+* mid node follows its own output down through the cross-coupled device. With the
+* switch next to the output, a mid node cut off at VDDH was kicked 0.25 V above it.
+Xsw_oa mid_oa ob vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xsw_oab mid_oab obb vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* CROSS-COUPLED PULL-UPS
+Xpu_oa oa oab mid_oa vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xpu_oab oab oa mid_oab vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * CHARGE DUMMIES
 * source and drain on the node, gated by the opposite input, so the pull-down's overlap kick is cancelled

@@ -33,17 +33,24 @@ vpor por_logic 0 pwl(0 0 2700n 0 2700.5n 1
 + 18000n 1 18000.5n 0 24600n 0 24600.5n 1
 + 26000n 1 26000.5n 0 30600n 0 30600.5n 1
 + 31500n 1 31500.5n 0 36100n 0 36100.5n 1)
-* pd falls 10 ns after a clock edge, which gives close to the longest wake
+* pd falls 10 ns after a clock edge, which gives close to the longest wake. From 36600 ns
+* pd rises 0.5, 2 and 4 ns after a falling and after a rising edge of in, while the
+* cells are still switching.
 vpdlogic pd_logic 0 pwl(0 1 3560n 1 3560.2n 0
 + 4520n 0 4520.2n 1 7060n 1 7060.2n 0
 + 8020n 0 8020.2n 1 10520n 1 10520.2n 0
-+ 12560n 0 12560.2n 1 12590n 1 12590.2n 0)
++ 12560n 0 12560.2n 1 12590n 1 12590.2n 0
++ 36600.5n 0 36600.7n 1 36660n 1 36660.2n 0 37200.5n 0 37200.7n 1 37260n 1 37260.2n 0
++ 37802n 0 37802.2n 1 37860n 1 37860.2n 0 38402n 0 38402.2n 1 38460n 1 38460.2n 0
++ 39004n 0 39004.2n 1 39060n 1 39060.2n 0 39604n 0 39604.2n 1 39660n 1 39660.2n 0)
 vinlogic in_logic 0 pwl(0 0 500n 0 500.2n 1 1000n 1 1000.2n 0 1500n 0 1500.2n 1
 + 2000n 1 2000.2n 0 2500n 0 2500.2n 1
 + 5000n 1 5000.2n 0 5500n 0 5500.2n 1 6000n 1 6000.2n 0 6500n 0 6500.2n 1
 + 7800n 1 7800.2n 0 8500n 0 8500.2n 1 9000n 1 9000.2n 0 9500n 0 9500.2n 1
 + 10000n 1 10000.2n 0 10800n 0 10800.2n 1 11300n 1 11300.2n 0 11800n 0 11800.2n 1
-+ 25500n 1 25500.2n 0 32500n 0 32500.2n 1)
++ 25500n 1 25500.2n 0 32500n 0 32500.2n 1
++ 36600n 1 36600.2n 0 37200n 0 37200.2n 1 37800n 1 37800.2n 0 38400n 0 38400.2n 1
++ 39000n 1 39000.2n 0 39600n 0 39600.2n 1)
 
 * DRIVERS
 bpor por_src 0 v = v(vddl) * v(por_logic)
@@ -63,7 +70,7 @@ xdut in pd rch out vddl vddh vddhc 0 wooshift
 cl out 0 1p
 
 .control
-tran 1n 37u
+tran 1n 40.3u
 write powerdown.raw
 .endc
 .end

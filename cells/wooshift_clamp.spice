@@ -47,7 +47,7 @@ Xbiasclear clamp_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds clamp_n near 0
 
 * SET
 Xsetsense clamp_n sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate swings to VDDH
-Xsetpd clamp_n pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, beats limit1 at 1.5 V
+Xsetpd clamp_n pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, so out is low within PD + 6 ns at ss -40 C even when the cells are mid-edge
 
 * RESET
 * The present device sits next to clamp so that reset_mid stays a threshold below

@@ -1,4 +1,4 @@
-.subckt wooshift_delay in pd rch clamp a an b bn r rn pdn vddl vss
+.subckt wooshift_delay in pd rch clamp a an b bn r rn pdn pds vddl vss
 
 * CONTROL INPUTS
 Xpdn_p pdn pd vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -7,6 +7,15 @@ Xrx_p rx rch vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 Xrx_n rx rch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xry_p ry rx vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xry_n ry rx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* CLAMP SET DRIVER
+* Fast rise, slow fall. A fast fall left the set device's channel charge on clamp_n
+* and took it 32 mV below vss at ff 125 C, so the fall is stretched over about 2 ns.
+Xpds_p pds pdn vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xpds_n1 pds pdn pds1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack of short devices, a long one kicks its own output
+Xpds_n2 pds1 pdn pds2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpds_n3 pds2 pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpds_c pds vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * R DRIVERS
 * 0.5 um pull-downs make the falling one of r and rn lag a little behind the rising one, so

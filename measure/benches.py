@@ -1,6 +1,6 @@
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, signals
 from .signals import FALL, RISE
 
 SENSE = {RISE: "rising", FALL: "falling"}
@@ -130,15 +130,23 @@ def mismatch(run):
     return [("failed_transitions", failed), ("tpd_max_ns", ns(worst))]
 
 
+def windows(run, prefix):
+    """Windows from .param PREFIX_start_N and PREFIX_stop_N, numbered from 1."""
+    found = []
+    while (start := run.optional_param(f"{prefix}_start_{len(found) + 1}")) is not None:
+        stop = run.param(f"{prefix}_stop_{len(found) + 1}")
+        if not start < stop:
+            raise MeasureError(f"{prefix} window {len(found) + 1} ends before it starts")
+        found.append((start, stop))
+    if not found:
+        raise MeasureError(f"no .param {prefix}_start_1, at least one {prefix} window is needed")
+    return found
+
+
 def powerdown(run):
     level = run.vdd / 2
     settle = run.param("t_pd_settle")
-
-    ramps = []
-    while (ramp_start := run.optional_param(f"ramp_start_{len(ramps) + 1}")) is not None:
-        ramps.append((ramp_start, run.param(f"ramp_stop_{len(ramps) + 1}")))
-    if not ramps:
-        raise MeasureError("no .param ramp_start_1, at least one ramp window is needed")
+    ramps = windows(run, "ramp")
 
     # PD ASSERTED
     times, directions = run.edges("pd", level)
@@ -177,6 +185,37 @@ def powerdown(run):
         run.note(f"{len(wakes)} releases, wake limit {ns(wake_limit):.6g} ns")
 
     return [("out_pd_max_v", max(held)), ("out_ramp_max_v", ramp_max), ("wake_ns", ns(max(wakes)))]
+
+
+def vddh_ramp(run):
+    limit = run.positive("t_follow_limit")
+    ready_level = min(4.5, run.vddh) - 1e-3
+
+    low_max = max(run.maximum("out", start, stop) for start, stop in windows(run, "low"))
+
+    # Following is judged against VDDH of the moment, since a slow ramp is still rising when it passes 4.5 V.
+    vddh = run.vector("vddh")
+    above = signals.crossings(run.time, run.vector("out") - 0.9 * vddh, 0.0)
+    below = signals.crossings(run.time, run.vector("out") - 0.1 * vddh, 0.0)
+    follows = []
+    for start, stop in windows(run, "high"):
+        ready = run.find_edge("vddh", ready_level, RISE, start, stop=stop)
+        if ready is None:
+            raise MeasureError(f"vddh never reaches {ready_level:.4g} V between {ns(start):.6g} and {ns(stop):.6g} ns")
+        if run.at("out", ready) >= 0.9 * run.at("vddh", ready):
+            woken = ready
+        else:
+            woken = signals.first(*above, RISE, ready, True, stop)
+        if woken is None:
+            run.note(f"out never follows in after vddh is ready at {ns(ready):.6g} ns")
+            woken = stop
+        elif signals.first(*below, FALL, woken, True, stop) is not None:
+            run.note(f"out falls back after following in at {ns(woken):.6g} ns")
+            woken = stop
+        run.note(f"vddh ready at {ns(ready):.6g} ns, out follows in {ns(woken - ready):.6g} ns later, "
+                 f"limit {ns(limit):.6g} ns")
+        follows.append(woken - ready)
+    return [("out_low_max_v", low_max), ("follow_ns", ns(max(follows)))]
 
 
 def startup(run):
@@ -242,5 +281,6 @@ BENCHES = {
     "mismatch": mismatch,
     "powerdown": powerdown,
     "startup": startup,
+    "vddh_ramp": vddh_ramp,
     "macro": macro,
 }

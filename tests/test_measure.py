@@ -486,6 +486,73 @@ def test_startup(tmp_path):
     assert result["device_v_max"] == pytest.approx(5.0)
 
 
+# VDDH RAMP
+def vddh_ramp_case(tmp_path, follows, low_bump=0.3, fall_back=False,
+                   windows=".param low_start_1=10n low_stop_1=90n high_start_1=100n high_stop_1=900n "
+                           "high_start_2=1000n high_stop_2=2000n"):
+    """VDDH ramps to 5 V over 100 ns from 100 ns and from 1000 ns, so it passes 4.5 V at 190 and 1090 ns."""
+    time = grid(2000 * NS, 0.5 * NS)
+    vddh = np.interp(time, [0, 100 * NS, 200 * NS, 900 * NS, 950 * NS, 1000 * NS, 1100 * NS],
+                     [0, 0, 5, 5, 0, 0, 5])
+    out = bump(time, 50 * NS, low_bump)
+    for ready, stop, follow in zip((190 * NS, 1090 * NS), (900 * NS, 2000 * NS), follows):
+        if follow is None:
+            continue
+        rise = ready + follow * NS - 0.4 * NS  # 90 % of the 1 ns edge lies 0.4 ns after its centre
+        changes = [(rise, 5), (rise + 150 * NS, 0)] if fall_back else [(rise, 5), (stop + 20 * NS, 0)]
+        out = out + steps(time, 0, changes, slew=1 * NS)
+    params = ".param t_follow_limit=500n\n" + windows
+    return make_case(tmp_path, "vddh_ramp", time, {"vddh": vddh, "in": 1.8, "out": out}, params)
+
+
+@pytest.mark.parametrize("follows", [(120, 300), (300, 120)])
+def test_vddh_ramp(tmp_path, follows):
+    result = figures(vddh_ramp_case(tmp_path, follows), "vddh_ramp")
+    assert result["out_low_max_v"] == pytest.approx(0.3)
+    assert result["follow_ns"] == pytest.approx(300, abs=0.1)
+
+
+def test_vddh_ramp_output_high_before_vddh_is_ready(tmp_path):
+    result = figures(vddh_ramp_case(tmp_path, (-30, -60)), "vddh_ramp")
+    assert result["follow_ns"] == 0
+
+
+def test_vddh_ramp_output_tracking_a_slow_ramp_follows(tmp_path):
+    """VDDH still rises past 4.5 V toward 5.5 V, and out tracks it from 1700 ns."""
+    time = grid(2000 * NS, 0.5 * NS)
+    vddh = np.interp(time, [0, 100 * NS, 1900 * NS], [0, 0, 5.5])
+    out = np.where(time > 1700 * NS, 0.98 * vddh, 0.0)
+    params = (".param vddh=5.5 t_follow_limit=500n\n"
+              ".param low_start_1=10n low_stop_1=90n high_start_1=100n high_stop_1=2000n")
+    folder = make_case(tmp_path, "vddh_ramp", time, {"vddh": vddh, "in": 1.8, "out": out}, params)
+    ready = 100 + 1800 * 4.499 / 5.5
+    assert figures(folder, "vddh_ramp")["follow_ns"] == pytest.approx(1700 - ready, abs=0.5)
+
+
+def test_vddh_ramp_output_that_never_follows(tmp_path):
+    result = figures(vddh_ramp_case(tmp_path, (120, None)), "vddh_ramp")
+    assert result["follow_ns"] == pytest.approx(2000 - 1089.98, abs=0.1)
+
+
+def test_vddh_ramp_output_that_falls_back(tmp_path):
+    result = figures(vddh_ramp_case(tmp_path / "back", (120, 100), fall_back=True), "vddh_ramp")
+    assert result["follow_ns"] == pytest.approx(2000 - 1089.98, abs=0.1)
+
+
+def test_vddh_ramp_bad_windows_fail(tmp_path):
+    with pytest.raises(MeasureError, match="low_start_1"):
+        figures(vddh_ramp_case(tmp_path / "none", (100, 100), windows=".param high_start_1=100n high_stop_1=900n"),
+                "vddh_ramp")
+    with pytest.raises(MeasureError, match="ends before it starts"):
+        figures(vddh_ramp_case(tmp_path / "reversed", (100, 100),
+                               windows=".param low_start_1=90n low_stop_1=10n high_start_1=100n high_stop_1=900n"),
+                "vddh_ramp")
+    with pytest.raises(MeasureError, match="never reaches"):
+        figures(vddh_ramp_case(tmp_path / "short", (100, 100),
+                               windows=".param low_start_1=10n low_stop_1=90n high_start_1=100n high_stop_1=150n"),
+                "vddh_ramp")
+
+
 # MACRO
 def macro_case(tmp_path, stuck=False, t_start="50n", min_pulse="1n"):
     time = grid(2000 * NS, 0.5 * NS)

@@ -15,13 +15,14 @@ def format_figure(name, value):
     return f"{name} = {value:.6g}"
 
 
-def measure(folder, bench, instance="xdut"):
+def measure(folder, bench, instance="xdut", device_check=True):
     """Figures and notes of one bench run."""
     run = Run(folder, bench)
     figures = BENCHES[bench](run)
-    value, note = device_voltage(run, instance)
-    run.note(note)
-    figures.append(("device_v_max", value))
+    if device_check:
+        value, note = device_voltage(run, instance)
+        run.note(note)
+        figures.append(("device_v_max", value))
     for name, value in figures:
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not a finite number")
@@ -37,6 +38,8 @@ def main(argv=None, environ=None, stdout=None, stderr=None):
         description="Print the figures of one bench from the ngspice run in SIGNOFF_DIR.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--instance", default="xdut", help="top-level instance checked for device voltage")
+    parser.add_argument("--no-device-voltage", action="store_true",
+                        help="print no device_v_max, for decks that save only the nodes of their own figures")
     parser.add_argument("--drop-raw", action="store_true",
                         help="delete BENCH.raw once measured (kept if MEASURE_KEEP_RAW is set)")
     args = parser.parse_args(argv)
@@ -45,7 +48,7 @@ def main(argv=None, environ=None, stdout=None, stderr=None):
     try:
         if not folder:
             raise MeasureError("SIGNOFF_DIR is not set")
-        figures, notes = measure(folder, args.bench, args.instance)
+        figures, notes = measure(folder, args.bench, args.instance, not args.no_device_voltage)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=stderr)
         return 1

@@ -623,6 +623,15 @@ def test_cli_prints_figures(tmp_path):
     assert len(lines) > len(figure_lines)
 
 
+def test_cli_without_device_voltage(tmp_path):
+    folder = make_case(tmp_path, "startup", grid(10 * NS), {"out": 0.2, "xdut.a": None})
+    stdout, stderr = io.StringIO(), io.StringIO()
+    assert main(["startup", "--no-device-voltage"], {"SIGNOFF_DIR": str(folder)}, stdout, stderr) == 0
+    assert [line for line in stdout.getvalue().splitlines() if "=" in line] == ["out_max_v = 0.2"]
+    code, stdout, stderr = cli(folder, "startup")
+    assert code != 0 and "no vector for net 'xdut.a'" in stderr
+
+
 def test_cli_failures(tmp_path):
     code, stdout, stderr = cli(tmp_path, "startup", environ={})
     assert code != 0 and stdout == "" and "SIGNOFF_DIR" in stderr

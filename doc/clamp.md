@@ -5,7 +5,7 @@ The clamp is a set-reset latch in the VDDH domain that decides whether the outpu
 | Port | Domain | Direction | Function |
 |------|--------|-----------|----------|
 | vddl | VDDL | supply | sensed, gates the sense devices |
-| pd | VDDL | in | sets the latch, active high |
+| pd | VDDL | in | sets the latch, active high. The top level connects it to `pds` from the front end, a copy of the pd pin with a fast rise and a slow fall |
 | pdn | VDDL | in | complement of pd from the front end, enables reset |
 | r | VDDL | in | wake and recharge pulse, clears the latch when pdn is high |
 | clamp | VDDH | out | high when clamped |
@@ -18,12 +18,14 @@ The clamp is a set-reset latch in the VDDH domain that decides whether the outpu
 - **VDDL sense.** A stack of 24 pfets (0.42/5 um) from vddh pulls the node `sense` up, and one weak nfet (0.42/2 um) gated by vddl pulls it down. The pull-up gates are tied to vddl, so the stack draws least while VDDL is present and pulls hardest once it is gone. A 6 x 6 um MIM capacitor (72 fF) from vddh to `sense` is many times the node's few fF to vss, so `sense` follows a VDDH ramp and reads "absent" from the start (1.9 to 2.1 V when VDDH passes 2.5 V on the 1 us ramp).
 - **Present.** An inverter on `sense` makes `present`, which is high only while VDDL is present. It gates the top device of the reset stack, so reset is impossible whenever the sense reads absent, and the set side wins.
 - **Latch.** Two cross-coupled inverters. Each pull-up is a short pfet behind a long limiter pfet (0.42/8 um, gate on vss). The latch is weak enough that a minimum nfet gated at 1.5 V can flip it, and the switching devices carry little gate charge.
-- **Set.** Minimum nfets from `clamp_n` to vss, one gated by `sense` and one by `pd`. A 5 x 5 um MIM capacitor holds `clamp_n` near 0 V and a 3 x 3 um one from vddh tips `clamp` high on a VDDH ramp.
+- **Set.** Two nfets from `clamp_n` to vss, a minimum one gated by `sense` and a 2 um one gated by `pd`. The pd device was minimum at first and took 7.7 ns to pull `clamp_n` to mid-rail at slow cold, so PD shortly after a rising input left out high until PD + 10 ns (doc/failures/pd-after-input-edge.md). Its gate is driven by `pds`, whose fall is stretched over about 2 ns so that the latch takes back the channel charge as it leaves. A 5 x 5 um MIM capacitor holds `clamp_n` near 0 V and a 3 x 3 um one from vddh tips `clamp` high on a VDDH ramp.
 - **Reset.** Three nfets in series from `clamp` to vss, gated by `present` (1 um), `r` and `pdn` (2 um each) from the top. A 4 x 4 um MIM capacitor sits on the node below the `present` device. The stack was first built of minimum devices, and the figures in this note come from that version. In the macro bench at VDDL 1.2 V a wake pulse then pulled `clamp` only to 3.6 V, so the stack was widened. The block-level decks have not been run again on the wider stack, whose effect is seen only in the macro benches.
 
 The static VDDH current while VDDL is present is the sense current plus leakage. With VDDL absent, `sense` sits at VDDH, every path is off and only leakage flows.
 
 ## Measured figures
+
+The block-level figures below were taken before the pd set device was widened. The wider device changes only the set time from pd, which the powerdown bench measures at the top level.
 
 Every figure below comes from a schematic simulation of the clamp alone, with the kit models in ngspice 45. The block-level decks named below were scratch runs and are not kept in the repository. The macro benches (startup, powerdown, idle) repeat the same cases at the top level. Loads are 10 fF to vss and 10 fF to vddh on each output unless stated. The r, pd and pdn drivers follow VDDL through 5 kOhm with 1 ns edges. The corners are typical (27 C, VDDH 5.0 V, VDDL 1.8 V), slow cold (-40 C, 4.5 V, 1.5 V), slow hot (125 C, 4.5 V, 1.5 V), fast hot (125 C, 5.5 V, 1.95 V) and fast cold (-40 C, 5.5 V, 1.95 V).
 

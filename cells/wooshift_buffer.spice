@@ -6,6 +6,9 @@ Xp1a x1 oa vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=0.5 ad=0.218 as=0.218
 Xp1b x1 clamp_n vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=0.5 ad=0.218 as=0.218 pd=2.08 ps=2.08
 Xn1a x1 oa n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn1b n1 clamp_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Ties n1 to x1 while the clamp is set. Without it the clamp_n edge left n1 floating with oa
+* low and pushed it 0.22 V below vss at ff, 125 C. n1b is off by then, so it opens no path to vss.
+Xn1h x1 clamp_n n1 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * TAPER
 Xp2 x2 x1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

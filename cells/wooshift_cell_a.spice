@@ -18,8 +18,10 @@ Xpu_oab oab oa mid_oab vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 a
 
 * CHARGE DUMMIES
 * source and drain on the node, gated by the opposite input, so the pull-down's overlap kick is cancelled
-Xdm_oa oa a oa vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xdm_oab oab an oab vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* 4.8 um, because at ff 125 C an falls before oab has turned the pull-up on, and 1.2 um
+* left the released node 0.1 V below vss
+Xdm_oa oa a oa vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
+Xdm_oab oab an oab vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * SWITCH KICK CANCELLATION
 * the dummy channel forms just after the switch opens and takes back its injected charge

@@ -9,6 +9,10 @@ Xrh_l rh_s vss vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.1
 Xrh_p rhn rh rh_s vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xrhn_l rhn_s vss vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xrhn_p rh rhn rhn_s vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* each output is held low until the other has fallen, so the falling side's edge never
+* lands on a released output (without them rh went 0.18 V below vss at ff, 125 C)
+Xrh_k rh rhn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrhn_k rhn rh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * about 5 fF each, to slow the edges that kick the released output
 Xrh_c rh vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 Xrhn_c rhn vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5

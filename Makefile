@@ -3,8 +3,10 @@ SEEDS ?= 200
 CONFIG := signoff/wooshift.toml
 
 include logic/logic.mk
+include layout/layout.mk
+include crossings/crossings.mk
 
-.PHONY: all sim-typ corners mc test check-args python-packages
+.PHONY: all sim-typ corners mc test check-args python-packages crossings layout
 
 all: monitor
 

@@ -118,3 +118,43 @@ Second review
      - Serious
      - The toggle bench now also runs a recharge pulse followed by an input edge for both levels of in, and a PD assertion with a wake. The forcing device's kick is not cancelled yet.
      - toggle bench, device_v_max over the whole run (row device_voltage)
+
+Review of the first cut
+-----------------------
+
+The built macro was read block by block against the specification, and three cases were simulated on one-off decks. Each finding is covered by a bench of ``signoff/wooshift.toml`` run by CI at the four corners, unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - PD rises 0.5 ns after a rising input edge. The C-element holds the edge until cell B has followed, and the clamp's minimum pd set device needs 7.7 ns to pull ``clamp_n`` to mid-rail at ss_cold, so out stays at 4.5 V until PD + 8.9 ns.
+     - Serious
+     - The pd set device is 2 um wide and driven by ``pds``, a front-end copy of pd with a fast rise and a 2 ns fall (doc/failures/pd-after-input-edge.md). The buffer's gated first stage then holds out low from PD + 4 ns at ss_cold. pd does not force the C-element low. In a trial that did, the ``an`` pull-down fought cell A's closed pull-up for about 2 ns whenever PD came after cell A had flipped, and out was low no sooner. A pfet from n1 to x1 keeps the buffer's inner node from being pulled below vss by the faster ``clamp_n`` edge.
+     - powerdown bench, PD at 0.5, 2 and 4 ns after a falling and after a rising edge (row pd_hold). The old cells read 4.52 V there at ss_cold. The same bench runs at the crossings (doc/crossings.md).
+   * - 16
+     - A pull-up stack with the switch next to its output leaves the mid node floating at VDDH when the switch is off and the cross-coupled gate rises, and it is kicked 0.25 V above VDDH (5.743 V at ff_hot).
+     - Serious
+     - The switches of cells A and B sit at the supply side. The r shifter outputs have cross-coupled holders, and cell A's pull-down dummies are 4.8 um. The benches integrate with Gear, because trapezoidal integration rang on the 2 fF dummy-driving nodes at the 0.1 ns step. The row is still above 5.5 V after this third recorded attempt. The remaining sources, each with its mechanism, are in doc/failures/device-voltage-third-attempt.md and doc/failures/trapezoidal-ringing.md.
+     - toggle bench at every corner (row device_voltage, open in ``signoff/pending`` with its best figure)
+   * - 17
+     - VDDH ramps while VDDL is present, pd is low and the monitor runs. An idle rch pulse clears the clamp at whatever VDDH it meets.
+     - Open risk
+     - The case was run and does not fail. With in low, out stays below 20 mV. With in high, out tracks VDDH and is above 90 % of it when VDDH reaches 4.5 V or within 0.14 us of it. The clamp's release is unchanged.
+     - vddh_ramp bench, 1 us and 50 us ramps with in low and in high, monitor running (own rows vddh_ramp_hold and vddh_ramp_follow)
+   * - 18
+     - CI took 129 CPU minutes, 75 of them in the mismatch bench, which saved every node.
+     - Minor
+     - The mismatch deck saves only in and out, starts its edges at 80 ns instead of 200 ns, and prints no device voltage. The other decks keep every node that ``device_v_max`` reads.
+     - CI time by bench, recorded in the README
+   * - 19
+     - The planted fault's comment said that cell A no longer flips, where it flips t_d late.
+     - Minor
+     - The comment says what the patch does. Since cell A is drawn, the fault exchanges ob and obb in the port order of both the schematic and the layout script, so the extracted cell carries it.
+     - the fault's own first lines, and the faults check of ``signoff/wooshift.toml`` (row swing_25mhz)

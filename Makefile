@@ -17,13 +17,13 @@ check-args:
 	  || { echo "SEEDS must be a whole number from 1 to 1000 (got '$(SEEDS)')"; exit 2; }
 
 # MAIN JOB
-sim-typ: check-args python-packages monitor
+sim-typ: check-args python-packages monitor layout
 	signoff sim $(CONFIG) macro --corner tt --at vdd=$(VDDL)
 
-corners: python-packages monitor
+corners: python-packages monitor layout
 	signoff run $(CONFIG)
 
-mc: check-args python-packages monitor
+mc: check-args python-packages monitor layout
 	signoff sim $(CONFIG) mismatch --corner ss_cold --samples $(SEEDS)
 
 # TESTS

@@ -55,3 +55,8 @@ We tried the following fixes and did not keep them:
 - Dummy-driving inverters. At 2 um for both devices the peaks fell to 30 to 45 mV, but the crow-bar current of four wide inverters on vddhc raised energy_cells at tt from 2.38 to 5.44 pJ, leaving 0.56 pJ of margin. At 1 um oabi still rang 108 mV above VDDH. Long devices (0.42/2 um) were worse (+600 mV) because their own gate charge feeds the input edge through. The real cure is a dummy gate node that is not stiff at the bench's time step, or a dummy timed from the switch gate without an inverter. Both change the device list of cells A and B.
 - Cell B mid nodes. They need oa and oab to stay within 0.1 V of VDDH after their switch opens, as the architecture requires. That means retuning the switch-kick dummies (Xdk) for the supply-side switch, which is the next step.
 - Buffer stages, obb, e1 and the clamp. These are 20 to 55 mV above the limit. Slower buffer edges cost delay. The clamp's own nodes were left alone.
+
+## After this note
+- The buffer's n1 is now tied to x1 by a small pfet gated by clamp_n while the clamp is set, which removed the n1 source (schematic, ff_hot).
+- The decks integrate with Gear (doc/failures/trapezoidal-ringing.md). The toggle bench then read 5.586 V at ff_hot on the schematic.
+- With cells A and B extracted, the CI run reads 5.676 V at ff_hot, with cell A's kick inverter output obbi 0.18 V above VDDH at the PD edge. This is the best figure on the netlists that sign-off simulates, and the row stays open.

@@ -17,33 +17,52 @@ wooshift is a hard-macro level shifter for an SKY130 industrial gate-driver chip
         +-----------------+             +-----------------+
 ```
 
-The front end gates the input with pd and with the clamp state, and passes a new input level on to cell A only once cell B has followed the last one, so an input pulse shorter than the minimum pulse width is stretched rather than splitting the cells. In idle, cell A's high node floats and is topped up by 100 ns recharge pulses from the activity monitor, a small digital block on VDDL (`logic/wooshift_monitor.sv`).
+The front end gates the input with pd and with the clamp state, and passes a new input level on to cell A only once cell B has followed the last one, so an input pulse shorter than the minimum pulse width is stretched rather than splitting the cells. In idle, cell A's high node floats and is topped up by 100 ns recharge pulses from the activity monitor, a small digital block on VDDL (`logic/wooshift_monitor.sv`). PD also drives the clamp's set device through its own fast-rising copy of pd, so out is forced low within 6 ns even when PD arrives while the cells are still switching.
+
+Cells A and B are drawn by short Magic scripts from the kit's device generators (`layout/`), with the two halves of each cell mirrored. Every bench simulates them from their extracted layouts (capacitance only), and the other blocks from their schematic netlists with estimated wire loads.
+
+| Cell A | Cell B |
+|---|---|
+| ![cell A](doc/layout_cell_a.png) | ![cell B](doc/layout_cell_b.png) |
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by `signoff run signoff/wooshift.toml` in CI over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). Worst is the worst corner or sample.
+Every figure below comes from one CI run of `.ci/run` on a clean clone of commit d7b5ed5, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). Cells A and B are extracted and the other blocks are schematic in every row. Worst is the worst corner or sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Delay, rising, VDDL 1.5 V, 1 pF | 6 ns | 2.20 ns | ss_hot | met |
-| Delay, falling, VDDL 1.5 V, 1 pF | 6 ns | 2.05 ns | ss_hot | met |
+| Delay, rising, VDDL 1.5 V, 1 pF | 6 ns | 3.16 ns | ss_hot | met |
+| Delay, falling, VDDL 1.5 V, 1 pF | 6 ns | 2.77 ns | ss_hot | met |
 | Missed half periods at 25 MHz | 0 | 0 | all | met |
-| Largest voltage across a device | 5.5 V | 5.74 V | ff_hot | open |
-| Energy of cells A and B per cycle, 25 MHz | 6 pJ | 2.23 pJ | tt | met |
+| Largest voltage across a device, toggle bench | 5.5 V | 5.68 V | ff_hot | open |
+| Energy of cells A and B per cycle, 25 MHz | 6 pJ | 4.32 pJ | tt | met |
 | Failed transitions, 200 mismatch samples | 0 | 0 | ss_cold | met |
-| Worst delay, 200 mismatch samples | 10 ns | 2.06 ns | ss_cold | met |
-| out while PD is asserted | 0.5 V | 2.2 uV | ss_hot | met |
+| Worst delay, 200 mismatch samples | 10 ns | 2.96 ns | ss_cold | met |
+| out while PD is asserted, also 0.5 to 4 ns after an input edge | 0.5 V | 0.21 mV | ss_hot | met |
 | out while VDDL ramps from 0 V | 0.5 V | 74 nV | ff_hot | met |
-| PD released to out following in | 500 ns | 320 ns | ss_hot | met |
-| out while VDDH ramps from 0 V | 0.5 V | 17 mV | ss_cold | met |
-| Droop of the floating node over 10 us idle | 0.25 V | 81 mV | ff_hot | met |
-| Average VDDH current in idle | 2 uA | 0.45 uA | ff_hot | met |
-| Average VDDL current in idle (reported) | | 1.41 uA | ff_hot | reported |
+| PD released to out following in | 500 ns | 321 ns | ss_hot | met |
+| out while VDDH ramps from 0 V, VDDL absent or PD asserted | 0.5 V | 19 mV | ss_cold | met |
+| out while VDDH ramps from 0 V, VDDL present, in low (own row) | 0.5 V | 20 mV | ss_cold | met |
+| VDDH at 4.5 V to out following in high, same ramps (own row) | 500 ns | 138 ns | ff_hot | met |
+| Droop of the floating node over 10 us idle | 0.25 V | 51 mV | ff_hot | met |
+| Average VDDH current in idle | 2 uA | 0.55 uA | ff_hot | met |
+| Average VDDL current in idle (reported) | | 1.71 uA | ff_hot | reported |
 | Macro errors with the monitor, every corner | 0 | 0 | all | met |
-| Delay at typical (stretch) | 3 ns | 1.45 ns | tt | met |
-| Macro errors at VDDL 1.2 V (stretch) | 0 | 55 | tt | missed |
+| Delay at typical (stretch) | 3 ns | 1.96 ns | tt | met |
+| Macro errors at VDDL 1.2 V (stretch) | 0 | 68 | tt | missed |
 
-The model, the logic bench and reset test, the OpenROAD flow and the layout are not built yet. `signoff/pending` lists them with every open row, and CI prints it. The minimum input pulse width is 5 ns. Shorter pulses are stretched to about t_d plus cell B's delay (up to about 8 ns at ss_cold), and the macro bench checks only that the output ends at the right level after them.
+The drawn cells have their own configurations, `signoff/wooshift_cell_a.toml` and `signoff/wooshift_cell_b.toml`, both signed off (SIGNOFF PASS) in the same CI run.
+
+| Cell | DRC | LVS | Area | Flip delay, worst corner (own row, at most 2 ns) |
+|---|---|---|---|---|
+| wooshift_cell_a | 0 errors | match | 404.7 um2 | 1.42 ns at ss_hot |
+| wooshift_cell_b | 0 errors | match | 241.4 um2 | 1.06 ns at ss_hot |
+
+The extracted cells are slower than their schematics. The delay bench at ss_cold and VDDL 1.5 V reads 3.05 ns on the extracted cells and 2.44 ns on the schematics (one-off `signoff sim` runs with and without `--schematic`), because each of oa and oab carries about 8.5 fF of wiring. The extraction also gives oa and oab 6.97 um2 of drain area where the schematic has 4.27 um2. The difference is close to the area of the 4.8 um charge dummy's second side, which is shorted to the same node, and we have not looked into it further.
+
+The device limit is still missed after three recorded attempts (`doc/failures/`), and the other benches, which no row judges for it, read up to 6.06 V at ff_hot when VDDL collapses. `signoff/pending` lists this with every other open item, and CI prints it. The real-number model, the logic bench and reset test, the OpenROAD flow and the datasheet are not built yet. The minimum input pulse width is 5 ns. Shorter pulses are stretched to about t_d plus cell B's delay (up to about 8 ns at ss_cold), and the macro bench checks only that the output ends at the right level after them.
+
+`make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives outside the CI corners, and records every result in `doc/crossings.md`. It is not part of CI. Its last run met every row at every crossing except the device limit on the toggle bench, which is missed at all eight crossings with VDDH at 5.5 V.
 
 ## Set-up
 
@@ -51,10 +70,10 @@ On a machine with the tools below, these two commands do all the set-up from a c
 
 ```
 make sim-typ        # the whole macro with its monitor at typical, 1.8 V and 5.0 V (make sim-typ VDDL=1.5 for the low input supply)
-make test           # the measurement and monitor tests
+make test           # the measurement, crossing record and monitor tests
 ```
 
-`make corners` runs every row at every corner, and `make mc SEEDS=200` runs the mismatch bench over fixed seeds at ss_cold.
+`make sim-typ` builds the monitor and draws cells A and B first. `make corners` runs every row at every corner, `make mc SEEDS=200` runs the mismatch bench over fixed seeds at ss_cold, `make layout` draws cells A and B into `build/layout/`, `make layout-png` redraws the two pictures above, and `make crossings` runs the crossings.
 
 ## Tools
 
@@ -62,7 +81,9 @@ make test           # the measurement and monitor tests
 |---|---|
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Verilator 5 and g++ | the monitor's d_cosim library (`make monitor`) |
-| the sky130A PDK under `$PDK_ROOT` | device models and the kit buffer on rch |
+| the sky130A PDK under `$PDK_ROOT` | device models, device generators and the kit buffer on rch |
+| Magic 8.3 and Netgen 1.5 | drawing and extracting cells A and B, LVS |
+| KLayout 0.30 with its Python module (`$PYTHON_EXE`) | DRC in sign-off, and the layout pictures |
 | Python 3 with numpy and pytest | the measurement package `measure/` and the tests |
 | `signoff` | the project's sign-off |
 
@@ -73,12 +94,14 @@ make test           # the measurement and monitor tests
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and the top `wooshift` with the estimated wire loads |
+| `layout/` | the Magic scripts that draw cells A and B, their shared helpers, and the picture script |
+| `crossings/` | the configuration, make target and record script of the crossings |
 | `benches/` | the ngspice decks, one for each bench of the specification |
 | `measure/` | the post-processing that turns each bench's waveforms into its figures |
 | `logic/` | the activity monitor, its d_cosim wrapper and build |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | the tests of `make test`, the planted faults in `tests/faults/` |
-| `doc/` | the design review, the clamp note and the design failures met so far |
+| `tests/` | the tests of `make test`, their made-up inputs in `tests/cases/`, the planted faults in `tests/faults/` |
+| `doc/` | the design review, the clamp note, the crossings record, the layout pictures and the design failures met so far |
 
 ## CI
 

@@ -27,7 +27,7 @@ Cells A and B are drawn by short Magic scripts from the kit's device generators 
 
 ## Results
 
-Every figure below comes from one CI run of `.ci/run` on a clean clone of commit d7b5ed5, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). Cells A and B are extracted and the other blocks are schematic in every row. Worst is the worst corner or sample.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 73de88e (an earlier run of d7b5ed5, with the same circuits, gave the same figures), which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). Cells A and B are extracted and the other blocks are schematic in every row. Worst is the worst corner or sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -105,4 +105,22 @@ make test           # the measurement, crossing record and monitor tests
 
 ## CI
 
-`.ci/run` installs what it needs, builds the monitor, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On 8 cores the whole run took 5 minutes 23 seconds on a clean clone with an empty HOME (32 CPU minutes), almost all of it in `signoff run`.
+`.ci/run` installs what it needs, builds the monitor, draws cells A and B, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It ends with SIGNOFF OPEN for `wooshift` and SIGNOFF PASS for `wooshift_cell_a` and `wooshift_cell_b`.
+
+On 8 cores, the run of commit 73de88e on a clean clone with an empty HOME took 7 minutes 41 seconds of wall time and 45.9 CPU minutes (user and system, from `time`). The CPU time of each bench below is the sum of its ngspice runs, each on one thread, taken from the start and end times of the files in its run folders.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| mismatch | 200 | 16.5 |
+| macro | 5 | 9.7 |
+| vddh_ramp | 4 | 8.4 |
+| powerdown | 4 | 4.1 |
+| toggle | 4 | 1.9 |
+| toggle under the planted cell fault | 4 | 1.8 |
+| idle | 1 | 1.0 |
+| startup | 4 | 0.9 |
+| delay | 5 | 0.7 |
+| energy, cell_a, cell_b | 9 | 0.3 |
+| all benches | | 45.2 |
+
+The rest of the run (apt, the monitor build, the layout, the tests, DRC, LVS and extraction) took less than a minute of CPU time.

@@ -58,7 +58,7 @@ The drawn cells have their own configurations, `signoff/wooshift_cell_a.toml` an
 | wooshift_cell_a | 0 errors | match | 404.7 um2 | 1.42 ns at ss_hot |
 | wooshift_cell_b | 0 errors | match | 241.4 um2 | 1.06 ns at ss_hot |
 
-The extracted cells are slower than their schematics. The delay bench at ss_cold and VDDL 1.5 V reads 3.05 ns on the extracted cells and 2.44 ns on the schematics (one-off `signoff sim` runs with and without `--schematic`), because each of oa and oab carries about 8.5 fF of wiring. The extraction also gives oa and oab 6.97 um2 of drain area where the schematic has 4.27 um2. The difference is close to the area of the 4.8 um charge dummy's second side, which is shorted to the same node, and we have not looked into it further.
+The extracted cells are slower than their schematics. At commit 73de88e the delay bench at ss_cold and VDDL 1.5 V reads 2.83 ns rising on the extracted cells and 2.24 ns on the schematics (`signoff sim signoff/wooshift.toml delay --corner ss_cold`, then the same with `--schematic`), because each of oa and oab carries about 8.5 fF of wiring in `build/extracted/wooshift_cell_a.spice` from `signoff extract`. The extraction also gives oa and oab 6.97 um2 of drain area where the schematic has 4.27 um2. The difference is close to the area of the 4.8 um charge dummy's second side, which is shorted to the same node, and we have not looked into it further.
 
 The device limit is still missed after three recorded attempts (`doc/failures/`), and the other benches, which no row judges for it, read up to 6.06 V at ff_hot when VDDL collapses. `signoff/pending` lists this with every other open item, and CI prints it. The real-number model, the logic bench and reset test, the OpenROAD flow and the datasheet are not built yet. The minimum input pulse width is 5 ns. Shorter pulses are stretched to about t_d plus cell B's delay (up to about 8 ns at ss_cold), and the macro bench checks only that the output ends at the right level after them.
 

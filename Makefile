@@ -6,7 +6,7 @@ include logic/logic.mk
 include layout/layout.mk
 include crossings/crossings.mk
 
-.PHONY: all sim-typ corners mc test check-args python-packages crossings layout
+.PHONY: all sim-typ corners mc test check-args python-packages crossings
 
 all: monitor
 

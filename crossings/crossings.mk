@@ -3,7 +3,8 @@
 CROSSINGS_CONFIG := crossings/wooshift_crossings.toml
 CROSSINGS_DIR := build/crossings
 CROSSINGS_BENCHES := delay toggle startup powerdown
-CROSSINGS_CORNERS := sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_vddl_low,ss_cold_vddh_high,ff_cold,ff_hot_rc_high,ss_cold_rc_low
+# every [[corner]] of the configuration, in its order
+CROSSINGS_CORNERS = $(shell python3 -c "import tomllib; print(','.join(corner['name'] for corner in tomllib.load(open('$(CROSSINGS_CONFIG)', 'rb'))['corner']))")
 CROSSINGS_RECORD := doc/crossings.md
 
 # A missed row makes signoff sim exit 1, so each status goes into the log and the

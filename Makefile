@@ -5,6 +5,8 @@ CONFIG := signoff/wooshift.toml
 include logic/logic.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include flow/flow.mk
+include model/model.mk
 
 .PHONY: all sim-typ corners mc test check-args python-packages crossings
 

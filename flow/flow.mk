@@ -1,0 +1,5 @@
+# OPENROAD FLOW
+
+.PHONY: flow
+flow:
+	flow/run.sh build/flow

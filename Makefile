@@ -3,10 +3,12 @@ SEEDS ?= 200
 CONFIG := signoff/wooshift.toml
 
 include logic/logic.mk
+include logic/bench.mk
 include layout/layout.mk
 include crossings/crossings.mk
 include flow/flow.mk
 include model/model.mk
+include doc/datasheet.mk
 
 .PHONY: all sim-typ corners mc test check-args python-packages crossings
 

@@ -9,6 +9,7 @@ include crossings/crossings.mk
 include flow/flow.mk
 include model/model.mk
 include doc/datasheet.mk
+include benches/clamp/clamp.mk
 
 .PHONY: all sim-typ corners mc test check-args python-packages crossings
 

@@ -111,7 +111,7 @@ Second review
    * - 3
      - No bench removes VDDL from a running macro, so a weak sense that never sets the clamp would pass.
      - Serious
-     - The sense pull-up sets the clamp 0.6 to 0.9 us after VDDL collapses (doc/clamp.md).
+     - The sense pull-up sets the clamp 0.64 to 0.95 us after VDDL collapses (doc/clamp.md).
      - powerdown bench, VDDL collapse with out high and VDDH steady, short and long off time (row ramp_hold)
    * - 4
      - The device limit is checked only while switching at 25 MHz, which hides the kick after a recharge pulse and at wake.

@@ -60,7 +60,15 @@ The drawn cells have their own configurations, `signoff/wooshift_cell_a.toml` an
 
 The extracted cells are slower than their schematics. At commit 73de88e the delay bench at ss_cold and VDDL 1.5 V reads 2.83 ns rising on the extracted cells and 2.24 ns on the schematics (`signoff sim signoff/wooshift.toml delay --corner ss_cold`, then the same with `--schematic`), because each of oa and oab carries about 8.5 fF of wiring in `build/extracted/wooshift_cell_a.spice` from `signoff extract`. The extraction also gives oa and oab 6.97 um2 of drain area where the schematic has 4.27 um2. The difference is close to the area of the 4.8 um charge dummy's second side, which is shorted to the same node, and we have not looked into it further.
 
-The device limit is still missed after three recorded attempts (`doc/failures/`), and the other benches, which no row judges for it, read up to 6.06 V at ff_hot when VDDL collapses. `signoff/pending` lists this with every other open item, and CI prints it. The real-number model, the logic bench and reset test, the OpenROAD flow and the datasheet are not built yet. The minimum input pulse width is 5 ns. Shorter pulses are stretched to about t_d plus cell B's delay (up to about 8 ns at ss_cold), and the macro bench checks only that the output ends at the right level after them.
+The device limit is still missed after three recorded attempts (`doc/failures/`), and the other benches, which no row judges for it, read up to 6.06 V at ff_hot when VDDL collapses. `signoff/pending` lists this with every other open item, and CI prints it. Input pulses shorter than the minimum pulse width (the model's min_pulse_ns, 4.1 ns at ff_hot to 6.8 ns at ss_cold) are stretched to about that length, and the macro bench checks only that the output ends at the right level after them.
+
+## Model, monitor and datasheet
+
+`model/wooshift_model.sv` is a real-number SystemVerilog model of the macro. Its edge delays are the sums of the delays of the front end, cell A and the buffer, each scaled with its own supply (1/(VDDL - Vt) for the VDDL-driven stages, a power of VDDH for swing and buffer drive) and with the load. It also covers the minimum pulse width, power-down through the clamp, the VDDL sense, the wake pulse, the VDDH energy of each edge and recharge pulse with leakage, and the droop of cell A's floating node, so a missing recharge pulse shows as out falling after the droop time. Its figures come from block runs (`model/blocks/`), which simulate the front end, cells A and B (extracted), the buffer and the clamp, each with its next stage as load, at the corner being judged. The `model` bench (`python3 -m measure.blockruns`) runs them at every corner, runs the model in Icarus, and compares its delays with the whole macro's from the same run (row model_delay). `make model` runs that bench and the model's long records (`make model-records`), whose results are in `doc/model_records.md`.
+
+The activity monitor has a self-checking testbench around the model (`make logic`, row logic_bench) and a reset test in Icarus (`make logic-reset`, row logic_reset). `make flow` takes it through the stock OpenROAD flow on sky130hd (`flow/`), with slow (ss, 100 C, 1.40 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate (rows flow_route, flow_setup, flow_hold).
+
+`make datasheet` writes `doc/datasheet.md` and its plots from the last sign-off run and the model records.
 
 `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives outside the CI corners, and records every result in `doc/crossings.md`. It is not part of CI. Its last run met every row at every crossing except the device limit on the toggle bench, which is missed at all eight crossings with VDDH at 5.5 V.
 
@@ -73,7 +81,19 @@ make sim-typ        # the whole macro with its monitor at typical, 1.8 V and 5.0
 make test           # the measurement, crossing record and monitor tests
 ```
 
-`make sim-typ` builds the monitor and draws cells A and B first. `make corners` runs every row at every corner, `make mc SEEDS=200` runs the mismatch bench over fixed seeds at ss_cold, `make layout` draws cells A and B into `build/layout/`, `make layout-png` redraws the two pictures above, and `make crossings` runs the crossings.
+`make sim-typ` builds the monitor and draws cells A and B first. The other targets are:
+
+| Target | Runs |
+|---|---|
+| `make corners` | every row at every corner (`signoff run`) |
+| `make mc SEEDS=200` | the mismatch bench over fixed seeds at ss_cold |
+| `make layout`, `make layout-png` | cells A and B into `build/layout/`, and the two pictures above |
+| `make crossings` | the crossings, recorded in `doc/crossings.md` |
+| `make model`, `make model-records` | the model's block runs at every corner, then its long records in `doc/model_records.md` |
+| `make logic`, `make logic-reset` | the monitor's testbench around the model and its reset test, in Icarus |
+| `make flow` | the monitor through the stock OpenROAD flow |
+| `make clamp-records` | the clamp's block decks at five corners, recorded in `doc/clamp.md` |
+| `make datasheet` | `doc/datasheet.md` from the last sign-off run in `build/signoff` and the model records |
 
 ## Tools
 
@@ -84,10 +104,13 @@ make test           # the measurement, crossing record and monitor tests
 | the sky130A PDK under `$PDK_ROOT` | device models, device generators and the kit buffer on rch |
 | Magic 8.3 and Netgen 1.5 | drawing and extracting cells A and B, LVS |
 | KLayout 0.30 with its Python module (`$PYTHON_EXE`) | DRC in sign-off, and the layout pictures |
-| Python 3 with numpy and pytest | the measurement package `measure/` and the tests |
+| Icarus Verilog 13 | the model, the monitor's testbench and reset test |
+| Yosys, OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME` | the monitor's flow (`make flow`) |
+| Python 3.11 with numpy and pytest | the measurement package `measure/` and the tests |
+| matplotlib | the datasheet's plots only, installed by `make datasheet` when missing |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/wooshift.toml` judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the state of this first cut.
+`signoff run signoff/wooshift.toml` judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. That is the state of the macro now, with the device limit open.
 
 ## Layout of the repository
 
@@ -96,12 +119,14 @@ make test           # the measurement, crossing record and monitor tests
 | `cells/` | one hand-written SPICE subcircuit for each block, and the top `wooshift` with the estimated wire loads |
 | `layout/` | the Magic scripts that draw cells A and B, their shared helpers, and the picture script |
 | `crossings/` | the configuration, make target and record script of the crossings |
-| `benches/` | the ngspice decks, one for each bench of the specification |
-| `measure/` | the post-processing that turns each bench's waveforms into its figures |
-| `logic/` | the activity monitor, its d_cosim wrapper and build |
+| `benches/` | the ngspice decks, one for each bench of the specification, and the clamp's block decks in `benches/clamp/` |
+| `model/` | the real-number model, its testbenches, its block decks and the typical figures that the logic bench uses |
+| `flow/` | the monitor's OpenROAD flow: configuration, constraints, hooks and the script that reads its figures |
+| `measure/` | the post-processing that turns each bench's waveforms into its figures, the model's block runs and records |
+| `logic/` | the activity monitor, its d_cosim wrapper and build, its testbench and reset test |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the tests of `make test`, their made-up inputs in `tests/cases/`, the planted faults in `tests/faults/` |
-| `doc/` | the design review, the clamp note, the crossings record, the layout pictures and the design failures met so far |
+| `doc/` | the datasheet and its generator, the design review, the clamp note, the crossings and model records, the layout pictures and the design failures met so far |
 
 ## CI
 

@@ -2,6 +2,7 @@
 
 SIGNOFF_RUN ?= build/signoff
 RUN_NAME ?=
+MODEL_RUN ?=
 DATASHEET_OUT ?= doc
 MODEL_DIR ?= build/model
 
@@ -16,4 +17,5 @@ datasheet:
 	@python3 -c "import matplotlib" 2>/dev/null \
 	  || python3 -m pip install --no-cache-dir --disable-pip-version-check -q matplotlib
 	python3 doc/datasheet.py $(SIGNOFF_RUN) --records $(MODEL_DIR)/records --figures $(MODEL_DIR)/figures \
-	  --out $(DATASHEET_OUT) $(if $(RUN_NAME),--run "$(RUN_NAME)")
+	  --out $(DATASHEET_OUT) $(if $(RUN_NAME),--run "$(RUN_NAME)") \
+	  $(if $(MODEL_RUN),--model-run "$(MODEL_RUN)")

@@ -562,7 +562,7 @@ def document(ctx):
         f"- Model record: {records_run}, made by `make model-records` and summarised in "
         f"[model_records.md]({ctx['summary_link']}). These run the real-number model "
         "(`model/wooshift_model.sv`) with the monitor's RTL in Icarus, at each corner's own VDDL and VDDH with "
-        "1 pF on out. The model's figures come from the block runs of `make model` at VDDL 1.5 V (cells A and B "
+        f"1 pF on out. The model's figures come from {ctx['model_run']} at VDDL 1.5 V (cells A and B "
         f"extracted, the other blocks schematic), kept in `{ctx['figures_run']}`. The model's out is a step "
         "between 0 V and VDDH.",
         "",
@@ -766,7 +766,7 @@ def document(ctx):
         "The front end passes a new input level to cell A only once cell B has followed the last one, so an input "
         "pulse shorter than this handshake time is stretched to about its length rather than splitting the cells. "
         "The table gives the model's min_pulse_ns, measured from the C-element's output to cell B's done signal "
-        "in the front-end block run of `make model` at VDDL 1.5 V (schematic front end, cells A and B extracted), "
+        f"in the front-end block run of {ctx['model_run']} at VDDL 1.5 V (schematic front end, cells A and B extracted), "
         f"in `{ctx['figures_run']}`. The sign-off macro bench sends pulses of 0.2 to 12 ns and checks only the "
         "level that a pulse shorter than 5 ns leaves behind.",
         "",
@@ -819,6 +819,8 @@ def main(argv=None):
     parser.add_argument("--run", help="how the datasheet names the sign-off run (default: its folder)")
     parser.add_argument("--records", default=str(ROOT / "build" / "model" / "records"))
     parser.add_argument("--figures", default=str(ROOT / "build" / "model" / "figures"))
+    parser.add_argument("--model-run", default="the block runs of `make model`",
+                        help="how the datasheet names the run that made the model's figures")
     parser.add_argument("--summary", default=str(ROOT / "doc" / "model_records.md"))
     parser.add_argument("--config-dir", default=str(ROOT / "signoff"))
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.md and its plots")
@@ -862,6 +864,7 @@ def main(argv=None):
             "run": args.run or f"`{shown(args.signoff)}`",
             "records_run": f"`{shown(args.records)}`",
             "figures_run": shown(args.figures),
+            "model_run": args.model_run,
             "summary_link": relative(args.summary, out),
             "pending": read_pending(Path(args.config_dir) / "pending"),
             "monitor": monitor_counts(ROOT / "logic" / "wooshift_monitor.sv"),

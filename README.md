@@ -27,7 +27,7 @@ Cells A and B are drawn by short Magic scripts from the kit's device generators 
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 73de88e (an earlier run of d7b5ed5, with the same circuits, gave the same figures), which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). Cells A and B are extracted and the other blocks are schematic in every row. Worst is the worst corner or sample.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 07c31f8 (the earlier runs of 73de88e and d7b5ed5, with the same circuits, gave the same analog figures), which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). Cells A and B are extracted and the other blocks are schematic in every row. Worst is the worst corner or sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -48,8 +48,23 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of commit
 | Average VDDH current in idle | 2 uA | 0.55 uA | ff_hot | met |
 | Average VDDL current in idle (reported) | | 1.71 uA | ff_hot | reported |
 | Macro errors with the monitor, every corner | 0 | 0 | all | met |
+| Model delay against the transistors, VDDL 1.5 V (model) | 15 % | 0.74 % | ss_hot | met |
+| Monitor testbench around the model (RTL) | 0 | 0 | | met |
+| Monitor outputs unknown after reset (RTL, Icarus) | 0 | 0 | | met |
+| Routing violations, monitor through OpenROAD | 0 | 0 | | met |
+| Setup slack, slow Liberty, 5% derate | 0 ns | 17.99 ns | ss 100 C 1.40 V | met |
+| Hold slack, fast Liberty, 5% derate | 0 ns | 0.173 ns | ff -40 C 1.95 V | met |
 | Delay at typical (stretch) | 3 ns | 1.96 ns | tt | met |
 | Macro errors at VDDL 1.2 V (stretch) | 0 | 68 | tt | missed |
+
+The four planted faults are caught in the same run. Each is a patch in `tests/faults/` whose first lines say what it breaks.
+
+| Fault | Caught by |
+|---|---|
+| cell A's ob and obb exchanged in its port order, schematic and layout alike | swing_25mhz, 20 missed half periods at ss_cold |
+| the buffer's output pfet entered 2.4 um wide in place of 24 um | delay_rise, 7.10 ns at ss_hot |
+| the monitor's idle counter one bit wider | logic_bench, 597 failures |
+| cell A's switch gate straps moved in the layout | LVS of wooshift_cell_a |
 
 The drawn cells have their own configurations, `signoff/wooshift_cell_a.toml` and `signoff/wooshift_cell_b.toml`, both signed off (SIGNOFF PASS) in the same CI run.
 
@@ -132,20 +147,24 @@ make test           # the measurement, crossing record and monitor tests
 
 `.ci/run` installs what it needs, builds the monitor, draws cells A and B, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It ends with SIGNOFF OPEN for `wooshift` and SIGNOFF PASS for `wooshift_cell_a` and `wooshift_cell_b`.
 
-On 8 cores, the run of commit 73de88e on a clean clone with an empty HOME took 7 minutes 41 seconds of wall time and 45.9 CPU minutes (user and system, from `time`). The CPU time of each bench below is the sum of its ngspice runs, each on one thread, taken from the start and end times of the files in its run folders.
+On 8 cores, the run of commit 07c31f8 on a clean clone with an empty HOME took 7 minutes 13 seconds of wall time and 43.3 CPU minutes (user and system, from `time`). The time of each bench below is the sum of its runs, each on one thread except the flow, taken from the start and end times of the files in its run folders.
 
-| Bench | Runs | CPU minutes |
+| Bench | Runs | Minutes |
 |---|---|---|
-| mismatch | 200 | 16.5 |
-| macro | 5 | 9.7 |
-| vddh_ramp | 4 | 8.4 |
-| powerdown | 4 | 4.1 |
-| toggle | 4 | 1.9 |
-| toggle under the planted cell fault | 4 | 1.8 |
+| mismatch | 200 | 14.1 |
+| macro | 5 | 8.6 |
+| vddh_ramp | 4 | 6.9 |
+| powerdown | 4 | 3.7 |
+| model (block runs, model and macro delay) | 4 | 2.4 |
+| toggle | 4 | 1.6 |
+| toggle under the planted cell fault | 4 | 1.5 |
 | idle | 1 | 1.0 |
-| startup | 4 | 0.9 |
-| delay | 5 | 0.7 |
-| energy, cell_a, cell_b | 9 | 0.3 |
-| all benches | | 45.2 |
+| flow (wall time, on two cores) | 1 | 0.9 |
+| startup | 4 | 0.8 |
+| delay | 5 | 0.5 |
+| delay under the planted buffer fault | 4 | 0.4 |
+| energy, cell_a, cell_b | 9 | 0.2 |
+| logic and logic_reset, with the planted monitor fault | 3 | less than 0.1 |
+| all benches | | 42.5 |
 
 The rest of the run (apt, the monitor build, the layout, the tests, DRC, LVS and extraction) took less than a minute of CPU time.

@@ -169,7 +169,6 @@ module wooshift_model #(
   logic drooped = 1'b0;
   logic driven;
   realtime q_time = -1.0e6;
-  realtime refresh_time = 0.0;
   int refresh_count = 0;
 
   assign gated = in & ~pd & gate_open;
@@ -229,7 +228,6 @@ module wooshift_model #(
   endfunction
 
   task automatic refresh();
-    refresh_time = $realtime;
     refresh_count++;
     drooped = 1'b0;
   endtask

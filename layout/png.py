@@ -14,10 +14,13 @@ LAYERS = [
     ("68/20", "#4f7fdf", False),    # met1
     ("69/20", "#d0a020", False),    # met2
     ("70/20", "#b050c0", False),    # met3
+    ("71/20", "#40a0a0", True),     # met4
+    ("89/44", "#e07070", True),     # capm
     ("66/44", "#202020", False),    # licon
     ("67/44", "#404040", False),    # mcon
     ("68/44", "#606060", False),    # via
     ("69/44", "#808080", False),    # via2
+    ("70/44", "#a0a0a0", False),    # via3
 ]
 WIDTH = 900
 

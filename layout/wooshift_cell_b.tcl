@@ -35,6 +35,7 @@ set x_jog 0.7                   ;# cross-coupling jogs, either side of the axis
 
 # SHARED HELPERS, DEVICES, PLACEMENT AND RING JOINS
 source layout/common.tcl
+source layout/rows.tcl
 
 # N-WELL
 # One well under both p columns keeps the 5 V well spacing rules out of the cell.

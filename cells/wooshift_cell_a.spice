@@ -24,16 +24,20 @@ Xdm_oa oa a oa vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 ad=1.392 as=1.392 pd
 Xdm_oab oab an oab vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * SWITCH KICK CANCELLATION
-* the dummy channel forms just after the switch opens and takes back its injected charge
+* The dummy channel forms just after the switch opens and takes back its injected charge.
+* 0.42 um leaves oa 30 to 40 mV below VDDH, extracted, once nothing else draws on it.
 Xiob_p obi ob vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xiob_n obi ob vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xiobb_p obbi obb vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xiobb_n obbi obb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xdk_oa oa obi oa vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xdk_oab oab obbi oab vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xdk_oa oa obi oa vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdk_oab oab obbi oab vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CLAMP FORCING
+* oab is forced through pu_oab, so only once oa has fallen. The clamp's clamp_n edge
+* comes well before its clamp edge, and forcing oab directly lifted the floating oa
+* 0.5 V above VDDH through pu_oa's gate when VDDL collapsed.
 Xf_oa oa clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xf_oab oab clamp_n vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xf_oab mid_oab clamp_n vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends

@@ -31,6 +31,13 @@ Xrn_n rn ry vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 Xhold_p holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xhold_n holdn clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* CELL INPUT HOLDERS
+* 5 V gates on the clamp, so a and b stay at vss while the clamp is set, VDDL or not.
+* When VDDL collapsed, a floated and cell A's forcing coupled it to -0.58 V through the
+* oa charge dummy. an and bn are high while the clamp is set, so they get none.
+Xh_a a clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xh_b b clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * INPUT GATE
 * ingn is low when in is high, pd is low and the clamp is released
 Xg_pa ingn in vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

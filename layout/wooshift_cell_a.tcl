@@ -7,7 +7,7 @@ set sizes {
     pu    pfet  1.5   0.5
     inv_n nfet  0.42  0.5
     inv_p pfet  0.42  0.5
-    dk    pfet  0.6   0.5
+    dk    pfet  0.42  0.5
     f_n   nfet  0.42  0.5
     f_p   pfet  0.42  0.5
 }
@@ -21,13 +21,16 @@ set out build/layout
 # FLOORPLAN
 # Rows from the top, each with its n-channel and p-channel device of the oa half.
 # The oab half is the mirror image about x = 0. The clamp row is the one exception,
-# because f_oa is an nfet and f_oab a pfet.
+# because f_oa is an nfet and f_oab a pfet. The kick dummies sit just below their
+# inverters, so that obi and obbi never run beside the output spines. Drawn in the
+# bottom row, obi ran 15 um beside oa and coupled 1.6 fF onto it.
 set rows {
     {f_oa   {}    {}     f_oab}
     {iob_n  iob_p iobb_n iobb_p}
+    {{}     dk_oa {}     dk_oab}
     {{}     sw_oa {}     sw_oab}
     {pd_oa  pu_oa pd_oab pu_oab}
-    {dm_oa  dk_oa dm_oab dk_oab}
+    {dm_oa  {}    dm_oab {}}
 }
 set roles {
     f_oa f_n  f_oab f_p  iob_n inv_n  iob_p inv_p  iobb_n inv_n  iobb_p inv_p
@@ -46,7 +49,7 @@ source layout/rows.tcl
 # N-WELL
 # One well under both p columns keeps the 5 V well spacing rules out of the cell.
 set top_p [expr {[lindex [dict get $dev f_oab] 3] + [lindex [dict get $half_size f_oab] 1]}]
-set bottom_p [expr {[lindex [dict get $dev dk_oa] 3] - [lindex [dict get $half_size dk_oa] 1]}]
+set bottom_p [expr {[lindex [dict get $dev pu_oa] 3] - [lindex [dict get $half_size pu_oa] 1]}]
 rect nwell [expr {$x_p - $half_p}] $bottom_p [expr {-$x_p + $half_p}] $top_p
 
 # SOURCE TIES
@@ -75,11 +78,16 @@ foreach s {1 -1} side {oa oab} {
     set inv_p [expr {$s == 1 ? "iob_p" : "iobb_p"}]
 
     # output node
-    # f_oa faces the p column and f_oab the n column, both on their right strip
-    lassign [strip $f 1] x y_out_top
-    via1 $x $y_out_top
-    m2 $x [expr {$s * $x_out}] $y_out_top
-    via2 [expr {$s * $x_out}] $y_out_top
+    # f_oa forces oa on its right strip. f_oab forces mid_oab, so that oab is pulled up
+    # only through pu_oab once oa has fallen; it is joined on at the mid spine below.
+    lassign [strip $f 1] x y_f
+    set y_out_top [lindex [strip dk_$side $s] 1]
+    if {$s == 1} {
+        set y_out_top $y_f
+        via1 $x $y_f
+        m2 $x $x_out $y_f
+        via2 $x_out $y_f
+    }
     foreach {n p} [list pd_$side pu_$side] {
         lassign [strip $n $s] x1 y
         lassign [strip $p [expr {-$s}]] x2 y
@@ -88,10 +96,14 @@ foreach s {1 -1} side {oa oab} {
         m2 $x1 $x2 $y
         via2 [expr {$s * $x_out}] $y
     }
-    lassign [strip dm_$side [expr {-$s}]] x1 y
+    lassign [strip dk_$side [expr {-$s}]] x1 y
     lassign [strip dk_$side $s] x2 y
-    foreach x [list $x1 [lindex [strip dm_$side $s] 0] [lindex [strip dk_$side [expr {-$s}]] 0] $x2] { via1 $x $y }
-    m2 $x1 $x2 $y
+    foreach x [list $x1 $x2] { via1 $x $y }
+    m2 [expr {$s * $x_out}] $x2 $y
+    via2 [expr {$s * $x_out}] $y
+    lassign [strip dm_$side [expr {-$s}]] x1 y
+    foreach x [list $x1 [lindex [strip dm_$side $s] 0]] { via1 $x $y }
+    m2 $x1 [expr {$s * $x_out}] $y
     via2 [expr {$s * $x_out}] $y
     set y_out_bottom $y
     m3 [expr {$s * $x_out}] $y_out_top $y_out_bottom
@@ -130,6 +142,13 @@ foreach s {1 -1} side {oa oab} {
         via2 $x $y
     }
     m3 $x $y1 $y2
+    if {$s == -1} {
+        lassign [strip f_oab 1] x_f y_f
+        via1 $x_f $y_f
+        m2 $x_f $x $y_f
+        via2 $x $y_f
+        m3 $x $y_f $y1
+    }
 
     # input pull-down and charge dummy gates, out to the edge
     lassign [gate pd_$side 1] x y

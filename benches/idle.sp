@@ -4,9 +4,11 @@ wooshift idle with its activity monitor, 1 pF load
 .include monitor.inc
 
 * PHASE WINDOWS
-* The low phase starts after the 12350 ns recharge pulse, which the monitor
-* still sends for the high phase. Both windows then open at the end of an idle
-* pulse (2050 ns and 13350 ns) and run for about 10 us.
+* Droop is read from 50 ns after the input edge that starts each phase (900 ns
+* and 12200 ns). The currents are averaged from the end of the first idle pulse
+* of each phase (2050 ns and 13350 ns). The low phase starts after the 12350 ns
+* recharge pulse, which the monitor still sends for the high phase.
+.param t_droop_settle=50n
 .param t_high_start=1000n
 .param t_high_stop=12100n
 .param t_low_start=12500n

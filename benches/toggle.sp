@@ -2,6 +2,8 @@ wooshift toggle at 25 MHz, 1 pF load
 .include ../cells/wooshift.spice
 
 .param t_start=240n half_periods=20
+* cell A's high node is read this long after every input edge left alone for as long
+.param t_step_read=100n
 
 * SUPPLIES
 vh vddh 0 {vddh}

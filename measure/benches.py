@@ -63,7 +63,32 @@ def toggle(run):
 
     figures = [("missed_half_periods", missed)]
     figures += propagation(run, "xdut.a", "xdut.b", run.vdd / 2, run.vdd / 2, start, "td")
+    figures.append(("high_step_v", high_step(run, start)))
     return figures
+
+
+def high_step(run, start):
+    """Largest amount by which cell A's high node sits below VDDH, t_step_read after each input edge
+    that is followed by no other input or pd edge for that long."""
+    wait = run.positive("t_step_read")
+    level = run.vdd / 2
+    times, directions = run.edges("in", level)
+    pd_times, _ = run.edges("pd", level)
+    steps = []
+    for k, (moment, direction) in enumerate(zip(times, directions)):
+        if moment < start:
+            continue
+        read = moment + wait
+        following = times[k + 1] if k + 1 < times.size else run.end
+        if following <= read or read > run.end or np.any((pd_times > moment) & (pd_times <= read)):
+            continue
+        node = "xdut.oa" if direction == RISE else "xdut.oab"
+        step = run.vddh - run.at(node, read)
+        run.note(f"{node} {step:.4g} V below VDDH {ns(wait):.6g} ns after the {SENSE[direction]} edge at {ns(moment):.6g} ns")
+        steps.append(step)
+    if not steps:
+        raise MeasureError(f"no input edge after {ns(start):.6g} ns is left alone for {ns(wait):.6g} ns")
+    return max(steps)
 
 
 def energy(run):
@@ -80,16 +105,29 @@ def energy(run):
 
 
 def idle(run):
+    """Droop from t_droop_settle after the input edge that starts each phase, currents from the end of its first
+    rch pulse."""
     level = run.vdd / 2
     vddh = run.vddh
+    settle = run.positive("t_droop_settle")
     windows, droops = [], []
-    for phase, node in (("high", "xdut.oa"), ("low", "xdut.oab")):
+    for phase, node, direction in (("high", "xdut.oa", RISE), ("low", "xdut.oab", FALL)):
         start, stop = run.param(f"t_{phase}_start"), run.param(f"t_{phase}_stop")
+        times, directions = run.edges("in", level)
+        before = times[(directions == direction) & (times < stop)]
+        if before.size == 0:
+            raise MeasureError(f"no {SENSE[direction]} input edge before the end of the {phase} phase "
+                               f"at {ns(stop):.6g} ns")
+        edge = float(before[-1])
+        settled = edge + settle
+        if settled >= stop:
+            raise MeasureError(f"the {phase} phase ends before its droop window opens at {ns(settled):.6g} ns")
         opening = run.find_edge("rch", level, FALL, start, inclusive=False, stop=stop)
         if opening is None:
             raise MeasureError(f"no rch pulse in the {phase} phase ({ns(start):.6g} ns to {ns(stop):.6g} ns)")
-        droop = vddh - run.minimum(node, opening, stop)
-        run.note(f"{phase} phase from {ns(opening):.6g} ns to {ns(stop):.6g} ns, {node} droop {droop:.6g} V")
+        droop = vddh - run.minimum(node, settled, stop)
+        run.note(f"{phase} phase droop window from {ns(settled):.6g} ns, current window from {ns(opening):.6g} ns, "
+                 f"to {ns(stop):.6g} ns, {node} droop {droop:.6g} V")
         windows.append((opening, stop))
         droops.append(droop)
 

@@ -314,15 +314,20 @@ def test_delay_missing_param_fails(tmp_path):
 
 
 # TOGGLE
-def toggle_case(tmp_path, out_changes):
-    time = grid(200 * NS)
-    edges = [60, 80, 100, 120, 140]
+def toggle_case(tmp_path, out_changes, step_oa=0.07, step_oab=0.02, pd_at=None, read="100n"):
+    """Burst edges from 60 to 140 ns, the last one rising, then a lone falling edge at 400 ns. Cell A's
+    high node (oa after a rise, oab after a fall) sits its step below VDDH, the low one at 0 V."""
+    time = grid(600 * NS)
+    edges = [60, 80, 100, 120, 140, 400]
     vin = steps(time, 0, [(t * NS, 1.8 * (k % 2 == 0)) for k, t in enumerate(edges)])
     out = steps(time, 0, [(t * NS, v) for t, v in out_changes], slew=1 * NS)
     a = steps(time, 0, [(61 * NS, 1.8), (81 * NS, 0)])
     b = steps(time, 0, [(62.5 * NS, 1.8), (83.5 * NS, 0)])
-    vectors = {"in": vin, "out": out, "xdut.a": a, "xdut.b": b}
-    return make_case(tmp_path, "toggle", time, vectors, ".param t_start=50n half_periods=4")
+    oa = steps(time, 0, [(141 * NS, 5 - step_oa), (401 * NS, 0)])
+    oab = steps(time, 5, [(141 * NS, 0), (401 * NS, 5 - step_oab)])
+    pd = 0.0 if pd_at is None else steps(time, 0, [(pd_at * NS, 1.8)])
+    vectors = {"in": vin, "out": out, "xdut.a": a, "xdut.b": b, "xdut.oa": oa, "xdut.oab": oab, "pd": pd}
+    return make_case(tmp_path, "toggle", time, vectors, f".param t_start=50n half_periods=4 t_step_read={read}")
 
 
 def test_toggle_counts_partial_swing(tmp_path):
@@ -338,10 +343,28 @@ def test_toggle_inverted_output_misses_every_half_period(tmp_path):
     assert figures(folder, "toggle")["missed_half_periods"] == 4
 
 
+@pytest.mark.parametrize("step_oa, step_oab", [(0.07, 0.02), (0.02, 0.07)])
+def test_toggle_high_node_step(tmp_path, step_oa, step_oab):
+    folder = toggle_case(tmp_path, [(63, 5)], step_oa, step_oab)
+    assert figures(folder, "toggle")["high_step_v"] == pytest.approx(0.07)
+
+
+def test_toggle_high_node_step_skips_edges_with_pd(tmp_path):
+    folder = toggle_case(tmp_path, [(63, 5)], 0.3, 0.02, pd_at=450)
+    assert figures(folder, "toggle")["high_step_v"] == pytest.approx(0.3)
+
+
+def test_toggle_high_node_step_needs_a_lone_edge(tmp_path):
+    with pytest.raises(MeasureError, match="left alone"):
+        figures(toggle_case(tmp_path, [(63, 5)], read="300n"), "toggle")
+    with pytest.raises(MeasureError, match="t_step_read"):
+        figures(toggle_case(tmp_path, [(63, 5)], read="0"), "toggle")
+
+
 def test_toggle_needs_enough_edges(tmp_path):
     folder = toggle_case(tmp_path, [(63, 5)])
-    (folder / "run.sp").write_text((folder / "run.sp").read_text().replace("half_periods=4", "half_periods=5"))
-    with pytest.raises(MeasureError, match="needs 6"):
+    (folder / "run.sp").write_text((folder / "run.sp").read_text().replace("half_periods=4", "half_periods=6"))
+    with pytest.raises(MeasureError, match="needs 7"):
         figures(folder, "toggle")
 
 
@@ -374,14 +397,21 @@ def test_energy_window_outside_run_fails(tmp_path):
 
 
 # IDLE
-def idle_case(tmp_path, droop_high, droop_low, low_pulse=True):
+def idle_case(tmp_path, droop_high, droop_low, low_pulse=True, early_step=0.0, in_edges=(2, 202), high_pulse=(20, 30)):
+    """In rises at 2 ns and falls at 202 ns, so the droop windows open at 52 and 252 ns. A step of
+    early_step on oa from 60 to 110 ns lies inside the droop window and ahead of a late rch pulse."""
     time = grid(400 * NS)
-    rch = steps(time, 0, [(20 * NS, 1.95), (30 * NS, 0)] + ([(230 * NS, 1.95), (240 * NS, 0)] if low_pulse else []))
+    rch = steps(time, 0, [(high_pulse[0] * NS, 1.95), (high_pulse[1] * NS, 0)]
+                + ([(230 * NS, 1.95), (240 * NS, 0)] if low_pulse else []))
+    vin = steps(time, 0, [(in_edges[0] * NS, 1.95), (in_edges[1] * NS, 0)])
+    early = -early_step * ((time >= 60 * NS) & (time < 110 * NS))
     high = (time >= 30 * NS) & (time <= 200 * NS)
     vectors = {
         "rch": rch,
-        "xdut.oa": bump(time, 100 * NS, -droop_high, 5.5) + bump(time, 10 * NS, -1.0) + bump(time, 300 * NS, -2.0),
-        "xdut.oab": bump(time, 300 * NS, -droop_low, 5.5) + bump(time, 100 * NS, -2.5),
+        "in": vin,
+        "xdut.oa": (bump(time, 100 * NS, -droop_high, 5.5) + bump(time, 10 * NS, -1.0) + bump(time, 40 * NS, -0.8)
+                    + bump(time, 300 * NS, -2.0) + early),
+        "xdut.oab": bump(time, 300 * NS, -droop_low, 5.5) + bump(time, 100 * NS, -2.5) + bump(time, 240 * NS, -0.8),
         "vh#branch": -1e-6 + bump(time, 10 * NS, -1e-3),
         "vhc#branch": np.full_like(time, -0.5e-6),
         "vl#branch": np.full_like(time, -0.2e-6),
@@ -389,6 +419,7 @@ def idle_case(tmp_path, droop_high, droop_low, low_pulse=True):
         "vddhc": 5.5,
     }
     params = (".param vdd=1.95 vddh=5.5\n"
+              ".param t_droop_settle=50n\n"
               ".param t_high_start=0 t_high_stop=200n t_low_start=200n t_low_stop=400n")
     return make_case(tmp_path, "idle", time, vectors, params)
 
@@ -400,6 +431,16 @@ def test_idle(tmp_path, droop_high, droop_low):
     assert result["ivddh_avg_ua"] == pytest.approx(1.5, rel=1e-6)
     assert result["ivddl_avg_ua"] == pytest.approx(0.2, rel=1e-6)
     assert result["sense_pullup_ua"] == pytest.approx((2 * 170 + 3 * 160) / 330, rel=1e-3)
+
+
+def test_idle_droop_window_opens_after_the_edge_not_the_pulse(tmp_path):
+    result = figures(idle_case(tmp_path, 0.1, 0.1, early_step=0.3, high_pulse=(150, 160)), "idle")
+    assert result["droop_v"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_idle_without_input_edge_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no falling input edge"):
+        figures(idle_case(tmp_path, 0.1, 0.1, in_edges=(2, 500)), "idle")
 
 
 def test_idle_without_recharge_pulse_fails(tmp_path):

@@ -22,8 +22,16 @@ check-args:
 	  || { echo "SEEDS must be a whole number from 1 to 1000 (got '$(SEEDS)')"; exit 2; }
 
 # MAIN JOB
+# signoff sim prints every row of the bench. Only the rows set at the VDDL of this run are kept,
+# so a 1.8 V run does not report the 1.2 V stretch row.
+SIM_TYP_ROWS_1.8 := function_typ function device_voltage_macro
+SIM_TYP_ROWS_1.2 := function_1v2
+SIM_TYP_ROWS := $(SIM_TYP_ROWS_$(VDDL))
+
 sim-typ: check-args python-packages monitor layout
-	signoff sim $(CONFIG) macro --corner tt --at vdd=$(VDDL)
+	bash -o pipefail -c "signoff sim $(CONFIG) macro --corner tt --at vdd=$(VDDL) \
+	  | awk -v keep='$(SIM_TYP_ROWS)' 'BEGIN { split(keep, names, \" \"); for (i in names) wanted[names[i]] = 1 } \
+	    /^row / { name = \$$2; sub(/,\$$/, \"\", name); if (!(name in wanted)) next } { print }'"
 
 corners: python-packages monitor layout
 	signoff run $(CONFIG)

@@ -77,11 +77,11 @@ Xan_n an q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.4
 * each edge passes one stage whose fall is limited by a 5 V nfet at VDDL, so t_d slows with cell A at low VDDL and cold
 Xs1_p s1 qn vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xs1_n s1 qn t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xs1_t t1 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xs1_t t1 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xs1_c vss s1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xs2_p s2 s1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xs2_n s2 s1 t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xs2_t t2 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xs2_t t2 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xs2_c vss s2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xs3_p s3 s2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xs3_n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

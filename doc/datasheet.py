@@ -23,6 +23,15 @@ GROUPS = [
     ("own", "Own rows"),
     ("cell", "Cell rows"),
 ]
+LAYOUT_BLOCKS = [
+    ("area_cell_a", "cell A"),
+    ("area_cell_b", "cell B"),
+    ("area_front_end", "front end"),
+    ("area_buffer", "buffer"),
+    ("area_recharge", "recharge block"),
+    ("area_clamp", "clamp"),
+]
+LAYOUT_PICTURES = {"area_front_end": "delay"}
 PLOT_SIZE = (6.0, 3.5)  # inches at 100 dpi
 PLOT_DPI = 100
 
@@ -555,10 +564,10 @@ def document(ctx):
         "We take every figure from one of two runs, and each table or plot names its own:",
         "",
         f"- Sign-off: `values.csv` of {run}, made by `signoff run` on each configuration in `signoff/`. "
-        "In the macro configuration cells A and B are simulated from their extracted layouts (capacitance "
-        "only) and the other blocks from their schematic netlists with estimated wire loads, although the "
-        "netlist column of `values.csv` reads \"schematic\". The cell configurations simulate their cell "
-        "from its extracted layout.",
+        "In the macro configuration every drawn block is simulated from its extracted layout (capacitance "
+        "only), with the estimated wire loads between blocks of the top netlist, although the netlist column "
+        "of `values.csv` may read \"schematic\". Each block's own configuration simulates it from its "
+        "extracted layout.",
         f"- Model record: {records_run}, made by `make model-records` and summarised in "
         f"[model_records.md]({ctx['summary_link']}). These run the real-number model "
         "(`model/wooshift_model.sv`) with the monitor's RTL in Icarus, at each corner's own VDDL and VDDH with "
@@ -776,19 +785,18 @@ def document(ctx):
                     for c in corners])
 
     # LAYOUT
-    areas = {name: find(results, top, name) for name in ("area_cell_a", "area_cell_b")}
     lines += [
         "",
-        "## Layout of cells A and B",
+        "## Layout",
         "",
-        "Cells A and B are drawn by Magic scripts from the kit's device generators, with the two halves of each "
-        "cell mirrored. The areas are the bounding boxes of the drawn cells in the sign-off run.",
+        "Every block is drawn by a short Magic script from the kit's device generators, with the halves of cells A "
+        "and B, of the r shifter, of the clamp latch and of the C-element mirrored. The areas are the bounding "
+        "boxes of the drawn blocks in the sign-off run.",
         "",
     ]
-    lines += table(["Cell A", "Cell B"], [
-        [f"![cell A]({ctx['layout']['a']})", f"![cell B]({ctx['layout']['b']})"],
-        [figure_only(areas["area_cell_a"]), figure_only(areas["area_cell_b"])],
-    ])
+    lines += table(["Block", "Layout", "Area"], [
+        [label, f"![{label}]({ctx['layout'][row]})", figure_only(find(results, top, row))]
+        for row, label in LAYOUT_BLOCKS])
     return "\n".join(lines) + "\n"
 
 
@@ -870,8 +878,9 @@ def main(argv=None):
             "monitor": monitor_counts(ROOT / "logic" / "wooshift_monitor.sv"),
             "clock_ns": clock_ns, "clock_mhz": 1000.0 / clock_ns, "release_ns": release_ns,
             "plots": plots,
-            "layout": {"a": relative(ROOT / "doc" / "layout_cell_a.png", out),
-                       "b": relative(ROOT / "doc" / "layout_cell_b.png", out)},
+            "layout": {row: relative(ROOT / "doc" / f"layout_{LAYOUT_PICTURES.get(row, row.removeprefix('area_'))}.png",
+                                     out)
+                       for row, _ in LAYOUT_BLOCKS},
         }
         (out / "datasheet.md").write_text(document(ctx))
     except (DatasheetError, OSError) as error:

@@ -280,6 +280,8 @@ set y_out_bottom [expr {[field n4 bottom] + 0.25}]
 foreach i $out_strips {
     foreach {name y1 y2} [list p4 $y_p $y_out_top n4 $y_out_bottom $y_n] {
         set x [strip_x $name $i]
+        # a strip too short for the column still gets one stack
+        set y2 [expr {max($y1, $y2)}]
         for {set y $y1} {$y <= $y2 + 0.001} {set y [expr {$y + 0.5}]} { stack $x $y }
         rect metal2 [expr {$x - 0.2}] [expr {$y1 - 0.15}] [expr {$x + 0.2}] [expr {$y2 + 0.15}]
     }

@@ -39,11 +39,7 @@ xdut in pd rch out vddl vddh vddhc 0 wooshift
 cl out 0 1p
 
 .control
-save all @m.xdut.xclamp.xpullup1.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 0.5n 23.5u
-* untyped, since write names a current vector i(isense) and the measurement reads isense
-let isense = @m.xdut.xclamp.xpullup1.msky130_fd_pr__pfet_g5v0d10v5[id]
-settype notype isense
 write idle.raw
 .endc
 .end

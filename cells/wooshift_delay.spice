@@ -74,7 +74,8 @@ Xan_p an q vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=
 Xan_n an q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * T_D CHAIN
-* each edge passes one stage whose fall is limited by a 5 V nfet at VDDL, so t_d slows with cell A at low VDDL and cold
+* each edge passes one stage whose fall is limited by a 5 V nfet at VDDL, so t_d slows with cell A at low VDDL and cold.
+* The limiters are 1 um long. At 2 um the 60 MHz burst at VDDL 1.2 V lost 68 samples at tt.
 Xs1_p s1 qn vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xs1_n s1 qn t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xs1_t t1 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -94,10 +95,12 @@ Xb_p b s2 vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3
 Xb_n b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HANDSHAKE RETURN
-* two slow inverters after b stand for cell B's own switching time
-Xd1_p d1 b vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xd1_n d1 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xd2_p bdone d1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xd2_n bdone d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Two inverters after b stand for cell B's own switching time. Their nfets are 0.5 um and their
+* pfets minimum. With both at 1 and 0.5 um, the drawn front end's wiring stretched a 5 ns pulse
+* past the 6 ns delay limit at ss, -40 C.
+Xd1_p d1 b vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xd1_n d1 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xd2_p bdone d1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xd2_n bdone d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends

@@ -158,3 +158,53 @@ The built macro was read block by block against the specification, and three cas
      - Minor
      - The comment says what the patch does. Since cell A is drawn, the fault exchanges ob and obb in the port order of both the schematic and the layout script, so the extracted cell carries it.
      - the fault's own first lines, and the faults check of ``signoff/wooshift.toml`` (row swing_25mhz)
+
+Review of the drawn cells
+-------------------------
+
+The landing with cells A and B drawn was read as a designer reads it: the netlists of every block, the layout pictures, the configurations, the pending list and the waveforms of the extracted macro. The toggle deck was run at the four corners, once at ff_hot with a 0.02 ns step, and the power-down deck once at ff_hot, each keeping its waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - After each input edge cell A's high node settles 0.18 to 0.57 V below VDDH and stays there until the next recharge pulse. The idle droop window opened only after the first recharge pulse, so it never saw this.
+     - Serious
+     - The switch-kick dummies were not the cause. The recharge stacks, joined to the cell nodes between pulses, drained into the falling node and then recharged from the floating one. They now hang from vddh and are switched at the node end, with a dummy on each pulse switch, and cell A's kick dummies are 0.42 um (doc/failures/high-node-step.md). The idle droop is read from 50 ns after the input edge.
+     - toggle bench, high node 100 ns after each lone edge (own row high_node_step, at most 0.1 V, every corner), idle bench (row idle_droop with the new window)
+   * - 21
+     - obbi, the output of the inverter that drives cell A's oab dummy, rises 0.176 V above VDDH at the PD edge, coupled from oab in the drawn cell.
+     - Serious
+     - The kick dummies sit in their own row right under their inverters, so obi and obbi no longer run beside the output spines. The couplings fell from 1.58 to 0.74 fF (oa to obi) and 0.92 to 0.45 fF (oab to obbi), and obbi now peaks 64 mV above VDDH on the toggle deck at ff_hot, extracted (doc/failures/obi-coupling.md). The 0.02 ns step was not rerun on the new cell.
+     - toggle bench at ff_hot (row device_voltage, still open for the other sources in ``signoff/pending``)
+   * - 22
+     - When VDDL collapses, a floats and is coupled to -0.58 V while oab sits at VDDH, so Xpd_oab sees 6.06 V. No row judged the device limit outside the toggle deck.
+     - Serious
+     - Cell A's clamp_n forcing device drives mid_oab, so oab rises only once oa has fallen, and two clamp-gated holders in the front end keep a and b at vss while the clamp is set (doc/failures/vddl-collapse.md). The device limit is judged on every deck that prints it, as own rows.
+     - power-down bench at every corner, own rows device_voltage_delay, _energy, _powerdown, _startup, _vddh_ramp, _idle and _macro
+   * - 23
+     - Drawing cells A and B raised their energy from 2.62 to 4.32 pJ and their drain area on oa and oab from 4.27 to 6.97 um2, with no breakdown.
+     - Minor
+     - doc/drawn_capacitance.md breaks the extracted capacitance down by net. The extra drain area is the node's diffusion given a second time to the shorted dummy's terminal by the extraction, not drawn diffusion. The long obi and obbi runs were removed. Rings and diffusion are not yet shared in cells A and B.
+     - energy bench at tt (row energy_cells), the note
+   * - 24
+     - The datasheet's delay, 25 MHz and wake curves come from the real-number model.
+     - Minor
+     - Not done yet. It belongs with the assembly of the whole macro, whose extraction the curves should use.
+     - listed in ``signoff/pending``
+   * - 25
+     - Input pulses shorter than the minimum pulse width are stretched, and the datasheet does not state the distortion.
+     - Minor
+     - Not done yet, as for 24.
+     - listed in ``signoff/pending``
+   * - 26
+     - A clean CI run took 14 min 10 s and 85.6 CPU minutes on this kind of machine, against the README's figures from another machine.
+     - Minor
+     - Every time in the README is measured on a clean clone on this kind of machine.
+     - CI time by bench, recorded in the README

@@ -19,8 +19,8 @@ set sizes {
     td_limit  nfet_g5v0d10v5  0.42  1
     drv_b_p   pfet_01v8       1.26  0.15
     drv_b_n   nfet_01v8       0.42  0.5
-    ret_p     pfet_01v8       0.42  0.5
-    ret_n     nfet_01v8       0.42  1
+    ret_p     pfet_01v8       0.42  0.15
+    ret_n     nfet_01v8       0.42  0.5
     hold_p    pfet_g5v0d10v5  0.84  0.5
     hold_n    nfet_g5v0d10v5  0.42  0.5
     holder    nfet_g5v0d10v5  0.42  0.5

@@ -141,7 +141,6 @@ def idle(run):
         ("droop_v", max(droops)),
         ("ivddh_avg_ua", average(vddh_current) * 1e6),
         ("ivddl_avg_ua", average(-run.vector("vl#branch")) * 1e6),
-        ("sense_pullup_ua", average(np.abs(run.vector("isense"))) * 1e6),
     ]
 
 

@@ -405,7 +405,6 @@ def idle_case(tmp_path, droop_high, droop_low, low_pulse=True, early_step=0.0, i
                 + ([(230 * NS, 1.95), (240 * NS, 0)] if low_pulse else []))
     vin = steps(time, 0, [(in_edges[0] * NS, 1.95), (in_edges[1] * NS, 0)])
     early = -early_step * ((time >= 60 * NS) & (time < 110 * NS))
-    high = (time >= 30 * NS) & (time <= 200 * NS)
     vectors = {
         "rch": rch,
         "in": vin,
@@ -415,7 +414,6 @@ def idle_case(tmp_path, droop_high, droop_low, low_pulse=True, early_step=0.0, i
         "vh#branch": -1e-6 + bump(time, 10 * NS, -1e-3),
         "vhc#branch": np.full_like(time, -0.5e-6),
         "vl#branch": np.full_like(time, -0.2e-6),
-        "isense": np.where(high, 2e-6, -3e-6),
         "vddhc": 5.5,
     }
     params = (".param vdd=1.95 vddh=5.5\n"
@@ -430,7 +428,6 @@ def test_idle(tmp_path, droop_high, droop_low):
     assert result["droop_v"] == pytest.approx(0.35)
     assert result["ivddh_avg_ua"] == pytest.approx(1.5, rel=1e-6)
     assert result["ivddl_avg_ua"] == pytest.approx(0.2, rel=1e-6)
-    assert result["sense_pullup_ua"] == pytest.approx((2 * 170 + 3 * 160) / 330, rel=1e-3)
 
 
 def test_idle_droop_window_opens_after_the_edge_not_the_pulse(tmp_path):

@@ -621,7 +621,7 @@ def document(ctx):
         "the largest over every corner and sample for an at-most row, and the smallest for an at-least row. "
         "Rows with no limit report their largest figure. Where names the corner (and sample) of the worst "
         "figure, and the source says what was simulated. model_delay compares the model's delay with the "
-        "transistors (schematic with cells A and B extracted), and logic_bench, logic_reset and the flow rows "
+        "transistors (every block extracted), and logic_bench, logic_reset and the flow rows "
         "judge the monitor's RTL and its OpenROAD flow.",
     ]
     for group, title in GROUPS:
@@ -672,7 +672,7 @@ def document(ctx):
         f"![delay against VDDL]({ctx['plots']['delay']})",
         "",
         f"The curves are the model records (delay.csv) at each corner's VDDH and temperature, and the crosses are "
-        f"the sign-off delay rows at VDDL 1.5 V (schematic with cells A and B extracted). At worst the sign-off "
+        f"the sign-off delay rows at VDDL 1.5 V (every block extracted). At worst the sign-off "
         f"run reads {figure_sentence(delay_rise)} rising and {figure_sentence(delay_fall)} falling, against "
         f"{delay_limit}. At the typical corner and VDDL {typical.vddl:g} V it reads "
         f"{figure_only(find(results, top, 'delay_rise_fast'))} rising and "
@@ -693,7 +693,7 @@ def document(ctx):
         "",
         f"The plot is the model record wave_25mhz.csv at {typical.name}. The sign-off toggle bench counts the half "
         f"periods at 25 MHz in which out fails to cross 10 % and 90 % of VDDH, and reads "
-        f"{figure_only(swing)} at worst (schematic with cells A and B extracted). In the model record random.csv, "
+        f"{figure_only(swing)} at worst (every block extracted). In the model record random.csv, "
         "out is checked 6 ns after every input edge while the macro is awake:",
         "",
     ]
@@ -712,7 +712,7 @@ def document(ctx):
         "The plot is the model record energy.csv: VDDH energy per input cycle with the 1 pF load "
         "(C VDDH squared, 25 pJ at 5 V), the buffer, the recharge pulses of an idle input and leakage. At low "
         "rates the recharge pulses and leakage dominate. The sign-off row energy_cells covers cells A and B "
-        f"alone on vddhc at 25 MHz and reads {figure_sentence(energy)}, schematic with cells A and B extracted. "
+        f"alone on vddhc at 25 MHz and reads {figure_sentence(energy)}, every block extracted. "
         f"Over 10 us of idle the sign-off run reads an average VDDH current of "
         f"{figure_sentence(find(results, top, 'idle_vddh_current'))} and an average VDDL current of "
         f"{figure_sentence(find(results, top, 'idle_vddl_current'))}.",
@@ -748,7 +748,7 @@ def document(ctx):
         "pulse and the first idle pulse. A pulse that arrives while pd is high leaves the clamp set, because the "
         "clamp's reset stack is gated by pdn. The table gives the model records of every corner beside the "
         "sign-off row wake, which the powerdown bench measures from pd falling to out crossing 90 % of VDDH with "
-        "in high (schematic with cells A and B extracted). That bench releases pd 10 ns after a clock edge, close "
+        "in high (every block extracted). That bench releases pd 10 ns after a clock edge, close "
         f"to the longest wait of the synchroniser, where the model record releases it {ctx['release_ns']:g} ns "
         "after one.",
         "",
@@ -775,7 +775,7 @@ def document(ctx):
         "The front end passes a new input level to cell A only once cell B has followed the last one, so an input "
         "pulse shorter than this handshake time is stretched to about its length rather than splitting the cells. "
         "The table gives the model's min_pulse_ns, measured from the C-element's output to cell B's done signal "
-        f"in the front-end block run of {ctx['model_run']} at VDDL 1.5 V (schematic front end, cells A and B extracted), "
+        f"in the front-end block run of {ctx['model_run']} at VDDL 1.5 V (every block extracted), "
         f"in `{ctx['figures_run']}`. The sign-off macro bench sends pulses of 0.2 to 12 ns and checks only the "
         "level that a pulse shorter than 5 ns leaves behind.",
         "",

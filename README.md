@@ -19,73 +19,89 @@ wooshift is a hard-macro level shifter for an SKY130 industrial gate-driver chip
 
 The front end gates the input with pd and with the clamp state, and passes a new input level on to cell A only once cell B has followed the last one, so an input pulse shorter than the minimum pulse width is stretched rather than splitting the cells. In idle, cell A's high node floats and is topped up by 100 ns recharge pulses from the activity monitor, a small digital block on VDDL (`logic/wooshift_monitor.sv`). PD also drives the clamp's set device through its own fast-rising copy of pd, so out is forced low within 6 ns even when PD arrives while the cells are still switching.
 
-Cells A and B are drawn by short Magic scripts from the kit's device generators (`layout/`), with the two halves of each cell mirrored. Every bench simulates them from their extracted layouts (capacitance only), and the other blocks from their schematic netlists with estimated wire loads.
+Every block is drawn by a short Magic script from the kit's device generators (`layout/`), with the halves of cells A and B, of the r shifter, of the clamp latch and of the C-element mirrored. Every bench simulates all six blocks from their extracted layouts (capacitance only). Only the wires between blocks are still estimated loads in the top netlist (`cells/wooshift.spice`).
 
-| Cell A | Cell B |
-|---|---|
-| ![cell A](doc/layout_cell_a.png) | ![cell B](doc/layout_cell_b.png) |
+| Cell A | Cell B | Front end |
+|---|---|---|
+| ![cell A](doc/layout_cell_a.png) | ![cell B](doc/layout_cell_b.png) | ![front end](doc/layout_delay.png) |
+| **Buffer** | **Recharge block** | **Clamp** |
+| ![buffer](doc/layout_buffer.png) | ![recharge block](doc/layout_recharge.png) | ![clamp](doc/layout_clamp.png) |
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 07c31f8 (the earlier runs of 73de88e and d7b5ed5, with the same circuits, gave the same analog figures), which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). Cells A and B are extracted and the other blocks are schematic in every row. Worst is the worst corner or sample.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 2de499f, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row. Worst is the worst corner or sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Delay, rising, VDDL 1.5 V, 1 pF | 6 ns | 3.16 ns | ss_hot | met |
-| Delay, falling, VDDL 1.5 V, 1 pF | 6 ns | 2.77 ns | ss_hot | met |
+| Delay, rising, VDDL 1.5 V, 1 pF | 6 ns | 4.18 ns | ss_hot | met |
+| Delay, falling, VDDL 1.5 V, 1 pF | 6 ns | 3.65 ns | ss_hot | met |
 | Missed half periods at 25 MHz | 0 | 0 | all | met |
-| Largest voltage across a device, toggle bench | 5.5 V | 5.68 V | ff_hot | open |
-| Energy of cells A and B per cycle, 25 MHz | 6 pJ | 4.32 pJ | tt | met |
+| Largest voltage across a device, toggle bench | 5.5 V | 5.586 V | ff_hot | open |
+| Energy of cells A and B per cycle, 25 MHz | 6 pJ | 4.51 pJ | tt | met |
 | Failed transitions, 200 mismatch samples | 0 | 0 | ss_cold | met |
-| Worst delay, 200 mismatch samples | 10 ns | 2.96 ns | ss_cold | met |
-| out while PD is asserted, also 0.5 to 4 ns after an input edge | 0.5 V | 0.21 mV | ss_hot | met |
-| out while VDDL ramps from 0 V | 0.5 V | 74 nV | ff_hot | met |
-| PD released to out following in | 500 ns | 321 ns | ss_hot | met |
-| out while VDDH ramps from 0 V, VDDL absent or PD asserted | 0.5 V | 19 mV | ss_cold | met |
-| out while VDDH ramps from 0 V, VDDL present, in low (own row) | 0.5 V | 20 mV | ss_cold | met |
-| VDDH at 4.5 V to out following in high, same ramps (own row) | 500 ns | 138 ns | ff_hot | met |
-| Droop of the floating node over 10 us idle | 0.25 V | 51 mV | ff_hot | met |
-| Average VDDH current in idle | 2 uA | 0.55 uA | ff_hot | met |
-| Average VDDL current in idle (reported) | | 1.71 uA | ff_hot | reported |
+| Worst delay, 200 mismatch samples | 10 ns | 4.05 ns | ss_cold | met |
+| out while PD is asserted, also 0.5 to 4 ns after an input edge | 0.5 V | 14 mV | ss_hot | met |
+| out while VDDL ramps from 0 V | 0.5 V | 1.2 uV | ff_hot | met |
+| PD released to out following in | 500 ns | 327 ns | ss_hot | met |
+| out while VDDH ramps from 0 V, VDDL absent or PD asserted | 0.5 V | 20 mV | ss_cold | met |
+| Droop of the high latch nodes over 10 us idle, from 50 ns after the input edge | 0.25 V | 0.236 V | ff_hot | met |
+| Average VDDH current in idle | 2 uA | 0.85 uA | ff_hot | met |
+| Average VDDL current in idle (reported) | | 1.78 uA | ff_hot | reported |
 | Macro errors with the monitor, every corner | 0 | 0 | all | met |
-| Model delay against the transistors, VDDL 1.5 V (model) | 15 % | 0.74 % | ss_hot | met |
+| Model delay against the transistors, VDDL 1.5 V (model) | 15 % | 1.37 % | ss_cold | met |
 | Monitor testbench around the model (RTL) | 0 | 0 | | met |
 | Monitor outputs unknown after reset (RTL, Icarus) | 0 | 0 | | met |
 | Routing violations, monitor through OpenROAD | 0 | 0 | | met |
 | Setup slack, slow Liberty, 5% derate | 0 ns | 17.99 ns | ss 100 C 1.40 V | met |
 | Hold slack, fast Liberty, 5% derate | 0 ns | 0.173 ns | ff -40 C 1.95 V | met |
-| Delay at typical (stretch) | 3 ns | 1.96 ns | tt | met |
-| Macro errors at VDDL 1.2 V (stretch) | 0 | 68 | tt | missed |
+| Delay at typical, rising (stretch) | 3 ns | 2.60 ns | tt | met |
+| Macro errors at VDDL 1.2 V (stretch) | 0 | 91 | tt | missed |
+
+The project's own rows in the same configuration:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| out while VDDH ramps from 0 V, VDDL present, in low | 0.5 V | 22 mV | ss_cold | met |
+| VDDH at 4.5 V to out following in high, same ramps | 500 ns | 137 ns | ff_hot | met |
+| Cell A's high node below VDDH, 100 ns after each lone input edge | 0.1 V | 0.144 V | ff_hot | open |
+| Largest voltage across a device, delay, energy, idle and macro benches | 5.5 V | 5.587 V | ff_hot | open |
+| Largest voltage across a device, power-down bench | 5.5 V | 5.644 V | ff_hot | open |
+| Largest voltage across a device, start-up bench | 5.5 V | 5.501 V | ff_hot | open |
+| Largest voltage across a device, VDDH ramp bench | 5.5 V | 5.565 V | ff_hot | open |
+
+Every open row is listed in `signoff/pending` with its cause, and CI prints the list. At ff_hot VDDH is 5.5 V, so any node outside the rails counts against the device limit. The delay, energy, idle and macro benches miss it only by the overshoot that the toggle bench shows, on cell B's kick inverters. The power-down, start-up and VDDH ramp benches miss it on the clamp's sense node, which its pull-up stack pushes up to 0.144 V past VDDH while VDDL ramps up, on the schematic clamp too. A loss of VDDL no longer overstresses any gate (`doc/failures/vddl-collapse.md`). Cell A's high node settled 0.18 to 0.57 V below VDDH before this release. It now sits 28 to 45 mV below at three corners, but 0.144 V below at ff_hot, a step that came with the drawn front end and is not yet analysed.
 
 The four planted faults are caught in the same run. Each is a patch in `tests/faults/` whose first lines say what it breaks.
 
 | Fault | Caught by |
 |---|---|
 | cell A's ob and obb exchanged in its port order, schematic and layout alike | swing_25mhz, 20 missed half periods at ss_cold |
-| the buffer's output pfet entered 2.4 um wide in place of 24 um | delay_rise, 7.10 ns at ss_hot |
+| the buffer's output pfet drawn with 0.42 um fingers and entered 2.52 um wide in place of 24 um, both views | delay_rise, 7.89 ns at ss_hot |
 | the monitor's idle counter one bit wider | logic_bench, 597 failures |
 | cell A's switch gate straps moved in the layout | LVS of wooshift_cell_a |
 
-The drawn cells have their own configurations, `signoff/wooshift_cell_a.toml` and `signoff/wooshift_cell_b.toml`, both signed off (SIGNOFF PASS) in the same CI run.
+Each drawn block has its own configuration of kind analog, `signoff/wooshift_<block>.toml`, with one row on that block alone, and all of them ran in the same CI run.
 
-| Cell | DRC | LVS | Area | Flip delay, worst corner (own row, at most 2 ns) |
-|---|---|---|---|---|
-| wooshift_cell_a | 0 errors | match | 404.7 um2 | 1.42 ns at ss_hot |
-| wooshift_cell_b | 0 errors | match | 241.4 um2 | 1.06 ns at ss_hot |
+| Block | DRC | LVS | Area | Own row, worst corner | Verdict |
+|---|---|---|---|---|---|
+| wooshift_cell_a | 0 errors | match | 460.2 um2 | flip, 1.46 ns at ss_hot (at most 2 ns) | PASS |
+| wooshift_cell_b | 0 errors | match | 241.4 um2 | flip, 1.06 ns at ss_hot (at most 2 ns) | PASS |
+| wooshift_delay (front end) | 0 errors | match | 575.3 um2 | in to a or an, 1.31 ns at ss_cold (at most 1.5 ns) | PASS |
+| wooshift_buffer | 0 errors | match | 169.5 um2 | oa to out into 1 pF, 1.30 ns at ss_hot (at most 1.5 ns) | PASS |
+| wooshift_recharge | 0 errors | match | 231.3 um2 | restore a 0.3 V droop, 16.9 ns at ss_hot (at most 50 ns) | PASS |
+| wooshift_clamp | 0 errors | match | 341.7 um2 | pd to clamp_n, 2.02 ns at ss_hot (at most 2 ns) | OPEN |
 
-The extracted cells are slower than their schematics. At commit 73de88e the delay bench at ss_cold and VDDL 1.5 V reads 2.83 ns rising on the extracted cells and 2.24 ns on the schematics (`signoff sim signoff/wooshift.toml delay --corner ss_cold`, then the same with `--schematic`), because each of oa and oab carries about 8.5 fF of wiring in `build/extracted/wooshift_cell_a.spice` from `signoff extract`. The extraction also gives oa and oab 6.97 um2 of drain area where the schematic has 4.27 um2. The difference is close to the area of the 4.8 um charge dummy's second side, which is shorted to the same node, and we have not looked into it further.
-
-The device limit is still missed after three recorded attempts (`doc/failures/`), and the other benches, which no row judges for it, read up to 6.06 V at ff_hot when VDDL collapses. `signoff/pending` lists this with every other open item, and CI prints it. Input pulses shorter than the minimum pulse width (the model's min_pulse_ns, 4.1 ns at ff_hot to 6.8 ns at ss_cold) are stretched to about that length, and the macro bench checks only that the output ends at the right level after them.
+The drawn blocks are slower than their schematics because of their wiring, and cells A and B still give every device a ring of its own. With every block extracted, the macro's rising delay at ss_hot went from 3.16 to 4.18 ns. The front end carries 125 fF of wiring, and its own row reads 1.31 ns at ss_cold where its schematic reads 0.70 ns (`signoff sim signoff/wooshift_delay.toml front_end --corner ss_cold --schematic`, run while it was drawn). `doc/drawn_capacitance.md` breaks down what the drawing adds to cells A and B. Input pulses shorter than the minimum pulse width are stretched to about that length, and the macro bench checks only that the output ends at the right level after those under 5 ns.
 
 ## Model, monitor and datasheet
 
-`model/wooshift_model.sv` is a real-number SystemVerilog model of the macro. Its edge delays are the sums of the delays of the front end, cell A and the buffer, each scaled with its own supply (1/(VDDL - Vt) for the VDDL-driven stages, a power of VDDH for swing and buffer drive) and with the load. It also covers the minimum pulse width, power-down through the clamp, the VDDL sense, the wake pulse, the VDDH energy of each edge and recharge pulse with leakage, and the droop of cell A's floating node, so a missing recharge pulse shows as out falling after the droop time. Its figures come from block runs (`model/blocks/`), which simulate the front end, cells A and B (extracted), the buffer and the clamp, each with its next stage as load, at the corner being judged. The `model` bench (`python3 -m measure.blockruns`) runs them at every corner, runs the model in Icarus, and compares its delays with the whole macro's from the same run (row model_delay). `make model` runs that bench and the model's long records (`make model-records`), whose results are in `doc/model_records.md`.
+`model/wooshift_model.sv` is a real-number SystemVerilog model of the macro. Its edge delays are the sums of the delays of the front end, cell A and the buffer, each scaled with its own supply (1/(VDDL - Vt) for the VDDL-driven stages, a power of VDDH for swing and buffer drive) and with the load. It also covers the minimum pulse width, power-down through the clamp, the VDDL sense, the wake pulse, the VDDH energy of each edge and recharge pulse with leakage, and the droop of cell A's floating node, so a missing recharge pulse shows as out falling after the droop time. Its figures come from block runs (`model/blocks/`), which simulate the front end, cells A and B, the buffer and the clamp, all extracted, each with its next stage as load, at the corner being judged. The `model` bench (`python3 -m measure.blockruns`) runs them at every corner, runs the model in Icarus, and compares its delays with the whole macro's from the same run (row model_delay). `make model` runs that bench and the model's long records (`make model-records`), whose results are in `doc/model_records.md`.
 
 The activity monitor has a self-checking testbench around the model (`make logic`, row logic_bench) and a reset test in Icarus (`make logic-reset`, row logic_reset). `make flow` takes it through the stock OpenROAD flow on sky130hd (`flow/`), with slow (ss, 100 C, 1.40 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate (rows flow_route, flow_setup, flow_hold).
 
 `make datasheet` writes `doc/datasheet.md` and its plots from the last sign-off run and the model records.
 
-`make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives outside the CI corners, and records every result in `doc/crossings.md`. It is not part of CI. Its last run met every row at every crossing except the device limit on the toggle bench, which is missed at all eight crossings with VDDH at 5.5 V.
+`make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives outside the CI corners, and records every result in `doc/crossings.md`. It is not part of CI, and it was not rerun on the blocks drawn in this release. Its last run, with cells A and B alone drawn, met every row at every crossing except the device limit on the toggle bench, which is missed at all eight crossings with VDDH at 5.5 V.
 
 ## Set-up
 
@@ -96,13 +112,13 @@ make sim-typ        # the whole macro with its monitor at typical, 1.8 V and 5.0
 make test           # the measurement, crossing record and monitor tests
 ```
 
-`make sim-typ` builds the monitor and draws cells A and B first. The other targets are:
+`make sim-typ` builds the monitor and draws every block first. It prints only the rows set at its own VDDL (1.8 V or 1.2 V). The other targets are:
 
 | Target | Runs |
 |---|---|
 | `make corners` | every row at every corner (`signoff run`) |
 | `make mc SEEDS=200` | the mismatch bench over fixed seeds at ss_cold |
-| `make layout`, `make layout-png` | cells A and B into `build/layout/`, and the two pictures above |
+| `make layout`, `make layout-png` | every block into `build/layout/`, and the six pictures above |
 | `make crossings` | the crossings, recorded in `doc/crossings.md` |
 | `make model`, `make model-records` | the model's block runs at every corner, then its long records in `doc/model_records.md` |
 | `make logic`, `make logic-reset` | the monitor's testbench around the model and its reset test, in Icarus |
@@ -117,7 +133,7 @@ make test           # the measurement, crossing record and monitor tests
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Verilator 5 and g++ | the monitor's d_cosim library (`make monitor`) |
 | the sky130A PDK under `$PDK_ROOT` | device models, device generators and the kit buffer on rch |
-| Magic 8.3 and Netgen 1.5 | drawing and extracting cells A and B, LVS |
+| Magic 8.3 and Netgen 1.5 | drawing and extracting every block, LVS |
 | KLayout 0.30 with its Python module (`$PYTHON_EXE`) | DRC in sign-off, and the layout pictures |
 | Icarus Verilog 13 | the model, the monitor's testbench and reset test |
 | Yosys, OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME` | the monitor's flow (`make flow`) |
@@ -125,46 +141,47 @@ make test           # the measurement, crossing record and monitor tests
 | matplotlib | the datasheet's plots only, installed by `make datasheet` when missing |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/wooshift.toml` judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. That is the state of the macro now, with the device limit open.
+`signoff run signoff/wooshift.toml` judges every row of the specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. That is the state of the macro now, with the device limit and the rows above open.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and the top `wooshift` with the estimated wire loads |
-| `layout/` | the Magic scripts that draw cells A and B, their shared helpers, and the picture script |
+| `layout/` | one Magic script for each block, the shared helpers and row placement of cells A and B, and the picture script |
 | `crossings/` | the configuration, make target and record script of the crossings |
-| `benches/` | the ngspice decks, one for each bench of the specification, and the clamp's block decks in `benches/clamp/` |
+| `benches/` | the ngspice decks, one for each bench of the specification and one for each drawn block, and the clamp's block decks in `benches/clamp/` |
 | `model/` | the real-number model, its testbenches, its block decks and the typical figures that the logic bench uses |
 | `flow/` | the monitor's OpenROAD flow: configuration, constraints, hooks and the script that reads its figures |
 | `measure/` | the post-processing that turns each bench's waveforms into its figures, the model's block runs and records |
 | `logic/` | the activity monitor, its d_cosim wrapper and build, its testbench and reset test |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the tests of `make test`, their made-up inputs in `tests/cases/`, the planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its generator, the design review, the clamp note, the crossings and model records, the layout pictures and the design failures met so far |
+| `doc/` | the datasheet and its generator, the design review, the clamp note, the breakdown of the drawn capacitance, the crossings and model records, the layout pictures and the design failures met so far |
 
 ## CI
 
-`.ci/run` installs what it needs, builds the monitor, draws cells A and B, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It ends with SIGNOFF OPEN for `wooshift` and SIGNOFF PASS for `wooshift_cell_a` and `wooshift_cell_b`.
+`.ci/run` installs what it needs, builds the monitor, draws every block, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It ends with SIGNOFF OPEN for `wooshift` and `wooshift_clamp`, and SIGNOFF PASS for the five other blocks.
 
-On 8 cores, the run of commit 07c31f8 on a clean clone with an empty HOME took 7 minutes 13 seconds of wall time and 43.3 CPU minutes (user and system, from `time`). The time of each bench below is the sum of its runs, each on one thread except the flow, taken from the start and end times of the files in its run folders.
+On 8 cores, the run of commit 2de499f on a clean clone with an empty HOME took 25 minutes 37 seconds of wall time and 155.9 CPU minutes (user and system, from `time`), against the aim of 100 CPU minutes, which is listed in `signoff/pending`. One scratch simulation of the macro ran beside it for its first few minutes. The time of each bench below is the sum of its runs, each on one thread except the flow, taken from the start and end times of the files in its run folders.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| mismatch | 200 | 14.1 |
-| macro | 5 | 8.6 |
-| vddh_ramp | 4 | 6.9 |
-| powerdown | 4 | 3.7 |
-| model (block runs, model and macro delay) | 4 | 2.4 |
-| toggle | 4 | 1.6 |
-| toggle under the planted cell fault | 4 | 1.5 |
-| idle | 1 | 1.0 |
-| flow (wall time, on two cores) | 1 | 0.9 |
-| startup | 4 | 0.8 |
-| delay | 5 | 0.5 |
-| delay under the planted buffer fault | 4 | 0.4 |
-| energy, cell_a, cell_b | 9 | 0.2 |
+| mismatch | 200 | 36.9 |
+| macro | 5 | 31.9 |
+| vddh_ramp | 4 | 31.2 |
+| idle | 4 | 13.7 |
+| powerdown | 4 | 11.4 |
+| toggle | 4 | 8.1 |
+| model (block runs, model and macro delay, wall time of each corner) | 4 | 6.5 |
+| toggle under the planted cell fault | 4 | 5.3 |
+| delay | 8 | 3.8 |
+| flow (wall time, on two cores) | 1 | 3.0 |
+| energy | 4 | 1.9 |
+| startup | 4 | 1.8 |
+| delay under the planted buffer fault | 4 | 1.0 |
+| the six block benches | 24 | 0.9 |
 | logic and logic_reset, with the planted monitor fault | 3 | less than 0.1 |
-| all benches | | 42.5 |
+| all benches | | 157 |
 
-The rest of the run (apt, the monitor build, the layout, the tests, DRC, LVS and extraction) took less than a minute of CPU time.
+With every block extracted, each macro-level run takes two to three times as long as it did with cells A and B alone extracted, and the idle bench now runs at every corner for its device row.

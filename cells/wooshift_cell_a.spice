@@ -25,7 +25,7 @@ Xdm_oab oab an oab vss sky130_fd_pr__nfet_g5v0d10v5 w=4.8 l=0.5 ad=1.392 as=1.39
 
 * SWITCH KICK CANCELLATION
 * The dummy channel forms just after the switch opens and takes back its injected charge.
-* 0.42 um leaves oa 30 to 40 mV below VDDH, extracted, once nothing else draws on it.
+* 0.42 um left oa 30 to 40 mV below VDDH on the extracted cell, with 2 um t_d limiters in the front end.
 Xiob_p obi ob vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xiob_n obi ob vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xiobb_p obbi obb vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

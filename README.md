@@ -69,7 +69,7 @@ The project's own rows in the same configuration:
 | Largest voltage across a device, start-up bench | 5.5 V | 5.501 V | ff_hot | open |
 | Largest voltage across a device, VDDH ramp bench | 5.5 V | 5.565 V | ff_hot | open |
 
-Every open row is listed in `signoff/pending` with its cause, and CI prints the list. At ff_hot VDDH is 5.5 V, so any node outside the rails counts against the device limit. The delay, energy, idle and macro benches miss it only by the overshoot that the toggle bench shows, on cell B's kick inverters. The power-down, start-up and VDDH ramp benches miss it on the clamp's sense node, which its pull-up stack pushes up to 0.144 V past VDDH while VDDL ramps up, on the schematic clamp too. A loss of VDDL no longer overstresses any gate (`doc/failures/vddl-collapse.md`). Cell A's high node settled 0.18 to 0.57 V below VDDH before this release. It now sits 28 to 45 mV below at three corners, but 0.144 V below at ff_hot, a step that came with the drawn front end and is not yet analysed.
+Every open row is listed in `signoff/pending` with its cause, and CI prints the list. At ff_hot VDDH is 5.5 V, so any node outside the rails counts against the device limit. The delay, energy, idle and macro benches miss it only by the overshoot that the toggle bench shows, on cell B's kick inverters. The power-down, start-up and VDDH ramp benches miss it on the clamp's sense node, which its pull-up stack pushes up to 0.144 V past VDDH while VDDL ramps up, on the schematic clamp too. A loss of VDDL no longer overstresses any gate (`doc/failures/vddl-collapse.md`). Cell A's high node settled 0.18 to 0.57 V below VDDH before this release. It now sits 28 to 45 mV below at three corners, but 0.144 V below at ff_hot, where oa is still rising when cell B opens its switch. The shorter t_d of the 1.2 V attempt and the drawn front end both cut that margin.
 
 The four planted faults are caught in the same run. Each is a patch in `tests/faults/` whose first lines say what it breaks.
 

@@ -12,3 +12,5 @@ A scratch run with only the select devices moved to the node end left oa 0.27 V 
 The stacks now hang from vddh through the clamp device alone, so they stay at VDDH between pulses. Each is cut off at the node end by its own pulse switch (gate rhn) in series with the select device. The end of each pulse then put the pulse switch's channel charge on the node, 60 mV above VDDH at tt, so each pulse switch output carries a dummy of the same size driven by rh, which falls just before rhn rises.
 
 Cell A's kick dummies went from 0.6 to 0.42 um, because the drawn cell also couples its dummy gates onto the output nodes (see obi-coupling.md). The toggle bench now reads oa 32 mV below VDDH at ff_hot, 33 mV at tt and 38 mV at ss_cold, 100 ns after the 800 ns edge (`signoff sim signoff/wooshift.toml toggle --corner C` on cells A, B and the buffer extracted, the recharge block as schematic). The end of a recharge pulse leaves the node 1 to 6 mV above VDDH on the same runs (7 to 13 mV on the schematic).
+
+With every block drawn and the t_d limiters at 1 um, ff_hot reads 0.144 V again, for another reason. oa is still rising when cell B opens the switch (ob passes 3.8 V 2.7 ns after a, with oa at 5.31 V), and oa stops at 5.36 V with no drop after (toggle deck at ff_hot, signoff sim of cb80f7b). This is listed as pending.

@@ -23,7 +23,8 @@ check-args:
 
 # MAIN JOB
 # signoff sim prints every row of the bench. Only the rows set at the VDDL of this run are kept,
-# so a 1.8 V run does not report the 1.2 V stretch row.
+# so a 1.8 V run does not report the 1.2 V stretch row. At a VDDL with no rows of its own, the
+# macro's edge delays are printed with the rows that judge that supply elsewhere.
 SIM_TYP_ROWS_1.8 := function_typ function device_voltage_macro
 SIM_TYP_ROWS_1.2 := function_1v2
 SIM_TYP_ROWS := $(SIM_TYP_ROWS_$(VDDL))
@@ -32,6 +33,7 @@ sim-typ: check-args python-packages monitor layout
 	bash -o pipefail -c "signoff sim $(CONFIG) macro --corner tt --at vdd=$(VDDL) \
 	  | awk -v keep='$(SIM_TYP_ROWS)' 'BEGIN { split(keep, names, \" \"); for (i in names) wanted[names[i]] = 1 } \
 	    /^row / { name = \$$2; sub(/,\$$/, \"\", name); if (!(name in wanted)) next } { print }'"
+	$(if $(strip $(SIM_TYP_ROWS)),,@python3 -m measure.supply $(CONFIG) $(VDDL))
 
 corners: python-packages monitor layout
 	signoff run $(CONFIG)

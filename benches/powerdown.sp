@@ -7,10 +7,11 @@ wooshift power-down, wake and VDDL ramps, 1 pF load
 .param t_pd_settle=6n
 .param t_wake_limit=500n
 
-* Each window runs from the point where VDDL leaves 0 V until the power-on reset is
-* released. Out follows in until the sense sets the clamp after a collapse, so the
-* collapse itself is left out. The first window runs on to the release of pd, since
-* the measure leaves that whole pd interval to the ramp figure.
+* Each ramp window runs from the point where VDDL leaves 0 V until the power-on reset
+* is released. The first one runs on to the release of pd, since the measure leaves
+* that whole pd interval to the ramp figure. Before each window, the measure judges out
+* from the clamp's set after the loss of VDDL, and every release of pd with in low or
+* high gets t_wake_limit to be followed.
 .param ramp_start_1=200n ramp_stop_1=3560n
 .param ramp_start_2=14600n ramp_stop_2=17100n
 .param ramp_start_3=22100n ramp_stop_3=24600n

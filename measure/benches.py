@@ -180,6 +180,80 @@ def windows(run, prefix):
     return found
 
 
+def last_settling(run, name, threshold, direction, start, stop):
+    """Moment in [start, stop] after which the signal stays on the far side of the threshold from the
+    given crossing direction (RISE: above), or None if it is not there at stop."""
+    at_stop = run.at(name, stop)
+    if (at_stop < threshold) if direction == RISE else (at_stop > threshold):
+        return None
+    times, directions = run.edges(name, threshold)
+    entries = times[(directions == direction) & (times > start) & (times <= stop)]
+    return float(entries[-1]) if entries.size else start
+
+
+def wakes(run, level):
+    """Time from each release of pd, with VDDL up, until out has followed in for good, up to the next
+    edge of in or pd or the next loss of VDDL."""
+    limit = run.positive("t_wake_limit")
+    pd_times, pd_directions = run.edges("pd", level)
+    in_times, _ = run.edges("in", level)
+    supply_times, supply_directions = run.edges("vddl", 0.9 * run.vdd)
+    losses = supply_times[supply_directions == FALL]
+
+    found = []
+    for release in pd_times[pd_directions == FALL]:
+        if run.at("vddl", release) < 0.9 * run.vdd:
+            continue
+        later = [moment for moment in np.concatenate((pd_times, in_times, losses)) if moment > release]
+        stop = min(later, default=run.end)
+        high = run.at("in", release) > level
+        threshold, direction = (0.9 * run.vddh, RISE) if high else (0.1 * run.vddh, FALL)
+        settled = last_settling(run, "out", threshold, direction, release, stop)
+        if settled is None:
+            if stop - release <= limit:
+                raise MeasureError(f"the release at {ns(release):.6g} ns leaves out only "
+                                   f"{ns(stop - release):.6g} ns to follow in, less than t_wake_limit")
+            run.note(f"out does not follow in {'high' if high else 'low'} after the release at {ns(release):.6g} ns")
+            settled = run.end
+        run.note(f"release at {ns(release):.6g} ns with in {'high' if high else 'low'}, "
+                 f"out follows {ns(settled - release):.6g} ns later")
+        found.append(settled - release)
+    if not found:
+        raise MeasureError("no fall of pd with vddl up, wake_ns cannot be measured")
+    return max(found)
+
+
+def collapses(run):
+    """For each loss of VDDL, the highest out from the clamp's set until VDDL returns, and the time from the
+    start of the fall to out below 0.5 V where out was high."""
+    supply_times, supply_directions = run.edges("vddl", 0.99 * run.vdd)
+    starts = supply_times[supply_directions == FALL]
+    if not starts.size:
+        raise MeasureError("vddl never falls, out_collapse_max_v cannot be measured")
+
+    held, falls = [], []
+    for start in starts:
+        back = run.find_edge("vddl", 0.1 * run.vdd, RISE, start)
+        stop = run.end if back is None else back
+        clamped = run.find_edge("xdut.clamp", run.vddh / 2, RISE, start, stop=stop)
+        if clamped is None:
+            clamped = run.edge("vddl", 0.1 * run.vdd, FALL, start, stop=stop)
+            run.note(f"the clamp does not set after the fall of vddl at {ns(start):.6g} ns, out judged from vddl at 10 %")
+        held.append(run.maximum("out", clamped, stop))
+        run.note(f"vddl falls at {ns(start):.6g} ns, clamp set {ns(clamped - start):.6g} ns later, "
+                 f"vddl back at {ns(stop):.6g} ns")
+
+        if run.at("out", start) >= 0.9 * run.vddh:
+            low = run.find_edge("out", 0.5, FALL, start, stop=stop)
+            if low is None:
+                run.note(f"out stays above 0.5 V through the loss of vddl at {ns(start):.6g} ns")
+                low = stop
+            falls.append(low - start)
+    if not falls:
+        raise MeasureError("out is never high when vddl falls, collapse_out_low_ns cannot be measured")
+    return max(held), max(falls)
+
+
 def powerdown(run):
     level = run.vdd / 2
     settle = run.param("t_pd_settle")
@@ -203,25 +277,12 @@ def powerdown(run):
     if not held:
         raise MeasureError("no pd-high interval with vddl up, out_pd_max_v cannot be measured")
 
+    # VDDL RAMPS AND LOSSES
     ramp_max = max(run.maximum("out", start, stop) for start, stop in ramps)
+    collapse_max, collapse_fall = collapses(run)
 
-    # WAKE
-    wakes = []
-    for release in times[directions == FALL]:
-        if run.at("in", release) <= level:
-            continue
-        woken = run.find_edge("out", 0.9 * run.vddh, RISE, release, inclusive=False)
-        if woken is None:
-            run.note(f"out never rises after the release at {ns(release):.6g} ns")
-            woken = run.end
-        wakes.append(woken - release)
-    if not wakes:
-        raise MeasureError("no fall of pd with in high, wake_ns cannot be measured")
-    wake_limit = run.optional_param("t_wake_limit")
-    if wake_limit is not None:
-        run.note(f"{len(wakes)} releases, wake limit {ns(wake_limit):.6g} ns")
-
-    return [("out_pd_max_v", max(held)), ("out_ramp_max_v", ramp_max), ("wake_ns", ns(max(wakes)))]
+    return [("out_pd_max_v", max(held)), ("out_ramp_max_v", ramp_max), ("wake_ns", ns(wakes(run, level))),
+            ("out_collapse_max_v", collapse_max), ("collapse_out_low_ns", ns(collapse_fall))]
 
 
 def vddh_ramp(run):
@@ -299,6 +360,22 @@ def macro(run):
     if not samples:
         raise MeasureError(f"no samples after {ns(start):.6g} ns, the macro bench checks nothing")
 
+    # EDGE DELAYS
+    # Every edge of in that is sampled alone, pd low, and not while waking
+    delays = {RISE: [], FALL: []}
+    for k, (moment, name, direction) in enumerate(events):
+        if name != "in" or waking(moment) or short_pulse_end(moment) or run.at("pd", moment) >= level:
+            continue
+        following = events[k + 1][0] if k + 1 < len(events) else run.end
+        effect = run.find_edge("out", run.vddh / 2, direction, moment, inclusive=False, stop=following)
+        if effect is None:
+            run.note(f"out does not follow the {SENSE[direction]} edge of in at {ns(moment):.6g} ns before the next event")
+        else:
+            delays[direction].append(effect - moment)
+    for direction in (RISE, FALL):
+        if not delays[direction]:
+            raise MeasureError(f"no {SENSE[direction]} edge of in that out follows, tpd cannot be measured")
+
     errors = 0
     for moment in samples:
         expected = run.at("in", moment) >= level and run.at("pd", moment) < level
@@ -307,7 +384,8 @@ def macro(run):
             errors += 1
             if errors <= NOTE_LIMIT:
                 run.note(f"error at {ns(moment):.6g} ns, expected {int(expected)}, out {out:.4g} V")
-    return [("errors", errors), ("samples", len(samples))]
+    return [("errors", errors), ("samples", len(samples)),
+            ("tpd_rise_max_ns", ns(max(delays[RISE]))), ("tpd_fall_max_ns", ns(max(delays[FALL])))]
 
 
 BENCHES = {

@@ -5,7 +5,7 @@ import sys
 
 from . import MeasureError
 from .benches import BENCHES
-from .devices import device_voltage
+from .devices import FIGURES, device_voltages
 from .run import Run
 
 
@@ -20,9 +20,11 @@ def measure(folder, bench, instance="xdut", device_check=True):
     run = Run(folder, bench)
     figures = BENCHES[bench](run)
     if device_check:
-        value, note = device_voltage(run, instance)
-        run.note(note)
-        figures.append(("device_v_max", value))
+        voltages = device_voltages(run, instance)
+        for figure in FIGURES:
+            value, note = voltages[figure]
+            run.note(note)
+            figures.append((figure, value))
     for name, value in figures:
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not a finite number")
@@ -39,7 +41,7 @@ def main(argv=None, environ=None, stdout=None, stderr=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--instance", default="xdut", help="top-level instance checked for device voltage")
     parser.add_argument("--no-device-voltage", action="store_true",
-                        help="print no device_v_max, for decks that save only the nodes of their own figures")
+                        help="print no device voltages, for decks that save only the nodes of their own figures")
     parser.add_argument("--drop-raw", action="store_true",
                         help="delete BENCH.raw once measured (kept if MEASURE_KEEP_RAW is set)")
     args = parser.parse_args(argv)

@@ -26,7 +26,8 @@ DECK = """* wooshift {bench} testbench
 .subckt wooshift in pd rch out vddl vddh vddhc vss
 xcella in a vddhc vss wooshift_cell_a w = 2
 + l=0.5
-m1 out a vss vss nlevel1 w=1u l=1u $ output stage
+xinv a in vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15
+m1 out a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1u l=1u $ output stage
 c1 out vss 1f ; extracted
 rbig hv vss 1meg
 .ends
@@ -92,7 +93,7 @@ def write_raw(path, time, vectors, binary=True, flags="real"):
 def make_case(folder, bench, time, vectors, params="", binary=True, deck=DECK, cells=CELLS, instance="xdut"):
     """A run folder with the default device nets held quiet unless overridden."""
     folder.mkdir(parents=True, exist_ok=True)
-    quiet = {"in": 0.0, "out": 0.0, "vddhc": 5.0, "xdut.a": 0.0, "xdut.xcella.n1": 0.0}
+    quiet = {"in": 0.0, "out": 0.0, "vddl": 1.8, "vddhc": 5.0, "xdut.a": 0.0, "xdut.xcella.n1": 0.0}
     quiet.update(vectors)
     (folder / "run.sp").write_text(deck.format(bench=bench, params=params, instance=instance))
     (folder / "cells.spice").write_text(cells)
@@ -231,9 +232,10 @@ def test_ngspice_raw_files(tmp_path):
     np.testing.assert_allclose(binary.time, ascii.time, rtol=1e-12)
     assert binary.vector("vh#branch").max() < 0  # the supply delivers current
 
-    result = figures(tmp_path, "startup")
+    result = dict(measure(tmp_path, "startup", device_check=False)[0])
     assert result["out_max_v"] == pytest.approx(5.0, abs=1e-3)
-    assert result["device_v_max"] == pytest.approx(5.0, abs=1e-3)
+    with pytest.raises(MeasureError, match="xdut.m1 is a nlevel1, which has no rating"):
+        figures(tmp_path, "startup")
 
 
 # DEVICE VOLTAGE
@@ -242,38 +244,91 @@ def device_case(tmp_path, **vectors):
     return make_case(tmp_path, "startup", time, {"out": 5.0, **{k: v(time) for k, v in vectors.items()}})
 
 
+def worst_note(notes, label="device"):
+    found = [note for note in notes if note.startswith(f"worst {label} ")]
+    assert len(found) == 1, notes
+    return found[0]
+
+
 def test_device_voltage_worst_output_stage(tmp_path):
     folder = device_case(tmp_path, out=lambda t: bump(t, 30 * NS, 0.6, base=5.0))
     measured, notes = measure(folder, "startup")
     assert dict(measured)["device_v_max"] == pytest.approx(5.6)
-    assert "worst device xdut.m1" in notes[-1] and "30 ns" in notes[-1]
+    assert "worst device xdut.m1" in worst_note(notes) and "30 ns" in worst_note(notes)
 
 
 def test_device_voltage_worst_cell_device(tmp_path):
     folder = device_case(tmp_path, **{"xdut.xcella.n1": lambda t: bump(t, 70 * NS, -1.2)})
     measured, notes = measure(folder, "startup")
     assert dict(measured)["device_v_max"] == pytest.approx(6.2)
-    assert "xdut.xcella.xp" in notes[-1] and "70 ns" in notes[-1]
-    assert "s (vddhc) to g (xdut.xcella.n1)" in notes[-1]
+    note = worst_note(notes)
+    assert "xdut.xcella.xp" in note and "70 ns" in note
+    assert "s (vddhc) to g (xdut.xcella.n1)" in note
+
+
+THIN_CELLS = CELLS + """.subckt wooshift_thin i o vp vn
+xtp o i vp vp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xtn n1 i vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+"""
+THIN_DECK = DECK.replace("xinv a in vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+                         "xinv a in vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15\nxthin pd q vddl vss wooshift_thin")
+
+
+def thin_case(tmp_path, **vectors):
+    time = grid(100 * NS)
+    values = {"out": 5.0, "pd": 0.0, "xdut.q": 1.8, "xdut.xthin.n1": 0.0}
+    values.update({k: v(time) if callable(v) else v for k, v in vectors.items()})
+    return make_case(tmp_path, "startup", time, values, deck=THIN_DECK, cells=THIN_CELLS)
+
+
+def test_thin_devices_are_judged_apart_from_the_5v_devices(tmp_path):
+    # in at -0.4 V puts 2.2 V across the 1.8 V pfet xinv, and 5.4 V from out to in, which share no device
+    folder = thin_case(tmp_path, **{"in": lambda t: bump(t, 40 * NS, -0.4)})
+    measured, notes = measure(folder, "startup")
+    result = dict(measured)
+    assert result["thin_v_max"] == pytest.approx(2.2)
+    assert result["device_v_max"] == pytest.approx(5.0)
+    note = worst_note(notes, "1.8 V device")
+    assert "xdut.xinv (sky130_fd_pr__pfet_01v8)" in note and "40 ns" in note
+    assert "s (vddl) to g (in)" in note
+
+
+@pytest.mark.parametrize("low_in, high_n1, device", [(-0.4, 2.0, "xdut.xinv"), (-0.1, 2.4, "xdut.xthin.xtn")])
+def test_thin_voltage_takes_the_worst_device(tmp_path, low_in, high_n1, device):
+    folder = thin_case(tmp_path, **{"in": lambda t: bump(t, 20 * NS, low_in),
+                                    "xdut.xthin.n1": lambda t: bump(t, 60 * NS, high_n1)})
+    measured, notes = measure(folder, "startup")
+    assert dict(measured)["thin_v_max"] == pytest.approx(max(1.8 - low_in, high_n1))
+    assert f"worst 1.8 V device {device} " in worst_note(notes, "1.8 V device")
+
+
+def test_thin_voltage_needs_every_device_net(tmp_path):
+    folder = thin_case(tmp_path, **{"xdut.xthin.n1": None})
+    with pytest.raises(MeasureError, match="no vector for net 'xdut.xthin.n1' of device xdut.xthin.xtn"):
+        figures(folder, "startup")
+
+
+@pytest.mark.parametrize("where, old, new, message", [
+    ("cells", "sky130_fd_pr__nfet_g5v0d10v5", "nokit_nfet_5v", "xdut.xcella.xn is a nokit_nfet_5v, which has no rating"),
+    ("deck", "xinv a in vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15\n", "",
+     "no device under xdut is rated for thin_v_max"),
+    ("deck", "xcella in a vddhc vss wooshift_cell_a", "xcella in a vddhc wooshift_cell_a",
+     "3 nodes given to subcircuit wooshift_cell_a"),
+    ("cells", "xn o i vn vn sky130", "xn o i vn sky130", "4 terminals, 3 given"),
+])
+def test_device_voltage_bad_netlists_fail(tmp_path, where, old, new, message):
+    texts = {"deck": DECK, "cells": CELLS}
+    assert old in texts[where]
+    texts[where] = texts[where].replace(old, new)
+    folder = make_case(tmp_path, "startup", grid(10 * NS), {}, deck=texts["deck"], cells=texts["cells"])
+    with pytest.raises(MeasureError, match=message):
+        figures(folder, "startup")
 
 
 def test_device_voltage_needs_every_device_net(tmp_path):
     folder = make_case(tmp_path, "startup", grid(10 * NS), {"xdut.xcella.n1": None})
     with pytest.raises(MeasureError, match="xdut.xcella.n1"):
-        figures(folder, "startup")
-
-
-def test_device_voltage_port_count_mismatch(tmp_path):
-    deck = DECK.replace("xcella in a vddhc vss wooshift_cell_a", "xcella in a vddhc wooshift_cell_a")
-    folder = make_case(tmp_path, "startup", grid(10 * NS), {}, deck=deck)
-    with pytest.raises(MeasureError, match="3 nodes given to subcircuit wooshift_cell_a"):
-        figures(folder, "startup")
-
-
-def test_device_voltage_kit_fet_terminal_count(tmp_path):
-    cells = CELLS.replace("xn o i vn vn sky130", "xn o i vn sky130")
-    folder = make_case(tmp_path, "startup", grid(10 * NS), {}, cells=cells)
-    with pytest.raises(MeasureError, match="4 terminals, 3 given"):
         figures(folder, "startup")
 
 
@@ -476,33 +531,97 @@ def test_mismatch_response_after_next_edge_fails(tmp_path):
 
 
 # POWERDOWN
-def powerdown_case(tmp_path, wakes, bumps, ramp_params=".param ramp_start_1=0 ramp_stop_1=150n"):
-    time = grid(2000 * NS, 0.5 * NS)
-    vddl = np.interp(time, [0, 100 * NS], [0, 1.8])
-    pd = steps(time, 1.8, [(300 * NS, 0), (700 * NS, 1.8), (1000 * NS, 0), (1500 * NS, 1.8), (1900 * NS, 0)])
-    vin = steps(time, 0, [(250 * NS, 1.8), (1450 * NS, 0)])
-    changes = [(300 * NS + wakes[0], 5), (702 * NS, 0)]
+def powerdown_case(tmp_path, wakes, bumps, collapse_bumps=(0.1, 0.1), falls=(150, 150), low_glitch=None,
+                   clamp=True, ramp_params=None, wake_limit="500n", collapse=True):
+    """VDDL up at 100 ns, lost at 3000 and 4200 ns, with the clamp set 350 ns later, and back from 3400 and 4600 ns. pd is released at
+    300 and 2000 ns with in high, and at 1000 ns with in low."""
+    time = grid(5000 * NS, 0.5 * NS)
+    vddl = np.interp(time, [0, 100 * NS, 3000 * NS, 3050 * NS, 3400 * NS, 3500 * NS,
+                            4200 * NS, 4250 * NS, 4600 * NS, 4700 * NS],
+                     [0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0, 0, 1.8] if collapse else [0, 1.8] + [1.8] * 8)
+    pd = steps(time, 1, [(300 * NS, 0), (900 * NS, 1), (1000 * NS, 0), (1700 * NS, 1), (2000 * NS, 0)]) * vddl
+    vin = steps(time, 0, [(250 * NS, 1), (950 * NS, 0), (1600 * NS, 1)]) * vddl / 1.8
+
+    changes = [(300 * NS + wakes[0], 5), (902 * NS, 0)]
+    if low_glitch is not None:
+        changes += [(1010 * NS, 5), (1000 * NS + low_glitch, 0)]
+    changes += [(1604 * NS, 5), (1702 * NS, 0)]
     if wakes[1] is not None:
-        changes += [(1000 * NS + wakes[1], 5), (1502 * NS, 0)]
+        changes += [(2000 * NS + wakes[1], 5)]
+    changes += [(3000 * NS + falls[0] * NS, 0), (3800 * NS, 5), (4200 * NS + falls[1] * NS, 0), (4900 * NS, 5)]
     out = steps(time, 0, changes, slew=1 * NS)
-    out += bump(time, 50 * NS, 0.2) + bump(time, 200 * NS, 0.45) + bump(time, 703.5 * NS, 2.0, width=1 * NS)
-    out += bump(time, 850 * NS, bumps[0]) + bump(time, 1700 * NS, bumps[1])
-    params = ".param t_pd_settle=6n t_wake_limit=500n\n" + ramp_params
-    return make_case(tmp_path, "powerdown", time, {"vddl": vddl, "pd": pd, "in": vin, "out": out}, params)
+    out += bump(time, 50 * NS, 0.2) + bump(time, 200 * NS, 0.45) + bump(time, 903.5 * NS, 2.0, width=1 * NS)
+    out += bump(time, 950 * NS, bumps[0]) + bump(time, 1850 * NS, bumps[1])
+    out += bump(time, 3330 * NS, 1.0) + bump(time, 4530 * NS, 1.0)  # before the clamp sets
+    out += bump(time, 3370 * NS, collapse_bumps[0]) + bump(time, 4570 * NS, collapse_bumps[1])
+    out += bump(time, 3450 * NS, 0.25)
+
+    vectors = {"vddl": vddl, "pd": pd, "in": vin, "out": out}
+    if clamp == "stuck":
+        vectors["xdut.clamp"] = steps(time, 5, [(150 * NS, 0)], slew=1 * NS)
+    elif clamp:
+        vectors["xdut.clamp"] = steps(time, 5, [(150 * NS, 0), (3350 * NS, 5), (3600 * NS, 0),
+                                                 (4550 * NS, 5), (4800 * NS, 0)], slew=1 * NS)
+    if ramp_params is None:
+        ramp_params = ".param ramp_start_1=0 ramp_stop_1=150n ramp_start_2=3400n ramp_stop_2=3700n"
+    params = ".param t_pd_settle=6n\n" + ramp_params
+    if wake_limit:
+        params += f"\n.param t_wake_limit={wake_limit}"
+    return make_case(tmp_path, "powerdown", time, vectors, params)
 
 
-@pytest.mark.parametrize("wakes, bumps", [((200, 350), (0.3, 0.4)), ((350, 200), (0.4, 0.3))])
-def test_powerdown(tmp_path, wakes, bumps):
+@pytest.mark.parametrize("wakes, bumps, collapse_bumps, falls", [
+    ((200, 350), (0.3, 0.4), (0.1, 0.2), (150, 290)),
+    ((350, 200), (0.4, 0.3), (0.2, 0.1), (290, 150)),
+])
+def test_powerdown(tmp_path, wakes, bumps, collapse_bumps, falls):
     wakes = [w * NS - 0.5 * NS for w in wakes]  # 90 % of the 1 ns output edge lies 0.4 ns after its centre
-    result = figures(powerdown_case(tmp_path, wakes, bumps), "powerdown")
+    result = figures(powerdown_case(tmp_path, wakes, bumps, collapse_bumps, falls), "powerdown")
     assert result["out_pd_max_v"] == pytest.approx(0.4)
-    assert result["out_ramp_max_v"] == pytest.approx(0.2)
+    assert result["out_ramp_max_v"] == pytest.approx(0.25)
     assert result["wake_ns"] == pytest.approx(349.9)
+    assert result["out_collapse_max_v"] == pytest.approx(0.2)
+    # 0.5 V of the falling edge lies 0.4 ns after its centre, 99 % of VDDL 0.5 ns into its fall
+    assert result["collapse_out_low_ns"] == pytest.approx(289.9)
+
+
+def test_powerdown_wake_with_input_low(tmp_path):
+    wakes = [100 * NS, 100 * NS]
+    quiet = figures(powerdown_case(tmp_path / "quiet", wakes, (0.1, 0.1)), "powerdown")
+    assert quiet["wake_ns"] == pytest.approx(100.4)
+    glitch = figures(powerdown_case(tmp_path / "glitch", wakes, (0.1, 0.1), low_glitch=420 * NS), "powerdown")
+    assert glitch["wake_ns"] == pytest.approx(420.4)  # 10 % of the falling edge, 0.4 ns after its centre
+
+
+def test_powerdown_output_that_never_follows_in_low(tmp_path):
+    result = figures(powerdown_case(tmp_path, [100 * NS, 100 * NS], (0.1, 0.1), low_glitch=650 * NS), "powerdown")
+    assert result["wake_ns"] == pytest.approx(4000.0)
 
 
 def test_powerdown_output_that_never_wakes(tmp_path):
     result = figures(powerdown_case(tmp_path, [100 * NS, None], (0.1, 0.1)), "powerdown")
-    assert result["wake_ns"] == pytest.approx(1000.0)
+    assert result["wake_ns"] == pytest.approx(3000.0)
+
+
+def test_powerdown_collapse_without_clamp_set(tmp_path):
+    result = figures(powerdown_case(tmp_path / "stuck", [100 * NS, 100 * NS], (0.1, 0.1), clamp="stuck"), "powerdown")
+    assert result["out_collapse_max_v"] == pytest.approx(5.0)  # out is still high when vddl is at 10 %
+    folder = powerdown_case(tmp_path / "missing", [100 * NS, 100 * NS], (0.1, 0.1), clamp=False)
+    with pytest.raises(MeasureError, match="xdut.clamp"):
+        figures(folder, "powerdown")
+
+
+def test_powerdown_needs_a_collapse_and_a_wake_limit(tmp_path):
+    folder = powerdown_case(tmp_path / "steady", [100 * NS, 100 * NS], (0.1, 0.1), collapse=False)
+    with pytest.raises(MeasureError, match="vddl never falls"):
+        figures(folder, "powerdown")
+    folder = powerdown_case(tmp_path / "limit", [100 * NS, 100 * NS], (0.1, 0.1), wake_limit="")
+    with pytest.raises(MeasureError, match="t_wake_limit"):
+        figures(folder, "powerdown")
+    folder = powerdown_case(tmp_path / "short", [100 * NS, 100 * NS], (0.1, 0.1), low_glitch=650 * NS,
+                            wake_limit="700n")
+    with pytest.raises(MeasureError, match="less than t_wake_limit"):
+        figures(folder, "powerdown")
 
 
 def test_powerdown_needs_ramp_windows(tmp_path):
@@ -592,24 +711,28 @@ def test_vddh_ramp_bad_windows_fail(tmp_path):
 
 
 # MACRO
-def macro_case(tmp_path, stuck=False, t_start="50n", min_pulse="1n"):
+def macro_case(tmp_path, stuck=False, t_start="50n", min_pulse="1n", rise=(2, 2, 2), fall=(2, 2)):
+    """Delays of out after the rising edges of in at 100, 300 and 400 ns and the falling ones at 200 and
+    1600 ns. The edges at 1200 and 1250 ns lie in the wake after pd."""
     time = grid(2000 * NS, 0.5 * NS)
     vin = steps(time, 0, [(t * NS, v) for t, v in [(100, 1.8), (200, 0), (300, 1.8), (303, 0), (400, 1.8),
                                                    (1200, 0), (1250, 1.8), (1600, 0)]])
     pd = steps(time, 0, [(600 * NS, 1.8), (900 * NS, 0)])
-    changes = [(102, 5), (202, 0), (302, 5), (305, 0), (402, 5), (602, 0), (1100, 5), (1202, 0), (1252, 5)]
+    changes = [(100 + rise[0], 5), (200 + fall[0], 0), (300 + rise[1], 5), (305, 0), (400 + rise[2], 5),
+               (602, 0), (1100, 5), (1202, 0), (1257, 5)]
     if not stuck:
-        changes.append((1602, 0))
+        changes.append((1600 + fall[1], 0))
     out = steps(time, 0, [(t * NS, v) for t, v in changes], slew=1 * NS)
     params = f".param t_start={t_start} t_delay_limit=6n t_wake_limit=500n t_min_pulse={min_pulse}"
     return make_case(tmp_path, "macro", time, {"in": vin, "pd": pd, "out": out}, params)
 
 
-def short_pulse_case(tmp_path, min_pulse, out_fall):
-    """A 2 ns input pulse at 300 ns whose output is stretched to end at out_fall ns."""
+def short_pulse_case(tmp_path, min_pulse, out_fall, lead=True):
+    """A 2 ns input pulse at 300 ns whose output is stretched to end at out_fall ns, after a 50 ns pulse."""
     time = grid(600 * NS, 0.5 * NS)
-    vin = steps(time, 0, [(300 * NS, 1.8), (302 * NS, 0)])
-    out = steps(time, 0, [(302 * NS, 5), (out_fall * NS, 0)], slew=1 * NS)
+    vin = steps(time, 0, ([(100 * NS, 1.8), (150 * NS, 0)] if lead else []) + [(300 * NS, 1.8), (302 * NS, 0)])
+    out = steps(time, 0, ([(102 * NS, 5), (152 * NS, 0)] if lead else []) + [(302 * NS, 5), (out_fall * NS, 0)],
+                slew=1 * NS)
     params = f".param t_start=50n t_delay_limit=6n t_wake_limit=500n t_min_pulse={min_pulse}"
     return make_case(tmp_path, "macro", time, {"in": vin, "pd": 0.0, "out": out}, params)
 
@@ -618,6 +741,30 @@ def test_macro(tmp_path):
     result = figures(macro_case(tmp_path), "macro")
     assert result["errors"] == 0
     assert result["samples"] == 13
+    assert result["tpd_rise_max_ns"] == pytest.approx(2.0)
+    assert result["tpd_fall_max_ns"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("rise, fall", [((3.5, 2, 2.5), (4.5, 2)), ((2.5, 2, 3.5), (2, 4.5))])
+def test_macro_edge_delays(tmp_path, rise, fall):
+    result = figures(macro_case(tmp_path, rise=rise, fall=fall), "macro")
+    assert result["errors"] == 0
+    assert result["tpd_rise_max_ns"] == pytest.approx(3.5)  # the 7 ns rise in the wake is left out
+    assert result["tpd_fall_max_ns"] == pytest.approx(4.5)
+
+
+def test_macro_edge_delay_needs_both_edges(tmp_path):
+    with pytest.raises(MeasureError, match="edge of in that out follows"):
+        figures(short_pulse_case(tmp_path, "5n", 310, lead=False), "macro")
+
+    # in rises at 100 ns, and its one fall starts a 2 ns low pulse
+    time = grid(600 * NS, 0.5 * NS)
+    vin = steps(time, 0, [(100 * NS, 1.8), (300 * NS, 0), (302 * NS, 1.8)])
+    out = steps(time, 0, [(102 * NS, 5)], slew=1 * NS)
+    params = ".param t_start=50n t_delay_limit=6n t_wake_limit=500n t_min_pulse=5n"
+    folder = make_case(tmp_path / "rise", "macro", time, {"in": vin, "pd": 0.0, "out": out}, params)
+    with pytest.raises(MeasureError, match="no falling edge"):
+        figures(folder, "macro")
 
 
 def test_macro_stuck_output(tmp_path):
@@ -634,7 +781,7 @@ def test_macro_stretched_short_pulse_is_not_sampled_at_its_end(tmp_path):
 def test_macro_stretched_pulse_must_still_end(tmp_path):
     result = figures(short_pulse_case(tmp_path, "5n", 650), "macro")
     assert result["errors"] == 1
-    assert result["samples"] == 1
+    assert result["samples"] == 5
 
 
 def test_macro_needs_min_pulse(tmp_path):
@@ -657,7 +804,7 @@ def test_cli_prints_figures(tmp_path):
     assert code == 0, stderr
     lines = stdout.splitlines()
     figure_lines = [line for line in lines if "=" in line]
-    assert figure_lines == ["tpd_rise_ns = 2.5", "tpd_fall_ns = 4", "device_v_max = 5"]
+    assert figure_lines == ["tpd_rise_ns = 2.5", "tpd_fall_ns = 4", "device_v_max = 5", "thin_v_max = 1.8"]
     assert len(lines) > len(figure_lines)
 
 
@@ -720,3 +867,23 @@ def test_drop_raw_keeps_the_file_after_a_failure(tmp_path):
     folder = make_case(tmp_path, "startup", grid(10 * NS), {"xdut.xcella.n1": None})
     assert main(["startup", "--drop-raw"], {"SIGNOFF_DIR": str(folder)}, io.StringIO(), io.StringIO()) == 1
     assert (folder / "startup.raw").exists()
+
+
+# SUPPLY ROWS
+def test_supply_rows_of_the_configuration(monkeypatch):
+    from measure.supply import judges
+    monkeypatch.chdir(ROOT)
+    assert judges("signoff/wooshift.toml", 1.5) == (["delay_rise", "delay_fall", "model_delay"], ["ss_cold", "ss_hot"])
+    assert judges("signoff/wooshift.toml", 1.2) == (["function_1v2"], [])
+    assert judges("signoff/wooshift.toml", 1.95) == ([], ["ff_hot"])
+
+
+def test_supply_rows_of_a_bad_configuration(tmp_path):
+    from measure.supply import judges, main
+    (tmp_path / "garbled.toml").write_text("[[corner]\nname = tt")
+    with pytest.raises(MeasureError, match="cannot read"):
+        judges(tmp_path / "garbled.toml", 1.5)
+    (tmp_path / "empty.toml").write_text('kind = "analog"\n')
+    with pytest.raises(MeasureError, match="no corner"):
+        judges(tmp_path / "empty.toml", 1.5)
+    assert main([str(tmp_path / "missing.toml"), "1.5"]) == 1

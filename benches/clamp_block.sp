@@ -12,9 +12,9 @@ rpdn pdn_src pdn 50
 vr r_src 0 pwl(0 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0)
 rr r_src r 50
 Xpds_p pd pdn vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xpds_n1 pd pdn pds1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpds_n2 pds1 pdn pds2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpds_n3 pds2 pdn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpds_n pd pdn pds1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpds_r1 pds1 vddl pds2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.67 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpds_r2 pds2 vddl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.67 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xpds_c pd 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 cw_pd pd 0 2f
 cw_pdn pdn 0 2f
@@ -25,7 +25,9 @@ xdut vddl pd pdn r clamp clamp_n vddh 0 wooshift_clamp
 * LOADS ON CLAMP
 * cell A's oa forcing device, the front end's hold level-down and the recharge enable
 Xf_oa 0 clamp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xhold_p holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xhold_p1 holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xhold_p2 holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xhold_p3 holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xhold_n holdn clamp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xen_c vddh clamp vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 cw_clamp clamp 0 5f

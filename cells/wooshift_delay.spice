@@ -10,11 +10,14 @@ Xry_n ry rx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * CLAMP SET DRIVER
 * Fast rise, slow fall. A fast fall left the set device's channel charge on clamp_n
-* and took it 32 mV below vss at ff 125 C, so the fall is stretched over about 2 ns.
+* and took it 32 mV below vss at ff 125 C, so the fall is stretched over about 2 ns
+* by two series devices below the switch with their gates on vddl. They hold pds1 and
+* pds2 at vss while pdn falls, where a stack of three pdn-gated devices had left pds1
+* isolated and its channel charge took it 0.3 V below vss.
 Xpds_p pds pdn vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xpds_n1 pds pdn pds1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack of short devices, a long one kicks its own output
-Xpds_n2 pds1 pdn pds2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpds_n3 pds2 pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpds_n pds pdn pds1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short, for little channel charge
+Xpds_r1 pds1 vddl pds2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.67 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ with r2, the 1.5 um of the old stack
+Xpds_r2 pds2 vddl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.67 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xpds_c pds vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * R DRIVERS
@@ -27,9 +30,15 @@ Xrn_p rn ry vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 Xrn_n rn ry vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CLAMP LEVEL-DOWN
-* 5 V gate, VDDL source: holdn is low while the clamp is set
-Xhold_p holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 5 V gate, VDDL source: holdn is low while the clamp is set.
+* holdn crosses the block beside the signal tracks and was lifted to 2.12 V at ff 125 C by
+* their edges, so it has three pull-ups and two MOS capacitors to vddl.
+Xhold_p1 holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xhold_p2 holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xhold_p3 holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xhold_n holdn clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xhold_c1 vddl holdn vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=1.4 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ accumulated while holdn is high
+Xhold_c2 vddl holdn vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=1.4 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * CELL INPUT HOLDERS
 * 5 V gates on the clamp, so a and b stay at vss while the clamp is set, VDDL or not.
@@ -46,6 +55,9 @@ Xg_pc ingn holdn vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 Xg_na ingn in g1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xg_nb g1 pdn g2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xg_nc g2 holdn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* In power-down g1 is held about a threshold below VDDL, because pdn's falling edge took the
+* isolated g1 0.13 V below vss. A pfet to vddl instead lifted g1 above VDDL as pd fell.
+Xg_nd vddl pd g1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HANDSHAKE
 * C-element of ingn and the delayed b: q takes a new input only once cell B has followed the last one,
@@ -71,7 +83,7 @@ Xqn_n qn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 Xa_p a qn vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xa_n a qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xan_p an q vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xan_n an q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xan_n an q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds an as cell A's oab falls through its dummy's overlap
 
 * T_D CHAIN
 * each edge passes one stage whose fall is limited by a 5 V nfet at VDDL, so t_d slows with cell A at low VDDL and cold.
@@ -81,8 +93,8 @@ Xs1_n s1 qn t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 Xs1_t t1 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xs1_c vss s1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xs2_p s2 s1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xs2_n s2 s1 t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xs2_t t2 vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xs2_t s2 vddl t2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ above the switch, whose channel charge took t2 below vss
+Xs2_n t2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xs2_c vss s2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 Xs3_p s3 s2 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xs3_n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -95,12 +107,12 @@ Xb_p b s2 vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3
 Xb_n b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HANDSHAKE RETURN
-* Two inverters after b stand for cell B's own switching time. Their nfets are 0.5 um and their
-* pfets minimum. With both at 1 and 0.5 um, the drawn front end's wiring stretched a 5 ns pulse
+* Two inverters after b stand for cell B's own switching time. Their nfets are 0.5 um long and their
+* pfets minimum length. With both at 1 and 0.5 um, the drawn front end's wiring stretched a 5 ns pulse
 * past the 6 ns delay limit at ss, -40 C.
 Xd1_p d1 b vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xd1_n d1 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xd2_p bdone d1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xd2_p bdone d1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds bdone against the C-element's edges
 Xd2_n bdone d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends

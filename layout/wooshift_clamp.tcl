@@ -92,7 +92,7 @@ proc via_stack {x y} {
 # SENSE STACK
 # Six rows of four in series, as a serpentine from vddh at the lower left to sense
 # at the upper left. Rows of a pair face each other with their gate contacts
-# merged, so one metal1 strap takes vddl to eight gates.
+# merged, so one metal1 strap takes vss to eight gates.
 set l_stack 5
 set x_left 0
 set x_right [expr {4 * [pitch $l_stack]}]
@@ -116,12 +116,12 @@ foreach {row x} [list 0 $x_right 1 $x_left 2 $x_right 3 $x_left 4 $x_right] {
     m2 $x $x $y1 $y2
 }
 
-# vddl straps and bus
-set x_vddl 21.6
+# gate straps and their vss bus
+set x_gate_bus 21.6
 foreach row {0 2 4} {
-    m1h [expr {$x_left + 0.165}] [expr {$x_vddl + 0.115}] [expr {[lindex $y_stack $row] + 0.53}]
+    m1h [expr {$x_left + 0.165}] [expr {$x_gate_bus + 0.115}] [expr {[lindex $y_stack $row] + 0.53}]
 }
-set y_vddl_top [expr {[lindex $y_stack 4] + 0.645}]
+set y_gate_bus_top [expr {[lindex $y_stack 4] + 0.645}]
 
 # LATCH ROW
 # The halves mirror about the vddh contact shared by the two limiters. presentp
@@ -138,7 +138,7 @@ m1h [expr {[lindex [gate_pad Xlimit1] 0] - 3.98}] [expr {[lindex [gate_pad Xlimi
 # latch devices, the set and reset stack, and the reset device with the wide latch
 # pull-down.
 set y_ntop -5.0
-place_row {Xpresentn 0.5 Xsetsense 0.5 Xlatchn1 0.5 Xsense 2} nfet 0.42 bottom 2.3 [expr {$y_ntop - 0.21}]
+place_row {Xpresentn 0.5 Xsetsense 0.5 Xsetshield 0.5 Xlatchn1 0.5 Xsense 1.21 Xshield 0.5} nfet 0.42 bottom 1.51 [expr {$y_ntop - 0.21}]
 place_row {Xsetpd 0.5 Xresetpdn 0.5 Xresetr 0.5} nfet 2 bottom 7.56 [expr {$y_ntop - 1}]
 place_row {Xresetpresent 0.5 Xlatchn2 0.5} nfet 1 bottom 10.53 [expr {$y_ntop - 0.5}]
 set vss_contacts [list [contact Xsetsense -1] [contact Xlatchn1 1] [contact Xsetpd 1] [contact Xlatchn2 1]]
@@ -151,7 +151,8 @@ set vss_contacts [list [contact Xsetsense -1] [contact Xlatchn1 1] [contact Xset
 box values [u -0.7] [u -2.1] [u 21.9] [u 5.8]
 sky130::mvnwell_draw
 
-lassign {1.6 -7.95 12.8 -4.45} x1 y1 x2 y2
+lassign {0.81 -7.95 12.8 -4.45} x1 y1 x2 y2
+set x_ptap $x1
 foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
     rect mvpsd [expr {$a - 0.15}] [expr {$b - 0.15}] [expr {$c + 0.15}] [expr {$d + 0.15}]
 }
@@ -161,8 +162,8 @@ sky130::mvsubconn_guard_draw
 ring_strap -0.785 -2.1 -0.615 5.8
 ring_strap -0.785 -2.185 0.13 -2.015
 ring_strap 10.3 -2.185 10.86 -2.015
-ring_strap 1.515 -7.95 1.685 -4.45
-ring_strap 1.6 -8.035 12.8 -7.865
+ring_strap [expr {$x1 - 0.085}] $y1 [expr {$x1 + 0.085}] -5.2
+ring_strap $x1 -8.035 $x2 -7.865
 foreach x $vss_contacts {
     ring_strap [expr {$x - 0.085}] -4.535 [expr {$x + 0.085}] -4.365 vert
 }
@@ -176,7 +177,7 @@ ring_strap 4.585 -4.535 5.135 -4.365 vert
 foreach {name w x y} {
     Xsensecap 6 -0.6 -0.4
     Xbiasset 3 8.46 -1.25
-    Xbiasclear 5 14.52 -1.25
+    Xbiasclear 4.8 14.52 -1.25
     Xresetcap 4 1.6 -8.0
 } {
     box position [u $x] [u $y]
@@ -187,13 +188,15 @@ sideways
 
 # ROUTING CHANNEL
 # Metal2 tracks between the rings. Pfet nets drop and nfet nets rise to them on
-# metal1. sense runs between clamp and clamp_n, which swing in opposite
-# directions and slowed the set by their coupling when they were neighbours.
-set track(clamp_n) -2.75
-set track(sense) -3.25
-set track(clamp) -3.75
+# metal1. vddh runs between clamp and clamp_n, which swing in opposite directions
+# and slowed the set by their coupling when they were neighbours. present is kept
+# off clamp, which it lifted 40 mV above VDDH as it rose. sense has only present
+# beside it, because next to clamp_n the pd edge pulled it below vss.
+set track(clamp) -2.75
+set track(vddh) -3.25
+set track(clamp_n) -3.75
 set track(present) -4.25
-set track(vddl) -4.75
+set track(sense) -4.75
 
 proc drop {net x y} {
     m1v $x $y $::track($net)
@@ -214,6 +217,13 @@ via2 12.1 -1.0
 via_stack $x_vddh -1.9
 m4 $x_vddh -1.9 $x_vddh 0.3
 
+# shield gates, from their own track
+m1v $x_vddh -2.1 $track(vddh)
+via1 $x_vddh $track(vddh)
+drop vddh {*}[gate_pad Xsetshield]
+drop vddh {*}[gate_pad Xshield]
+m2 $x_vddh [lindex [gate_pad Xshield] 0] $track(vddh)
+
 # SENSE
 via1 0 [lindex $y_stack 5]
 m2 -0.5 6.1 [lindex $y_stack 5]
@@ -222,12 +232,12 @@ rect metal2 -0.64 $y_gate_p -0.36 [lindex $y_stack 5]
 m2 -0.5 0.495 $y_gate_p
 via1 0.495 $y_gate_p x
 drop sense 0.495 $y_gate_p
-drop sense [contact Xsense 1] $y_ntop
+drop sense [contact Xshield 1] $y_ntop
 lassign [gate_pad Xpresentn] x1 y
 lassign [gate_pad Xsetsense] x2
 m1h [expr {$x1 - 0.23}] [expr {$x2 + 0.23}] $y
 drop sense $x2 $y
-m2 0.495 [contact Xsense 1] $track(sense)
+m2 0.495 [contact Xshield 1] $track(sense)
 
 # PRESENT
 drop present [contact Xpresentp 1] $y_latch
@@ -257,11 +267,6 @@ via3 16.5 $track(clamp_n)
 m4 16.5 $track(clamp_n) 16.5 -0.6
 m2 [contact Xlatchp1 -1] [lindex [gate_pad Xlatchp2] 0] $track(clamp_n)
 
-# VDDL
-drop vddl $x_vddl $y_vddl_top
-drop vddl {*}[gate_pad Xsense]
-m2 [lindex [gate_pad Xsense] 0] $x_vddl $track(vddl)
-
 # RESET_MID
 # the two reset_mid contacts face each other across the diffusion gap
 set x1 [contact Xresetr 1]
@@ -271,19 +276,22 @@ via_stack [expr {($x1 + $x2) / 2}] -5.5
 m4 7.0 -5.5 [expr {($x1 + $x2) / 2}] -5.5
 
 # VSS
+# The gate bus of the sense stack joins vss on metal2 at the latch gates.
 via1 18.5 $y_gate_p x
-m2 18.5 20.3 $y_gate_p
-via2 20.3 $y_gate_p
+m2 18.5 $x_gate_bus $y_gate_p
+via2 20.1 $y_gate_p
+m1v $x_gate_bus $y_gate_bus_top $y_gate_p
+via1 $x_gate_bus $y_gate_p
 m1v 5.05 $y_gate_p -4.45
 foreach x $vss_contacts { m1v $x $y_ntop -4.45 }
-via1 1.6 -6.0
-m2 1.6 2.7 -6.0
+via1 $x_ptap -6.0
+m2 $x_ptap 2.7 -6.0
 via2 2.7 -6.0
 
 # PORTS
 # In the schematic's order. A new port is one more line here.
 set ports [list \
-    vddl    metal1 $x_vddl 0 \
+    vddl    metal1 {*}[gate_pad Xsense] \
     pd      metal1 {*}[gate_pad Xsetpd] \
     pdn     metal1 {*}[gate_pad Xresetpdn] \
     r       metal1 {*}[gate_pad Xresetr] \

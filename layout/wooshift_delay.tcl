@@ -4,7 +4,8 @@ set sizes {
     inv_p     pfet_01v8       0.84  0.15
     inv_n     nfet_01v8       0.42  0.15
     pds_p     pfet_01v8       1.68  0.15
-    pds_n     nfet_01v8       0.42  0.5
+    pds_n     nfet_01v8       0.42  0.15
+    pds_r     nfet_01v8       0.42  0.67
     r_p       pfet_01v8       0.84  0.15
     r_n       nfet_01v8       0.42  0.5
     gate_p    pfet_01v8       0.42  0.15
@@ -13,6 +14,7 @@ set sizes {
     c_n       nfet_01v8       0.84  0.15
     drv_a_p   pfet_01v8       1.68  0.15
     drv_a_n   nfet_01v8       0.42  0.5
+    drv_an_n  nfet_01v8       0.84  0.25
     td_p      pfet_01v8       0.84  0.15
     td_n      nfet_01v8       0.42  0.15
     td_cap    nfet_01v8       1.4   1.4
@@ -21,6 +23,7 @@ set sizes {
     drv_b_n   nfet_01v8       0.42  0.5
     ret_p     pfet_01v8       0.42  0.15
     ret_n     nfet_01v8       0.42  0.5
+    hold_cap  pfet_01v8       1.68  1.4
     hold_p    pfet_g5v0d10v5  0.84  0.5
     hold_n    nfet_g5v0d10v5  0.42  0.5
     holder    nfet_g5v0d10v5  0.42  0.5
@@ -35,20 +38,21 @@ set out build/layout
 
 # FLOORPLAN
 # One column per gate: the p-channel device above the routing channel, the n-channel
-# device below it, both on the same gate net. Nets are given left, gate, right; the
+# device below it, mostly on the same gate net. Nets are given left, gate, right; the
 # C-element's halves mirror about the qn column. The 5 V devices sit to the right in
 # their own rings, and the pds capacitor to the left.
 set columns {
     {pdn_p   inv_p    {vddl pd pdn}       pdn_n   inv_n    {vss pd pdn}}
-    {pds_p   pds_p    {vddl pdn pds}      pds_n1  pds_n    {pds1 pdn pds}}
-    {-       -        -                   pds_n2  pds_n    {pds2 pdn pds1}}
-    {-       -        -                   pds_n3  pds_n    {vss pdn pds2}}
+    {pds_p   pds_p    {vddl pdn pds}      pds_n   pds_n    {pds1 pdn pds}}
+    {-       -        -                   pds_r1  pds_r    {pds2 vddl pds1}}
+    {-       -        -                   pds_r2  pds_r    {vss vddl pds2}}
     {rx_p    inv_p    {vddl rch rx}       rx_n    inv_n    {vss rch rx}}
     {r_p     r_p      {vddl rx r}         r_n     r_n      {vss rx r}}
     {ry_p    inv_p    {vddl rx ry}        ry_n    inv_n    {vss rx ry}}
     {rn_p    r_p      {vddl ry rn}        rn_n    r_n      {vss ry rn}}
     {g_pa    gate_p   {vddl in ingn}      g_na    gate_n   {g1 in ingn}}
     {g_pb    gate_p   {ingn pdn vddl}     g_nb    gate_n   {g1 pdn g2}}
+    {-       -        -                   g_nd    inv_n    {vddl pd g1}}
     {g_pc    gate_p   {vddl holdn ingn}   g_nc    gate_n   {vss holdn g2}}
     {c_pa1   c_p      {vddl ingn c1p}     c_na1   c_n      {q ingn c1n}}
     {c_pb1   c_p      {c1p bdone q}       c_nb1   c_n      {c1n bdone vss}}
@@ -56,36 +60,38 @@ set columns {
     {c_pb2   c_p      {c2p bdone vddl}    c_nb2   c_n      {c2n bdone vss}}
     {c_pa2   c_p      {vddl ingn c2p}     c_na2   c_n      {vss ingn c2n}}
     {qn_p    inv_p    {vddl q qn}         qn_n    inv_n    {vss q qn}}
-    {an_p    drv_a_p  {vddl q an}         an_n    drv_a_n  {vss q an}}
+    {an_p    drv_a_p  {vddl q an}         an_n    drv_an_n {vss q an}}
     {a_p     drv_a_p  {vddl qn a}         a_n     drv_a_n  {vss qn a}}
     {s1_p    td_p     {vddl qn s1}        s1_n    td_n     {t1 qn s1}}
-    {-       -        -                   s1_c    td_cap   {vss s1 vss}}
-    {s2_p    td_p     {vddl s1 s2}        s2_n    td_n     {t2 s1 s2}}
-    {-       -        -                   s2_c    td_cap   {vss s2 vss}}
+    {hold_c1 hold_cap {vddl holdn vddl}   s1_c    td_cap   {vss s1 vss}}
+    {s2_p    td_p     {vddl s1 s2}        s2_n    td_n     {t2 s1 vss}}
+    {hold_c2 hold_cap {vddl holdn vddl}   s2_c    td_cap   {vss s2 vss}}
     {s3_p    td_p     {vddl s2 s3}        s3_n    td_n     {vss s2 s3}}
     {b_p     drv_b_p  {vddl s2 b}         b_n     drv_b_n  {vss s2 b}}
     {bn_p    drv_b_p  {vddl s3 bn}        bn_n    drv_b_n  {vss s3 bn}}
     {d1_p    ret_p    {vddl b d1}         d1_n    ret_n    {vss b d1}}
-    {d2_p    ret_p    {vddl d1 bdone}     d2_n    ret_n    {vss d1 bdone}}
-    {hold_p  hold_p   {vddl clamp holdn}  hold_n  hold_n   {vss clamp holdn}}
-    {-       -        -                   h_a     holder   {vss clamp a}}
-    {-       -        -                   h_b     holder   {vss clamp b}}
+    {d2_p    inv_p    {vddl d1 bdone}     d2_n    ret_n    {vss d1 bdone}}
+    {hold_p1 hold_p   {vddl clamp holdn}  hold_n  hold_n   {vss clamp holdn}}
+    {hold_p2 hold_p   {holdn clamp vddl}  h_a     holder   {vss clamp a}}
+    {hold_p3 hold_p   {vddl clamp holdn}  h_b     holder   {vss clamp b}}
     {-       -        -                   s1_t    td_limit {vss vddl t1}}
-    {-       -        -                   s2_t    td_limit {vss vddl t2}}
+    {-       -        -                   s2_t    td_limit {t2 vddl s2}}
 }
 
 # Channel tracks on metal2, 0 next to the p-channel row. Nets of one column only
-# run straight across on metal1 or metal3 and need none.
+# run straight across on metal1 or metal3 and need none. holdn runs beside vddl and
+# t1. A weakly held net lies next to nets that switch before it in the same direction
+# or after it in the other, because the other orders push it past its rail.
 set tracks {
     vddl 0
-    pds 1  pds2 1  rx 1  ingn 1  a 1
-    pdn 2  holdn 2
-    pds1 3  ry 3  g1 3  q 3  t1 3
-    g2 4  c1p 4  c2p 4  s1 4  s3 4  d1 4  clamp 4
-    c1n 5  c2n 5  s2 5
-    bdone 6
-    qn 7  t2 7
-    b 8
+    pds 1  rx 1  holdn 1
+    pdn 2  c1p 2  c2p 2  t1 2
+    pds1 3  ry 3  ingn 3  a 3
+    pds2 4  g2 4  qn 4  t2 4
+    q 5  s2 5
+    pd 6  c1n 6  c2n 6  s1 6  s3 6  d1 6  clamp 6
+    bdone 7
+    g1 8  b 8
     vss 9
 }
 set track_pitch 0.48
@@ -244,27 +250,30 @@ foreach column $columns {
 
 # GATE ROUTING
 # Gate pads go up to metal3, which crosses the channel to the net's track. A column
-# whose two devices share the gate gets one metal3 line from pad to pad.
+# whose two devices share the gate gets one metal3 line from pad to pad. Otherwise
+# each pad has its own line, and the p-channel gate's track must be the upper one.
 foreach column $columns x $column_x {
     lassign $column p_name p_role p_nets n_name n_role n_nets
-    set ends {}
+    set lines {}
     foreach name [list $p_name $n_name] {
         if {$name eq "-"} continue
         set net [lindex [dict get $dev $name] 4 1]
         set y [pad_y $name]
         via1 $x $y x
         via2 $x $y
-        lappend ends $y
+        dict lappend lines $net $y
     }
-    if {[dict exists $tracks $net]} {
-        set y [track_y [dict get $tracks $net]]
-        via2 $x $y
-        lappend ends $y
-        land $net $x
-    } else {
-        set direct($net) [list metal3 $x $y_mid]
+    dict for {net ends} $lines {
+        if {[dict exists $tracks $net]} {
+            set y [track_y [dict get $tracks $net]]
+            via2 $x $y
+            lappend ends $y
+            land $net $x
+        } else {
+            set direct($net) [list metal3 $x $y_mid]
+        }
+        m3 $x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
     }
-    m3 $x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
 }
 
 # WELLS AND TAP RINGS

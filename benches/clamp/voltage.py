@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import MeasureError  # noqa: E402
-from measure.devices import device_voltage  # noqa: E402
+from measure.devices import device_voltages  # noqa: E402
 from measure.netlist import tokens  # noqa: E402
 from measure.run import Run  # noqa: E402
 
@@ -29,7 +29,8 @@ def worst_device_voltage(folder, bench):
     instances = clamp_instances(run)
     if not instances:
         raise MeasureError(f"{run.deck.source}: no instance of {CELL} at the top level")
-    return max((device_voltage(run, instance) for instance in instances), key=lambda found: found[0])
+    found = [device_voltages(run, instance, required=("device_v_max",))["device_v_max"] for instance in instances]
+    return max(found, key=lambda value_note: value_note[0])
 
 
 def main(argv=None, environ=None):

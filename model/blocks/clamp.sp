@@ -34,7 +34,9 @@ Xrecharge r rn clamp oa oab vddh 0 wooshift_recharge
 Xbuffer oa clamp_n out vddh 0 wooshift_buffer
 cl out 0 1p
 * the front end's hold level-down
-Xhold_p holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xhold_p1 holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xhold_p2 holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xhold_p3 holdn clamp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xhold_n holdn clamp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ESTIMATED WIRE LOADS

@@ -565,14 +565,14 @@ def document(ctx):
         "",
         f"- Sign-off: `values.csv` of {run}, made by `signoff run` on each configuration in `signoff/`. "
         "In the macro configuration every drawn block is simulated from its extracted layout (capacitance "
-        "only), with the estimated wire loads between blocks of the top netlist, although the netlist column "
-        "of `values.csv` may read \"schematic\". Each block's own configuration simulates it from its "
-        "extracted layout.",
+        "only), with the estimated wire loads between blocks of the top netlist. The kit buffer that drives "
+        "rch in the testbench is simulated from the kit's own layout, extracted. Each block's own "
+        "configuration simulates it from its extracted layout.",
         f"- Model record: {records_run}, made by `make model-records` and summarised in "
         f"[model_records.md]({ctx['summary_link']}). These run the real-number model "
         "(`model/wooshift_model.sv`) with the monitor's RTL in Icarus, at each corner's own VDDL and VDDH with "
-        f"1 pF on out. The model's figures come from {ctx['model_run']} at VDDL 1.5 V (cells A and B "
-        f"extracted, the other blocks schematic), kept in `{ctx['figures_run']}`. The model's out is a step "
+        f"1 pF on out. The model's figures come from {ctx['model_run']} at VDDL 1.5 V (every block "
+        f"extracted), kept in `{ctx['figures_run']}`. The model's out is a step "
         "between 0 V and VDDH.",
         "",
         "## Pins",
@@ -747,8 +747,9 @@ def document(ctx):
         f"The plot is the model record wake.csv at {typical.name}: in high, pd high for 1 us, then the wake "
         "pulse and the first idle pulse. A pulse that arrives while pd is high leaves the clamp set, because the "
         "clamp's reset stack is gated by pdn. The table gives the model records of every corner beside the "
-        "sign-off row wake, which the powerdown bench measures from pd falling to out crossing 90 % of VDDH with "
-        "in high (every block extracted). That bench releases pd 10 ns after a clock edge, close "
+        "sign-off row wake, which the powerdown bench measures from each fall of pd, with in low or high, to the "
+        "moment after which out stays past 90 % of VDDH (in high) or below 10 % (in low) until the next edge "
+        "(every block extracted). That bench releases pd 10 ns after a clock edge, close "
         f"to the longest wait of the synchroniser, where the model record releases it {ctx['release_ns']:g} ns "
         "after one.",
         "",
@@ -765,7 +766,20 @@ def document(ctx):
         "",
         f"The sign-off row wake allows {wake_limit}. The rows ramp_hold, startup_hold and vddh_ramp_hold keep out "
         "below 0.5 V while VDDL or VDDH ramps from 0 V, and the worst of them is in the specification tables above.",
+        "",
+        "When VDDL is lost with in high, out stays at VDDH until the clamp's sense sets the clamp, and then stays "
+        "low until VDDL has returned and a wake pulse clears the clamp. The row collapse_hold judges out from the "
+        "clamp's set until VDDL is back at 10 % and reads at most "
+        f"{figure_sentence(find(results, top, 'collapse_hold'))}. The table gives the time from VDDL falling "
+        "through 99 % of its level, in 100 ns, to out below 0.5 V, from the same powerdown runs (row "
+        "collapse_out_low, every block extracted).",
+        "",
     ]
+    body = []
+    for c in corners:
+        low = signoff_at(results, top, "collapse_out_low", c.name)
+        body.append([c.name, f"{c.vddl:g}", f"{c.temp:g}", "not run" if low is None else f"{low:.0f}"])
+    lines += table(["Corner", "VDDL (V)", "Temperature (C)", "VDDL lost to out below 0.5 V, sign-off (ns)"], body)
 
     # MINIMUM PULSE WIDTH
     lines += [

@@ -208,3 +208,63 @@ The landing with cells A and B drawn was read as a designer reads it: the netlis
      - Minor
      - Every time in the README is measured on a clean clone on this kind of machine.
      - CI time by bench, recorded in the README
+
+Review of the six drawn blocks, and audit of the benches
+--------------------------------------------------------
+
+The landing with all six blocks drawn and extracted was read block by block, and the toggle and power-down decks were run keeping their waveforms. A second reading covered the binding benches, ``measure/`` and the configurations, hunting a figure that is not what its row claims. Each finding below is covered by a row of ``signoff/wooshift.toml`` that CI runs at the four corners, unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - At VDDH 5.5 V the device limit equals the rail, and small nodes that an edge couples past a rail miss it (cell B's kick inverters 86 mV above VDDH at ff_hot). Three attempts are recorded.
+     - Serious, out of reach
+     - The locked row carries the records of its three attempts, and the own rows device_voltage_delay, _energy, _idle and _macro, which miss by the same overshoot, cite the notes of those attempts in doc/failures as their records. All stay in ``signoff/pending`` with their best figures. The power-down, start-up and VDDH ramp rows missed for another cause, the clamp's sense node. Its pull-up gates are now on vss, and two shield nfets keep it within its rails on VDDL and VDDH ramps (doc/failures: clamp-sense-vddl-ramp, clamp-sense-vddh-fall, clamp-sense-track). Those rows still miss, by cell B's mid_ob on VDDL ramps (doc/failures/cell-b-mid-ob-vddl-ramp.md) and by nodes of the recharge block and the clamp latch, and stay pending with their causes.
+     - toggle at every corner (device_voltage), and the own device rows of the other benches
+   * - 36
+     - No row judged the 1.8 V devices. On the toggle deck at ff_hot, extracted, Xpds_n1 saw 2.26 V (pds1 at -0.30 V), Xg_nc and Xg_pc 2.12 V from holdn, and an fell to -0.107 V.
+     - Serious
+     - ``measure/devices.py`` judges each device by its own model's rating (5.5 V for the 5 V devices and MIM capacitors, 1.95 V for the 1.8 V devices), and every bench that prints device_v_max prints thin_v_max. The pds stack has its switch on top and two vddl-gated devices below, the second t_d stage has its 5 V limiter above the switch, holdn has three holders and two MOS capacitors, an has a stronger pull-down and g1 a power-down holder (doc/failures: pds-stack-charge, td-stage-charge, front-end-track-coupling, an-dummy-kick, input-gate-power-down-charge). What is left at ff_hot is the overshoot of VDDL-rail outputs at 1.95 V, listed in ``signoff/pending``.
+     - own rows thin_voltage_toggle and thin_voltage_powerdown at every corner, tests in ``tests/test_measure.py``
+   * - 37
+     - The six blocks cover 2,020 um2 because every device of cells A and B has its own guard ring, and the front end carries 125 fF of wiring.
+     - Serious
+     - Not in this issue. The compact redraw is the next issue, guarded by the rows above.
+     - the area rows, energy_cells, function_1v2 (next issue)
+   * - 38
+     - signoff labelled the function, macro and idle rows "on the schematic", because the kit buffer that drives rch in the testbench had no layout key.
+     - Minor
+     - The kit's ``sky130_fd_sc_hd__buf_2`` has a ``[[cell]]`` entry with ``parasitics = "c"``, so signoff simulates it from the kit's own layout, extracted.
+     - macro, idle, power-down, start-up and VDDH ramp rows, which no longer read "on the schematic"
+   * - 39
+     - At ff_hot cell A's oa sat 0.14 V below VDDH 100 ns after a rising edge, and idle_droop read 0.236 V against 0.25 V.
+     - Serious
+     - The second t_d stage of the front end, mended for finding 36, lengthens t_d at ff_hot from 1.28 to 1.55 ns, so cell B opens its switch later, once oa has risen. The README gives the idle droop margin at each corner.
+     - toggle (high_node_step), idle (idle_droop, and the droop printed at every corner)
+   * - 40
+     - ``doc/crossings.md`` was made with cells A and B alone extracted.
+     - Minor
+     - Not in this issue. The crossings are rerun on the compact blocks in the next issue.
+     - ``make crossings`` (next issue)
+   * - 41
+     - ``wake`` judged only the releases of pd with in high, and only by the first 90 % crossing of out.
+     - Minor
+     - Every release of pd with VDDL up is judged, with in low or high. The wake time is the moment after which out stays past 90 % of VDDH (in high) or below 10 % (in low) until the next edge of in or pd or the next loss of VDDL. A release whose out never follows reads as the rest of the run.
+     - powerdown (wake), tests in ``tests/test_measure.py``
+   * - 42
+     - No row judged out through the dwell at VDDL 0 V after each collapse, and the datasheet gave no time for out to fall after a loss of VDDL.
+     - Minor
+     - The power-down measure judges out from the clamp's set (xdut.clamp through VDDH/2) after each loss of VDDL until VDDL is back at 10 %, or from VDDL at 10 % if the clamp never sets. It also gives the time from VDDL falling through 99 % to out below 0.5 V, at every corner, for the datasheet.
+     - own row collapse_hold at every corner, reported row collapse_out_low, tests in ``tests/test_measure.py``
+   * - 43
+     - ``make sim-typ VDDL=1.5`` kept no row and printed no delay.
+     - Minor
+     - The macro bench prints the worst delay of each edge (tpd_rise_max_ns, tpd_fall_max_ns), and at a VDDL with no row list of its own the main job names the rows that judge that supply (``python3 -m measure.supply``).
+     - ``make sim-typ VDDL=1.5``, tests in ``tests/test_measure.py``

@@ -29,47 +29,65 @@ Every block is drawn by a short Magic script from the kit's device generators (`
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 2de499f, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row. Worst is the worst corner or sample.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 2e4268d, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row, and so is the kit buffer that drives rch in the testbench, from the kit's own layout (`parasitics = "c"` on its `[[cell]]`). That buffer belongs to the testbench, so no configuration in CI runs DRC or LVS on it; on a scratch configuration of kind analog, as a row cell between the kit's taps, it passed both. Worst is the worst corner or sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Delay, rising, VDDL 1.5 V, 1 pF | 6 ns | 4.18 ns | ss_hot | met |
-| Delay, falling, VDDL 1.5 V, 1 pF | 6 ns | 3.65 ns | ss_hot | met |
+| Delay, rising, VDDL 1.5 V, 1 pF | 6 ns | 4.19 ns | ss_hot | met |
+| Delay, falling, VDDL 1.5 V, 1 pF | 6 ns | 3.67 ns | ss_hot | met |
 | Missed half periods at 25 MHz | 0 | 0 | all | met |
-| Largest voltage across a device, toggle bench | 5.5 V | 5.586 V | ff_hot | open |
+| Largest voltage across a device, toggle bench | 5.5 V | 5.589 V | ff_hot | out of reach |
 | Energy of cells A and B per cycle, 25 MHz | 6 pJ | 4.51 pJ | tt | met |
 | Failed transitions, 200 mismatch samples | 0 | 0 | ss_cold | met |
-| Worst delay, 200 mismatch samples | 10 ns | 4.05 ns | ss_cold | met |
-| out while PD is asserted, also 0.5 to 4 ns after an input edge | 0.5 V | 14 mV | ss_hot | met |
+| Worst delay, 200 mismatch samples | 10 ns | 4.08 ns | ss_cold | met |
+| out while PD is asserted, also 0.5 to 4 ns after an input edge | 0.5 V | 6.3 mV | ss_hot | met |
 | out while VDDL ramps from 0 V | 0.5 V | 1.2 uV | ff_hot | met |
-| PD released to out following in | 500 ns | 327 ns | ss_hot | met |
-| out while VDDH ramps from 0 V, VDDL absent or PD asserted | 0.5 V | 20 mV | ss_cold | met |
-| Droop of the high latch nodes over 10 us idle, from 50 ns after the input edge | 0.25 V | 0.236 V | ff_hot | met |
-| Average VDDH current in idle | 2 uA | 0.85 uA | ff_hot | met |
-| Average VDDL current in idle (reported) | | 1.78 uA | ff_hot | reported |
+| PD released to out following in, every release, in low or high | 500 ns | 326 ns | ss_hot | met |
+| out while VDDH ramps from 0 V, VDDL absent or PD asserted | 0.5 V | 19 mV | ss_cold | met |
+| Droop of the high latch nodes over 10 us idle, from 50 ns after the input edge | 0.25 V | 0.192 V | ff_hot | met |
+| Average VDDH current in idle | 2 uA | 1.29 uA | ff_hot | met |
+| Average VDDL current in idle (reported) | | 1.84 uA | ff_hot | reported |
 | Macro errors with the monitor, every corner | 0 | 0 | all | met |
-| Model delay against the transistors, VDDL 1.5 V (model) | 15 % | 1.37 % | ss_cold | met |
+| Model delay against the transistors, VDDL 1.5 V (model) | 15 % | 1.82 % | ss_cold | met |
 | Monitor testbench around the model (RTL) | 0 | 0 | | met |
 | Monitor outputs unknown after reset (RTL, Icarus) | 0 | 0 | | met |
 | Routing violations, monitor through OpenROAD | 0 | 0 | | met |
 | Setup slack, slow Liberty, 5% derate | 0 ns | 17.99 ns | ss 100 C 1.40 V | met |
 | Hold slack, fast Liberty, 5% derate | 0 ns | 0.173 ns | ff -40 C 1.95 V | met |
 | Delay at typical, rising (stretch) | 3 ns | 2.60 ns | tt | met |
-| Macro errors at VDDL 1.2 V (stretch) | 0 | 91 | tt | missed |
+| Macro errors at VDDL 1.2 V (stretch) | 0 | 93 | tt | missed |
 
 The project's own rows in the same configuration:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | out while VDDH ramps from 0 V, VDDL present, in low | 0.5 V | 22 mV | ss_cold | met |
-| VDDH at 4.5 V to out following in high, same ramps | 500 ns | 137 ns | ff_hot | met |
-| Cell A's high node below VDDH, 100 ns after each lone input edge | 0.1 V | 0.144 V | ff_hot | open |
-| Largest voltage across a device, delay, energy, idle and macro benches | 5.5 V | 5.587 V | ff_hot | open |
-| Largest voltage across a device, power-down bench | 5.5 V | 5.644 V | ff_hot | open |
-| Largest voltage across a device, start-up bench | 5.5 V | 5.501 V | ff_hot | open |
+| VDDH at 4.5 V to out following in high, same ramps | 500 ns | 136 ns | ff_hot | met |
+| Cell A's high node below VDDH, 100 ns after each lone input edge | 0.1 V | 97 mV | ff_hot | met |
+| out from the clamp's set after a loss of VDDL until VDDL returns | 0.5 V | 1.2 uV | ff_hot | met |
+| Loss of VDDL to out below 0.5 V (reported) | | 189 to 363 ns | ff_hot to ss_hot | reported |
+| Largest voltage across a 1.8 V device, toggle bench | 1.95 V | 2.018 V | ff_hot | open |
+| Largest voltage across a 1.8 V device, power-down bench | 1.95 V | 2.050 V | ff_hot | open |
+| Largest voltage across a device, delay, energy, idle and macro benches | 5.5 V | 5.591 V | ff_hot | out of reach |
+| Largest voltage across a device, power-down bench | 5.5 V | 5.643 V | ff_hot | open |
+| Largest voltage across a device, start-up bench | 5.5 V | 5.5005 V | ff_hot | open |
 | Largest voltage across a device, VDDH ramp bench | 5.5 V | 5.565 V | ff_hot | open |
 
-Every open row is listed in `signoff/pending` with its cause, and CI prints the list. At ff_hot VDDH is 5.5 V, so any node outside the rails counts against the device limit. The delay, energy, idle and macro benches miss it only by the overshoot that the toggle bench shows, on cell B's kick inverters. The power-down, start-up and VDDH ramp benches miss it on the clamp's sense node, which its pull-up stack pushes up to 0.144 V past VDDH while VDDL ramps up, on the schematic clamp too. A loss of VDDL no longer overstresses any gate (`doc/failures/vddl-collapse.md`). Cell A's high node settled 0.18 to 0.57 V below VDDH before this release. It now sits 28 to 45 mV below at three corners, but 0.144 V below at ff_hot, where oa is still rising when cell B opens its switch. The shorter t_d of the 1.2 V attempt and the drawn front end both cut that margin.
+Every device is judged against the rating of its own model: 5.5 V across any pair of terminals for the 5 V devices and the MIM capacitors, and 1.95 V, the range of the kit's models, for the 1.8 V devices. Every bench that prints one figure prints both. Every open row is listed in `signoff/pending` with its cause, and CI prints the list.
+
+- At ff_hot VDDH is 5.5 V, so any node outside the rails counts against the device limit. The toggle, delay, energy, idle and macro benches miss it only by small nodes that an edge couples past a rail, on cell B's kick inverters and the recharge block. These rows carry the records of three attempts as out of reach.
+- The power-down bench misses it by cell B's mid_ob, lifted 0.142 V above VDDH late in each VDDL ramp while the clamp is set (`doc/failures/cell-b-mid-ob-vddl-ramp.md`). The start-up bench misses it by 0.5 mV on the clamp latch and the VDDH ramp bench by the recharge block's rn. The clamp's sense node, which caused all three before, now stays within its rails (`doc/failures/clamp-sense-vddl-ramp.md`, `doc/failures/clamp-sense-vddh-fall.md`), at the cost of 0.44 uA more idle current at ff_hot.
+- The 1.8 V devices miss 1.95 V only at ff_hot, where VDDL is 1.95 V and the front end's outputs overshoot the rail by up to 0.1 V at their own edges. The gross excursions on its inner nodes, up to 2.26 V, were mended (`doc/failures/pds-stack-charge.md` and four more).
+- Cell A's high node now sits 27 to 97 mV below VDDH after an edge. The mended t_d stage gives cell A more time before cell B opens its switch.
+
+The droop of the high latch nodes over 10 us of idle, from 50 ns after the input edge, and its margin to the 0.25 V limit, from the idle runs of the same CI run (the row itself is set at ff_hot):
+
+| Corner | Droop | Margin |
+|---|---|---|
+| tt | 73 mV | 177 mV |
+| ss_cold | 52 mV | 198 mV |
+| ss_hot | 64 mV | 186 mV |
+| ff_hot | 192 mV | 58 mV |
 
 The four planted faults are caught in the same run. Each is a patch in `tests/faults/` whose first lines say what it breaks.
 
@@ -84,14 +102,14 @@ Each drawn block has its own configuration of kind analog, `signoff/wooshift_<bl
 
 | Block | DRC | LVS | Area | Own row, worst corner | Verdict |
 |---|---|---|---|---|---|
-| wooshift_cell_a | 0 errors | match | 460.2 um2 | flip, 1.46 ns at ss_hot (at most 2 ns) | PASS |
+| wooshift_cell_a | 0 errors | match | 460.2 um2 | flip, 1.44 ns at ss_hot (at most 2 ns) | PASS |
 | wooshift_cell_b | 0 errors | match | 241.4 um2 | flip, 1.06 ns at ss_hot (at most 2 ns) | PASS |
-| wooshift_delay (front end) | 0 errors | match | 575.3 um2 | in to a or an, 1.31 ns at ss_cold (at most 1.5 ns) | PASS |
+| wooshift_delay (front end) | 0 errors | match | 583.2 um2 | in to a or an, 1.32 ns at ss_cold (at most 1.5 ns) | PASS |
 | wooshift_buffer | 0 errors | match | 169.5 um2 | oa to out into 1 pF, 1.30 ns at ss_hot (at most 1.5 ns) | PASS |
 | wooshift_recharge | 0 errors | match | 231.3 um2 | restore a 0.3 V droop, 16.9 ns at ss_hot (at most 50 ns) | PASS |
-| wooshift_clamp | 0 errors | match | 341.7 um2 | pd to clamp_n, 2.02 ns at ss_hot (at most 2 ns) | OPEN |
+| wooshift_clamp | 0 errors | match | 341.7 um2 | pd to clamp_n, 1.94 ns at ss_hot (at most 2 ns) | PASS |
 
-The drawn blocks are slower than their schematics because of their wiring, and cells A and B still give every device a ring of its own. With every block extracted, the macro's rising delay at ss_hot went from 3.16 to 4.18 ns. The front end carries 125 fF of wiring, and its own row reads 1.31 ns at ss_cold where its schematic reads 0.70 ns (`signoff sim signoff/wooshift_delay.toml front_end --corner ss_cold --schematic`, run while it was drawn). `doc/drawn_capacitance.md` breaks down what the drawing adds to cells A and B. Input pulses shorter than the minimum pulse width are stretched to about that length, and the macro bench checks only that the output ends at the right level after those under 5 ns.
+The drawn blocks are slower than their schematics because of their wiring, and cells A and B still give every device a ring of its own. With every block extracted, the macro's rising delay at ss_hot went from 3.16 to 4.18 ns. The front end carries 136 fF of wiring (125 fF before its 1.8 V devices were mended), and its own row reads 1.32 ns at ss_cold where its schematic read 0.70 ns (`signoff sim signoff/wooshift_delay.toml front_end --corner ss_cold --schematic`, run when it was first drawn). `doc/drawn_capacitance.md` breaks down what the drawing adds to cells A and B. Input pulses shorter than the minimum pulse width are stretched to about that length, and the macro bench checks only that the output ends at the right level after those under 5 ns.
 
 ## Model, monitor and datasheet
 
@@ -112,7 +130,7 @@ make sim-typ        # the whole macro with its monitor at typical, 1.8 V and 5.0
 make test           # the measurement, crossing record and monitor tests
 ```
 
-`make sim-typ` builds the monitor and draws every block first. It prints only the rows set at its own VDDL (1.8 V or 1.2 V). The other targets are:
+`make sim-typ` builds the monitor and draws every block first. It prints the macro bench's figures, among them the worst delay of each edge (tpd_rise_max_ns and tpd_fall_max_ns), and only the rows set at its own VDDL (1.8 V or 1.2 V). At any other VDDL, such as 1.5 V, no row of its own is kept, and it names the rows that judge that supply: delay_rise, delay_fall and model_delay, set at 1.5 V at every corner, and every row at ss_cold and ss_hot. The other targets are:
 
 | Target | Runs |
 |---|---|
@@ -161,27 +179,25 @@ make test           # the measurement, crossing record and monitor tests
 
 ## CI
 
-`.ci/run` installs what it needs, builds the monitor, draws every block, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It ends with SIGNOFF OPEN for `wooshift` and `wooshift_clamp`, and SIGNOFF PASS for the five other blocks.
+`.ci/run` installs what it needs, builds the monitor, draws every block, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It ends with SIGNOFF OPEN for `wooshift` and SIGNOFF PASS for the six blocks.
 
-On 8 cores, the run of commit 2de499f on a clean clone with an empty HOME took 25 minutes 37 seconds of wall time and 155.9 CPU minutes (user and system, from `time`), against the aim of 100 CPU minutes, which is listed in `signoff/pending`. One scratch simulation of the macro ran beside it for its first few minutes. A second clean run, of cb80f7b (the same circuits), took 22 minutes 51 seconds and 144.1 CPU minutes, with one scratch toggle run beside it, and also passed. The time of each bench below is the sum of its runs, each on one thread except the flow, taken from the start and end times of the files in its run folders.
+On 8 cores, the run of commit 2e4268d on a clean clone with an empty HOME took 13 minutes 17 seconds of wall time and 77.8 CPU minutes (user and system, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else ran on the machine. An earlier clean run of ef4d679, which differs in how four own rows cite their records and in the typical model figures that the logic bench reads, took 9 minutes 2 seconds and 51.7 CPU minutes while a scratch sign-off ran on three cores beside it, and gave the same figures. The minutes of each bench below are the sums of the wall times of its runs in the run of 2e4268d, each taken from the first and last file times in its own run folder. They add up to more than the CPU time, because the runs share the cores.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| mismatch | 200 | 36.9 |
-| macro | 5 | 31.9 |
-| vddh_ramp | 4 | 31.2 |
-| idle | 4 | 13.7 |
-| powerdown | 4 | 11.4 |
-| toggle | 4 | 8.1 |
-| model (block runs, model and macro delay, wall time of each corner) | 4 | 6.5 |
-| toggle under the planted cell fault | 4 | 5.3 |
-| delay | 8 | 3.8 |
-| flow (wall time, on two cores) | 1 | 3.0 |
-| energy | 4 | 1.9 |
-| startup | 4 | 1.8 |
-| delay under the planted buffer fault | 4 | 1.0 |
-| the six block benches | 24 | 0.9 |
+| mismatch | 200 | 24.2 |
+| macro | 5 | 18.3 |
+| vddh_ramp | 4 | 14.5 |
+| powerdown | 4 | 6.8 |
+| idle | 4 | 6.3 |
+| model (block runs, model and macro delay) | 4 | 4.0 |
+| toggle | 4 | 3.5 |
+| delay | 8 | 2.4 |
+| startup | 4 | 1.6 |
+| flow (on two cores) | 1 | 1.6 |
+| toggle under the planted cell fault | 4 | 1.6 |
+| energy | 4 | 1.1 |
+| delay under the planted buffer fault | 4 | 0.4 |
+| the six block benches | 24 | 0.4 |
 | logic and logic_reset, with the planted monitor fault | 3 | less than 0.1 |
-| all benches | | 157 |
-
-With every block extracted, each macro-level run takes two to three times as long as it did with cells A and B alone extracted, and the idle bench now runs at every corner for its device row.
+| all benches | | 86.7 |

@@ -26,8 +26,11 @@ def judges(path, vddl):
     corners, rows = load(path)
     if not corners or not rows:
         raise MeasureError(f"{path} holds no corner or no row")
-    at = [row["name"] for row in rows if abs(row.get("at", {}).get("vdd", -1) - vddl) < 1e-6]
-    own = [corner["name"] for corner in corners if abs(corner["vdd"] - vddl) < 1e-6]
+    try:
+        at = [row["name"] for row in rows if abs(float(row.get("at", {}).get("vdd", -1)) - vddl) < 1e-6]
+        own = [corner["name"] for corner in corners if abs(float(corner["vdd"]) - vddl) < 1e-6]
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise MeasureError(f"{path}: a row or corner lacks its name or VDDL ({error!r})") from None
     return at, own
 
 

@@ -887,3 +887,7 @@ def test_supply_rows_of_a_bad_configuration(tmp_path):
     with pytest.raises(MeasureError, match="no corner"):
         judges(tmp_path / "empty.toml", 1.5)
     assert main([str(tmp_path / "missing.toml"), "1.5"]) == 1
+    (tmp_path / "no_vdd.toml").write_text('[[corner]]\nname = "tt"\n[[spec]]\nname = "delay"\n')
+    with pytest.raises(MeasureError, match="lacks its name or VDDL"):
+        judges(tmp_path / "no_vdd.toml", 1.5)
+    assert main([str(tmp_path / "no_vdd.toml"), "1.5"]) == 1

@@ -25,7 +25,7 @@ The static VDDH current while VDDL is present is the sense current plus leakage.
 
 ## Measured figures
 
-Every figure below comes from a schematic simulation of the clamp alone, as `cells/wooshift_clamp.spice` now stands (2 um pd set device, widened reset stack, pull-up gates on vss, shielded sense and set devices), with the kit models in ngspice 45. The decks are in `benches/clamp/`, one for each case, and `make clamp-records` runs all of them at the five corners, two ngspice runs at a time, through `signoff sim --schematic`. It writes the figures of each deck to `build/clamp/results/` and the tables below to `build/clamp/tables/`. The device voltage comes from `benches/clamp/voltage.py`, which runs after each deck that switches and applies the device check of the measurement package to every clamp in it. A whole run takes about 14 minutes on two cores. The macro benches (startup, powerdown, idle) repeat the same cases at the top level.
+Every figure below comes from a schematic simulation of the clamp alone, as `cells/wooshift_clamp.spice` now stands (2 um pd set device, widened reset stack, pull-up gates on vss, shielded sense and set devices), with the kit models in ngspice 45. The decks are in `benches/clamp/`, one for each case, and `make clamp-records` runs all of them at the five corners, two ngspice runs at a time, through `signoff sim --schematic`. It writes the figures of each deck to `build/clamp/results/` and the tables below to `build/clamp/tables/`. The device voltage comes from `benches/clamp/voltage.py`, which runs after each deck that switches and applies the device check of the measurement package to every clamp in it. A whole run takes about 14 minutes on two cores. The tables below are those of `make clamp-records CLAMP_JOBS=7` at commit bb54ece, where the clamp's netlist is as at 7c08acc; that run wrote every table line for line as it stands here, in 6 minutes 20 seconds. The macro benches (startup, powerdown, idle) repeat the same cases at the top level.
 
 The corners are typical (27 C, VDDH 5.0 V, VDDL 1.8 V), slow cold (-40 C, 4.5 V, 1.5 V), slow hot (125 C, 4.5 V, 1.5 V), fast hot (125 C, 5.5 V, 1.95 V) and fast cold (-40 C, 5.5 V, 1.95 V). The sign-off configuration has no fast cold corner, so the configuration that the target writes (`build/clamp/clamp.toml`) includes `signoff/wooshift.toml` and adds ff_cold, which is ff_hot at -40 C. Every deck takes the supplies of its corner. The earlier figures held VDDH at 5.0 V and VDDL at 1.8 V at every corner in the ramp and collapse cases, so the VDDL at set and the device voltages of those cases now differ from them. Loads are 10 fF to vss and 10 fF to vddh on each output unless stated. The r, pd and pdn drivers follow VDDL through 5 kOhm with 1 ns edges.
 

@@ -29,7 +29,7 @@ Every block is drawn by a short Magic script from the kit's device generators (`
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 79d64fe, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row, and so is the kit buffer that drives rch in the testbench, from the kit's own layout (`parasitics = "c"` on its `[[cell]]`). That buffer belongs to the testbench, so no configuration in CI runs DRC or LVS on it; on a scratch configuration of kind analog, as a row cell between the kit's taps, it passed both. Worst is the worst corner or sample.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 123b588, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row, and so is the kit buffer that drives rch in the testbench, from the kit's own layout (`parasitics = "c"` on its `[[cell]]`). That buffer belongs to the testbench, so no configuration in CI runs DRC or LVS on it; on a scratch configuration of kind analog, as a row cell between the kit's taps, it passed both. Worst is the worst corner or sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -181,23 +181,23 @@ make test           # the measurement, crossing record and monitor tests
 
 `.ci/run` installs what it needs, builds the monitor, draws every block, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It ends with SIGNOFF OPEN for `wooshift` and SIGNOFF PASS for the six blocks.
 
-On 8 cores, the run of commit 79d64fe on a clean clone with an empty HOME took 11 minutes 57 seconds of wall time and 74.6 CPU minutes (user 72.6 and system 1.9, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else ran on the machine. The minutes of each bench below are the sums of the wall times of its runs in that run, each taken from the first and last file times in its own run folder under `build/signoff/`. They are wall times of runs that share the cores, so their sum is not the CPU time.
+On 8 cores, the run of commit 123b588 on a clean clone with an empty HOME took 12 minutes 0 seconds of wall time and 75.6 CPU minutes (user 74.0 and system 1.6, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else ran on the machine. An earlier clean run of 79d64fe, whose tests and clamp note differ, took 11 minutes 57 seconds and 74.6 CPU minutes and gave the same figures. The minutes of each bench below are the sums of the wall times of its runs in the run of 123b588, each taken from the first and last file times in its own run folder under `build/signoff/`. They are wall times of runs that share the cores, so their sum is not the CPU time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| mismatch | 200 | 20.0 |
-| macro | 5 | 14.0 |
-| vddh_ramp | 4 | 12.9 |
+| mismatch | 200 | 21.5 |
+| macro | 5 | 13.6 |
+| vddh_ramp | 4 | 12.7 |
 | idle | 4 | 6.0 |
-| powerdown | 4 | 5.7 |
-| model (block runs, model and macro delay) | 4 | 3.7 |
-| toggle under the planted cell fault | 4 | 2.7 |
-| toggle | 4 | 2.4 |
-| flow (on two cores) | 1 | 1.2 |
+| powerdown | 4 | 5.5 |
+| model (block runs, model and macro delay) | 4 | 3.5 |
+| toggle | 4 | 2.8 |
+| toggle under the planted cell fault | 4 | 2.6 |
+| startup | 4 | 1.4 |
 | delay | 8 | 1.2 |
-| startup | 4 | 1.1 |
+| flow (on two cores) | 1 | 1.1 |
 | energy | 4 | 0.7 |
-| the six block benches, with cell A's planted layout fault | 25 | 0.7 |
+| the six block benches, with cell A's planted layout fault | 25 | 0.6 |
 | delay under the planted buffer fault | 4 | 0.6 |
 | logic and logic_reset, with the planted monitor fault | 3 | less than 0.1 |
-| all benches | | 73.0 |
+| all benches | | 73.9 |

@@ -6,7 +6,7 @@ wooshift is a hard-macro level shifter for an SKY130 industrial gate-driver chip
 
 We take every figure from one of two runs, and each table or plot names its own:
 
-- Sign-off: `values.csv` of the CI run of a clean clone of 79d64fe, made by `signoff run` on each configuration in `signoff/`. In the macro configuration every drawn block is simulated from its extracted layout (capacitance only), with the estimated wire loads between blocks of the top netlist. The kit buffer that drives rch in the testbench is simulated from the kit's own layout, extracted. Each block's own configuration simulates it from its extracted layout.
+- Sign-off: `values.csv` of the CI run of a clean clone of 123b588, made by `signoff run` on each configuration in `signoff/`. In the macro configuration every drawn block is simulated from its extracted layout (capacitance only), with the estimated wire loads between blocks of the top netlist. The kit buffer that drives rch in the testbench is simulated from the kit's own layout, extracted. Each block's own configuration simulates it from its extracted layout.
 - Model record: `build/model/records`, made by `make model-records` and summarised in [model_records.md](model_records.md). These run the real-number model (`model/wooshift_model.sv`) with the monitor's RTL in Icarus, at each corner's own VDDL and VDDH with 1 pF on out. The model's figures come from the block runs of `make model` at VDDL 1.5 V (every block extracted), kept in `build/model/figures`. The model's out is a step between 0 V and VDDH.
 
 ## Pins
@@ -46,7 +46,7 @@ The sign-off corners are:
 
 ## Specification
 
-Every figure in these tables comes from the sign-off run, `values.csv` of the CI run of a clean clone of 79d64fe. The worst figure is the largest over every corner and sample for an at-most row, and the smallest for an at-least row. Rows with no limit report their largest figure. Where names the corner (and sample) of the worst figure, and the source says what was simulated. model_delay compares the model's delay with the transistors (every block extracted), and logic_bench, logic_reset and the flow rows judge the monitor's RTL and its OpenROAD flow.
+Every figure in these tables comes from the sign-off run, `values.csv` of the CI run of a clean clone of 123b588. The worst figure is the largest over every corner and sample for an at-most row, and the smallest for an at-least row. Rows with no limit report their largest figure. Where names the corner (and sample) of the worst figure, and the source says what was simulated. model_delay compares the model's delay with the transistors (every block extracted), and logic_bench, logic_reset and the flow rows judge the monitor's RTL and its OpenROAD flow.
 
 ### Locked rows
 

@@ -113,6 +113,12 @@ Xb_n b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42
 Xd1_p d1 b vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xd1_n d1 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xd2_p bdone d1 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds bdone against the C-element's edges
-Xd2_n bdone d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xd2_n bdone d1 bds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* While the clamp is set, holdn forces bdone high, so that with ingn also held high the
+* C-element is driven to q low and a and b low. Left to itself, the C-element came up
+* with q high on a VDDL ramp, drove a and b against their clamp-gated holders to 1.0 V,
+* and their fall near VDDL 1.56 V lifted cell B's mid_ob 0.14 V above VDDH.
+Xbd_h bdone holdn vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as the input gate's holdn pull-up
+Xbd_s bds holdn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ wide, so d2_n's 0.5 um still sets the fall
 
 .ends

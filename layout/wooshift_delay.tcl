@@ -70,7 +70,8 @@ set columns {
     {b_p     drv_b_p  {vddl s2 b}         b_n     drv_b_n  {vss s2 b}}
     {bn_p    drv_b_p  {vddl s3 bn}        bn_n    drv_b_n  {vss s3 bn}}
     {d1_p    ret_p    {vddl b d1}         d1_n    ret_n    {vss b d1}}
-    {d2_p    inv_p    {vddl d1 bdone}     d2_n    ret_n    {vss d1 bdone}}
+    {d2_p    inv_p    {vddl d1 bdone}     d2_n    ret_n    {bds d1 bdone}}
+    {bd_h    gate_p   {bdone holdn vddl}  bd_s    gate_n   {vss holdn bds}}
     {hold_p1 hold_p   {vddl clamp holdn}  hold_n  hold_n   {vss clamp holdn}}
     {hold_p2 hold_p   {holdn clamp vddl}  h_a     holder   {vss clamp a}}
     {hold_p3 hold_p   {vddl clamp holdn}  h_b     holder   {vss clamp b}}
@@ -82,17 +83,20 @@ set columns {
 # run straight across on metal1 or metal3 and need none. holdn runs beside vddl and
 # t1. A weakly held net lies next to nets that switch before it in the same direction
 # or after it in the other, because the other orders push it past its rail.
+# a lies below vss, away from the t_d chain: between t1 and t2 it took 4.1 fF from
+# them, and as VDDL collapsed they took it 0.11 V below vss.
 set tracks {
     vddl 0
     pds 1  rx 1  holdn 1
     pdn 2  c1p 2  c2p 2  t1 2
-    pds1 3  ry 3  ingn 3  a 3
+    pds1 3  ry 3  ingn 3  bds 3
     pds2 4  g2 4  qn 4  t2 4
     q 5  s2 5
     pd 6  c1n 6  c2n 6  s1 6  s3 6  d1 6  clamp 6
     bdone 7
     g1 8  b 8
     vss 9
+    a 10
 }
 set track_pitch 0.48
 set y_p 0                       ;# bottom of the p-channel diffusions
@@ -324,7 +328,7 @@ sky130::mvsubconn_guard_draw
 # RING TIES
 # Each ring is strapped on one side, next to the supply track it lands on.
 set y_vddl [track_y 0]
-set y_vss [track_y $last_track]
+set y_vss [track_y [dict get $tracks vss]]
 foreach {name corner y_rail net} [list \
         thin_p {0 1} $y_vddl vddl  thin_n {0 3} $y_vss vss \
         thick_p {2 1} $y_vddl vddl  thick_n {2 3} $y_vss vss] {

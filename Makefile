@@ -11,7 +11,7 @@ include model/model.mk
 include doc/datasheet.mk
 include benches/clamp/clamp.mk
 
-.PHONY: all sim-typ corners mc test check-args python-packages crossings
+.PHONY: all sim-typ corners mc macro-1v2 test check-args python-packages crossings
 
 all: monitor
 
@@ -40,6 +40,19 @@ corners: python-packages monitor layout
 
 mc: check-args python-packages monitor layout
 	signoff sim $(CONFIG) mismatch --corner ss_cold --samples $(SEEDS)
+
+# MACRO AT VDDL 1.2 V, OUTSIDE CI
+# CI judges the stretch row function_1v2 at tt alone. This runs the same deck once at every
+# corner and records the errors and worst delays for the datasheet in doc/macro_1v2.csv. The
+# rows miss at the slow corners, which makes signoff sim exit 1, so its status goes into the
+# log, and the record fails only on a log that lacks a corner or cannot be read.
+MACRO_1V2_DIR := build/macro_1v2
+MACRO_1V2_RUN ?= a run of make macro-1v2
+macro-1v2: python-packages monitor layout
+	mkdir -p $(MACRO_1V2_DIR)
+	{ signoff sim $(CONFIG) macro --corner $$(python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('signoff/wooshift.limits.toml', 'rb'))['corner']))") \
+	  --at vdd=1.2 -j 4 --out $(MACRO_1V2_DIR)/run; echo "exit status $$?"; } 2>&1 | tee $(MACRO_1V2_DIR)/macro.log
+	python3 -m measure.low_supply $(MACRO_1V2_DIR)/macro.log --vdd 1.2 --run "$(MACRO_1V2_RUN)" --output doc/macro_1v2.csv
 
 # TESTS
 python-packages:

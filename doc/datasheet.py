@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
+from measure.low_supply import read as read_low_supply  # noqa: E402
 from measure.records import RECORDS, read_csv, wake_timing  # noqa: E402
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -682,6 +683,17 @@ def document(ctx):
         f"while the transistor macro at VDDL 1.2 V misses the stretch row function_1v2 with "
         f"{figure_only(find(results, top, 'function_1v2'))}.",
     ]
+    low_rows, low_run = ctx["low_supply"]
+    lines += [
+        "",
+        f"The same macro deck at VDDL 1.2 V was run once at every corner, outside CI, by `make macro-1v2` "
+        f"({low_run}). Errors are samples in which out does not follow in within the deck's check time, and "
+        "the delays are the worst of each edge over the deck:",
+        "",
+    ]
+    lines += table(["Corner", "Errors", "Samples", "Worst rise", "Worst fall"],
+                   [[row["corner"], str(row["errors"]), str(row["samples"]), f"{row['tpd_rise_max_ns']:.2f} ns",
+                     f"{row['tpd_fall_max_ns']:.2f} ns"] for row in low_rows])
 
     # OUTPUT AT 25 MHZ
     swing = find(results, top, "swing_25mhz")
@@ -844,6 +856,8 @@ def main(argv=None):
     parser.add_argument("--model-run", default="the block runs of `make model`",
                         help="how the datasheet names the run that made the model's figures")
     parser.add_argument("--summary", default=str(ROOT / "doc" / "model_records.md"))
+    parser.add_argument("--low-supply", default=str(ROOT / "doc" / "macro_1v2.csv"),
+                        help="record of make macro-1v2")
     parser.add_argument("--config-dir", default=str(ROOT / "signoff"))
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.md and its plots")
     args = parser.parse_args(argv)
@@ -889,6 +903,7 @@ def main(argv=None):
             "model_run": args.model_run,
             "summary_link": relative(args.summary, out),
             "pending": read_pending(Path(args.config_dir) / "pending"),
+            "low_supply": read_low_supply(args.low_supply),
             "monitor": monitor_counts(ROOT / "logic" / "wooshift_monitor.sv"),
             "clock_ns": clock_ns, "clock_mhz": 1000.0 / clock_ns, "release_ns": release_ns,
             "plots": plots,
@@ -897,7 +912,7 @@ def main(argv=None):
                        for row, _ in LAYOUT_BLOCKS},
         }
         (out / "datasheet.md").write_text(document(ctx))
-    except (DatasheetError, OSError) as error:
+    except (DatasheetError, MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     print(f"datasheet: wrote {out / 'datasheet.md'} and {len(plots)} plots")

@@ -181,7 +181,7 @@ The landing with cells A and B drawn was read as a designer reads it: the netlis
    * - 21
      - obbi, the output of the inverter that drives cell A's oab dummy, rises 0.176 V above VDDH at the PD edge, coupled from oab in the drawn cell.
      - Serious
-     - The kick dummies sit in their own row right under their inverters, so obi and obbi no longer run beside the output spines. The couplings fell from 1.58 to 0.74 fF (oa to obi) and 0.92 to 0.45 fF (oab to obbi), and obbi now peaks 64 mV above VDDH on the toggle deck at ff_hot, extracted (doc/failures/obi-coupling.md). The 0.02 ns step was not rerun on the new cell.
+     - The kick dummies sit in their own row right under their inverters, so obi and obbi no longer run beside the output spines. The couplings fell from 1.58 to 0.74 fF (oa to obi) and 0.92 to 0.45 fF (oab to obbi), and obbi now peaks 64 mV above VDDH on the toggle deck at ff_hot, extracted (doc/failures/obi-coupling.md). Rerun once at a 0.02 ns step on the layout of 0544f53, obbi peaked 79 mV above VDDH against 71 mV at the deck's 0.1 ns step, and the bench's worst device read 5.595 V against 5.589 V (same note).
      - toggle bench at ff_hot (row device_voltage, still open for the other sources in ``signoff/pending``)
    * - 22
      - When VDDL collapses, a floats and is coupled to -0.58 V while oab sits at VDDH, so Xpd_oab sees 6.06 V. No row judged the device limit outside the toggle deck.

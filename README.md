@@ -136,6 +136,7 @@ make test           # the measurement, crossing record and monitor tests
 |---|---|
 | `make corners` | every row at every corner (`signoff run`) |
 | `make mc SEEDS=200` | the mismatch bench over fixed seeds at ss_cold |
+| `make macro-1v2` | the macro bench at VDDL 1.2 V once at every corner, recorded in `doc/macro_1v2.csv` for the datasheet |
 | `make layout`, `make layout-png` | every block into `build/layout/`, and the six pictures above |
 | `make crossings` | the crossings, recorded in `doc/crossings.md` |
 | `make model`, `make model-records` | the model's block runs at every corner, then its long records in `doc/model_records.md` |

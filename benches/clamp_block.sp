@@ -6,8 +6,11 @@ vl vddl 0 {vdd}
 
 * INPUT DRIVERS
 * pdn through 50 ohm into the front end's pds stage, which drives pd with its
-* fast rise. r clears the latch first, and clamp_n then has 70 ns to settle high.
-vpdn pdn_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+* fast rise. r clears the latch first, and clamp_n then has 270 ns to settle at
+* VDDH: a latch only partly cleared sets sooner, so the set is timed only from
+* clamp_n within 20 mV of VDDH. At 70 ns the schematic's clamp_n was still 0.12 V
+* short of it at ss 125 C.
+vpdn pdn_src 0 pwl(0 {vdd} 300n {vdd} 300.2n 0)
 rpdn pdn_src pdn 50
 vr r_src 0 pwl(0 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0)
 rr r_src r 50
@@ -46,19 +49,20 @@ cw_clamp_n clamp_n 0 5f
 
 .control
 save v(pd) v(clamp_n) v(vddl) v(vddh)
-tran 0.02n 110n
+tran 0.02n 310n
 let half_l = v(vddl)[0] / 2
 let half_h = v(vddh)[0] / 2
-let high_h = 0.9 * v(vddh)[0]
+let high_h = v(vddh)[0] - 0.02
 let cleared = -1
 let set_delay = -1
-meas tran cleared find v(clamp_n) at=99n
-meas tran set_delay trig v(pd) val=$&half_l rise=1 td=90n targ v(clamp_n) val=$&half_h fall=1 td=90n
+meas tran cleared find v(clamp_n) at=299n
+meas tran set_delay trig v(pd) val=$&half_l rise=1 td=290n targ v(clamp_n) val=$&half_h fall=1 td=290n
+* No figure is printed unless the latch was cleared and then set, so the row fails.
 if cleared > high_h & set_delay > 0
   let set_ns = 1e9 * set_delay
+  print set_ns
 else
-  let set_ns = -1
+  echo "clamp_block: clamp_n at $&cleared V before pd, or no set edge; no set_ns"
 end
-print set_ns
 .endc
 .end

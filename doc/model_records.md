@@ -8,10 +8,10 @@ These records come from the real-number model (model/wooshift_model.sv) driven w
 
 | Corner | VDDL (V) | VDDH (V) | Rise at VDDL 1.5 V (ns) | Fall at VDDL 1.5 V (ns) | Rise at 1.2 V (ns) | Fall at 1.2 V (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1.8 | 5 | 3.23 | 2.96 | 5.08 | 4.32 |
-| ss_cold | 1.5 | 4.5 | 3.75 | 3.43 | 7.73 | 6.51 |
-| ss_hot | 1.5 | 4.5 | 4.13 | 3.64 | 6.14 | 5.01 |
-| ff_hot | 1.95 | 5.5 | 2.95 | 2.73 | 4.06 | 3.50 |
+| tt | 1.8 | 5 | 3.23 | 2.98 | 5.10 | 4.35 |
+| ss_cold | 1.5 | 4.5 | 3.76 | 3.45 | 7.72 | 6.52 |
+| ss_hot | 1.5 | 4.5 | 4.14 | 3.66 | 6.16 | 5.03 |
+| ff_hot | 1.95 | 5.5 | 2.96 | 2.74 | 4.07 | 3.52 |
 
 ## Energy per input cycle
 
@@ -22,7 +22,7 @@ VDDH energy per input cycle, with the 1 pF load, the recharge pulses of idle inp
 | tt | 633.3 | 94.7 | 39.5 | 35.9 |
 | ss_cold | 512.5 | 75.8 | 31.0 | 28.2 |
 | ss_hot | 631.1 | 88.1 | 32.7 | 28.8 |
-| ff_hot | 780.1 | 117.8 | 49.8 | 45.5 |
+| ff_hot | 780.0 | 117.8 | 49.8 | 45.5 |
 
 ## Random record
 
@@ -41,7 +41,7 @@ In high, PD asserted for 1 us, then the monitor's wake pulse.
 
 | Corner | PD to out low (ns) | PD release to out high (ns) | Wake pulse to out high (ns) |
 |---|---|---|---|
-| tt | 2.42 | 275.9 | 25.9 |
+| tt | 2.43 | 275.9 | 25.9 |
 | ss_cold | 3.29 | 278.3 | 28.3 |
-| ss_hot | 3.64 | 292.7 | 42.7 |
-| ff_hot | 2.21 | 274.5 | 24.5 |
+| ss_hot | 3.66 | 292.7 | 42.7 |
+| ff_hot | 2.22 | 274.5 | 24.5 |

@@ -29,33 +29,33 @@ Every block is drawn by a short Magic script from the kit's device generators (`
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 123b588, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row, and so is the kit buffer that drives rch in the testbench, from the kit's own layout (`parasitics = "c"` on its `[[cell]]`). That buffer belongs to the testbench, so no configuration in CI runs DRC or LVS on it; on a scratch configuration of kind analog, as a row cell between the kit's taps, it passed both. Worst is the worst corner or sample.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 6b92cdd, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row, and so is the kit buffer that drives rch in the testbench, from the kit's own layout (`parasitics = "c"` on its `[[cell]]`). That buffer belongs to the testbench, so no configuration in CI runs DRC or LVS on it; on a scratch configuration of kind analog, as a row cell between the kit's taps, it passed both. Worst is the worst corner or sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Delay, rising, VDDL 1.5 V, 1 pF | 6 ns | 4.19 ns | ss_hot | met |
-| Delay, falling, VDDL 1.5 V, 1 pF | 6 ns | 3.67 ns | ss_hot | met |
+| Delay, falling, VDDL 1.5 V, 1 pF | 6 ns | 3.68 ns | ss_hot | met |
 | Missed half periods at 25 MHz | 0 | 0 | all | met |
 | Largest voltage across a device, toggle bench | 5.5 V | 5.589 V | ff_hot | out of reach |
-| Energy of cells A and B per cycle, 25 MHz | 6 pJ | 4.51 pJ | tt | met |
+| Energy of cells A and B per cycle, 25 MHz | 6 pJ | 4.52 pJ | tt | met |
 | Failed transitions, 200 mismatch samples | 0 | 0 | ss_cold | met |
-| Worst delay, 200 mismatch samples | 10 ns | 4.08 ns | ss_cold | met |
-| out while PD is asserted, also 0.5 to 4 ns after an input edge | 0.5 V | 6.3 mV | ss_hot | met |
+| Worst delay, 200 mismatch samples | 10 ns | 4.03 ns | ss_cold | met |
+| out while PD is asserted, also 0.5 to 4 ns after an input edge | 0.5 V | 6.6 mV | ss_hot | met |
 | out while VDDL ramps from 0 V | 0.5 V | 1.2 uV | ff_hot | met |
 | PD released to out following in, every release, in low or high | 500 ns | 326 ns | ss_hot | met |
 | out while VDDH ramps from 0 V, VDDL absent or PD asserted | 0.5 V | 19 mV | ss_cold | met |
-| Droop of the high latch nodes over 10 us idle, from 50 ns after the input edge | 0.25 V | 0.192 V | ff_hot | met |
+| Droop of the high latch nodes over 10 us idle, from 50 ns after the input edge | 0.25 V | 0.189 V | ff_hot | met |
 | Average VDDH current in idle | 2 uA | 1.29 uA | ff_hot | met |
-| Average VDDL current in idle (reported) | | 1.84 uA | ff_hot | reported |
+| Average VDDL current in idle (reported) | | 1.85 uA | ff_hot | reported |
 | Macro errors with the monitor, every corner | 0 | 0 | all | met |
-| Model delay against the transistors, VDDL 1.5 V (model) | 15 % | 1.82 % | ss_cold | met |
+| Model delay against the transistors, VDDL 1.5 V (model) | 15 % | 1.54 % | tt and ss_cold | met |
 | Monitor testbench around the model (RTL) | 0 | 0 | | met |
 | Monitor outputs unknown after reset (RTL, Icarus) | 0 | 0 | | met |
 | Routing violations, monitor through OpenROAD | 0 | 0 | | met |
 | Setup slack, slow Liberty, 5% derate | 0 ns | 17.99 ns | ss 100 C 1.40 V | met |
 | Hold slack, fast Liberty, 5% derate | 0 ns | 0.173 ns | ff -40 C 1.95 V | met |
 | Delay at typical, rising (stretch) | 3 ns | 2.60 ns | tt | met |
-| Macro errors at VDDL 1.2 V (stretch) | 0 | 93 | tt | missed |
+| Macro errors at VDDL 1.2 V (stretch) | 0 | 86 | tt | missed |
 
 The project's own rows in the same configuration:
 
@@ -63,22 +63,22 @@ The project's own rows in the same configuration:
 |---|---|---|---|---|
 | out while VDDH ramps from 0 V, VDDL present, in low | 0.5 V | 22 mV | ss_cold | met |
 | VDDH at 4.5 V to out following in high, same ramps | 500 ns | 136 ns | ff_hot | met |
-| Cell A's high node below VDDH, 100 ns after each lone input edge | 0.1 V | 97 mV | ff_hot | met |
+| Cell A's high node below VDDH, 100 ns after each lone input edge | 0.1 V | 82 mV | ff_hot | met |
 | out from the clamp's set after a loss of VDDL until VDDL returns | 0.5 V | 1.2 uV | ff_hot | met |
 | Loss of VDDL to out below 0.5 V (reported) | | 189 to 363 ns | ff_hot to ss_hot | reported |
 | Largest voltage across a 1.8 V device, toggle bench | 1.95 V | 2.018 V | ff_hot | open |
-| Largest voltage across a 1.8 V device, power-down bench | 1.95 V | 2.050 V | ff_hot | open |
-| Largest voltage across a device, delay, energy, idle and macro benches | 5.5 V | 5.591 V | ff_hot | out of reach |
-| Largest voltage across a device, power-down bench | 5.5 V | 5.643 V | ff_hot | open |
+| Largest voltage across a 1.8 V device, power-down bench | 1.95 V | 2.047 V | ff_hot | open |
+| Largest voltage across a device, delay, energy, idle and macro benches | 5.5 V | 5.589 V | ff_hot | out of reach |
+| Largest voltage across a device, power-down bench | 5.5 V | 5.615 V | ff_hot | open |
 | Largest voltage across a device, start-up bench | 5.5 V | 5.5005 V | ff_hot | open |
 | Largest voltage across a device, VDDH ramp bench | 5.5 V | 5.565 V | ff_hot | open |
 
 Every device is judged against the rating of its own model: 5.5 V across any pair of terminals for the 5 V devices and the MIM capacitors, and 1.95 V, the range of the kit's models, for the 1.8 V devices. Every bench that prints one figure prints both. Every open row is listed in `signoff/pending` with its cause, and CI prints the list.
 
 - At ff_hot VDDH is 5.5 V, so any node outside the rails counts against the device limit. The toggle, delay, energy, idle and macro benches miss it only by small nodes that an edge couples past a rail, on cell B's kick inverters and the recharge block. These rows carry the records of three attempts as out of reach.
-- The power-down bench misses it by cell B's mid_ob, lifted 0.142 V above VDDH late in each VDDL ramp while the clamp is set (`doc/failures/cell-b-mid-ob-vddl-ramp.md`). The start-up bench misses it by 0.5 mV on the clamp latch and the VDDH ramp bench by the recharge block's rn. The clamp's sense node, which caused all three before, now stays within its rails (`doc/failures/clamp-sense-vddl-ramp.md`, `doc/failures/clamp-sense-vddh-fall.md`), at the cost of 0.44 uA more idle current at ff_hot.
+- The power-down bench misses it as VDDL collapses, before the clamp sets: the VDDL domain's low nodes lose their pull-downs' gate drive and follow their coupling below vss, and b reaches -0.115 V with obb at VDDH (`doc/failures/vddl-collapse-input-dip.md`). Cell B's mid_ob, lifted 0.142 V above VDDH on each VDDL ramp, was mended by driving the front end's C-element low while the clamp is set (`doc/failures/cell-b-mid-ob-vddl-ramp.md`). The start-up bench misses it by 0.5 mV on the clamp latch and the VDDH ramp bench by the recharge block's rn. The clamp's sense node, which caused all three before, now stays within its rails (`doc/failures/clamp-sense-vddl-ramp.md`, `doc/failures/clamp-sense-vddh-fall.md`), at the cost of 0.44 uA more idle current at ff_hot.
 - The 1.8 V devices miss 1.95 V only at ff_hot, where VDDL is 1.95 V and the front end's outputs overshoot the rail by up to 0.1 V at their own edges. The gross excursions on its inner nodes, up to 2.26 V, were mended (`doc/failures/pds-stack-charge.md` and four more).
-- Cell A's high node now sits 27 to 97 mV below VDDH after an edge. The mended t_d stage gives cell A more time before cell B opens its switch.
+- Cell A's high node now sits 27 to 82 mV below VDDH after an edge. The mended t_d stage gives cell A more time before cell B opens its switch.
 
 The droop of the high latch nodes over 10 us of idle, from 50 ns after the input edge, and its margin to the 0.25 V limit, from the idle runs of the same CI run (the row itself is set at ff_hot):
 
@@ -87,7 +87,7 @@ The droop of the high latch nodes over 10 us of idle, from 50 ns after the input
 | tt | 73 mV | 177 mV |
 | ss_cold | 52 mV | 198 mV |
 | ss_hot | 64 mV | 186 mV |
-| ff_hot | 192 mV | 58 mV |
+| ff_hot | 189 mV | 61 mV |
 
 The four planted faults are caught in the same run. Each is a patch in `tests/faults/` whose first lines say what it breaks.
 
@@ -104,12 +104,12 @@ Each drawn block has its own configuration of kind analog, `signoff/wooshift_<bl
 |---|---|---|---|---|---|
 | wooshift_cell_a | 0 errors | match | 460.2 um2 | flip, 1.44 ns at ss_hot (at most 2 ns) | PASS |
 | wooshift_cell_b | 0 errors | match | 241.4 um2 | flip, 1.06 ns at ss_hot (at most 2 ns) | PASS |
-| wooshift_delay (front end) | 0 errors | match | 583.2 um2 | in to a or an, 1.32 ns at ss_cold (at most 1.5 ns) | PASS |
+| wooshift_delay (front end) | 0 errors | match | 621.5 um2 | in to a or an, 1.34 ns at ss_cold (at most 1.5 ns) | PASS |
 | wooshift_buffer | 0 errors | match | 169.5 um2 | oa to out into 1 pF, 1.30 ns at ss_hot (at most 1.5 ns) | PASS |
 | wooshift_recharge | 0 errors | match | 231.3 um2 | restore a 0.3 V droop, 16.9 ns at ss_hot (at most 50 ns) | PASS |
 | wooshift_clamp | 0 errors | match | 341.7 um2 | pd to clamp_n, 1.94 ns at ss_hot (at most 2 ns) | PASS |
 
-The drawn blocks are slower than their schematics because of their wiring, and cells A and B still give every device a ring of its own. With every block extracted, the macro's rising delay at ss_hot went from 3.16 to 4.18 ns. The front end carries 136 fF of wiring (125 fF before its 1.8 V devices were mended), and its own row reads 1.32 ns at ss_cold where its schematic read 0.70 ns (`signoff sim signoff/wooshift_delay.toml front_end --corner ss_cold --schematic`, run when it was first drawn). `doc/drawn_capacitance.md` breaks down what the drawing adds to cells A and B. Input pulses shorter than the minimum pulse width are stretched to about that length, and the macro bench checks only that the output ends at the right level after those under 5 ns.
+The drawn blocks are slower than their schematics because of their wiring, and cells A and B still give every device a ring of its own. With every block extracted, the macro's rising delay at ss_hot went from 3.16 to 4.18 ns. The front end carries 145 fF of wiring (125 fF before its 1.8 V devices were mended, 136 fF before a moved off the t_d chain's tracks), and its own row reads 1.34 ns at ss_cold where its schematic read 0.70 ns (`signoff sim signoff/wooshift_delay.toml front_end --corner ss_cold --schematic`, run when it was first drawn). `doc/drawn_capacitance.md` breaks down what the drawing adds to cells A and B. Input pulses shorter than the minimum pulse width are stretched to about that length, and the macro bench checks only that the output ends at the right level after those under 5 ns.
 
 ## Model, monitor and datasheet
 
@@ -182,23 +182,23 @@ make test           # the measurement, crossing record and monitor tests
 
 `.ci/run` installs what it needs, builds the monitor, draws every block, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It ends with SIGNOFF OPEN for `wooshift` and SIGNOFF PASS for the six blocks.
 
-On 8 cores, the run of commit 123b588 on a clean clone with an empty HOME took 12 minutes 0 seconds of wall time and 75.6 CPU minutes (user 74.0 and system 1.6, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else ran on the machine. An earlier clean run of 79d64fe, whose tests and clamp note differ, took 11 minutes 57 seconds and 74.6 CPU minutes and gave the same figures. The minutes of each bench below are the sums of the wall times of its runs in the run of 123b588, each taken from the first and last file times in its own run folder under `build/signoff/`. They are wall times of runs that share the cores, so their sum is not the CPU time.
+On 8 cores, the run of commit 6b92cdd on a clean clone with an empty HOME took 11 minutes 58 seconds of wall time and 74.6 CPU minutes (user 72.9 and system 1.7, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else ran on the machine. An earlier clean run of 432afa7, whose circuits are the same and whose clamp block bench and model figures differ, took 15 minutes 56 seconds and 100.4 CPU minutes, with most benches about a third slower (toggle 10 %, powerdown 50 %). Eight mismatch samples then took 59 s on ce507f2, before the front end change, and 58 s on it, run side by side, so that difference came from the machine and not from the change; CI times on this kind of machine vary by that much. The minutes of each bench below are the sums of the wall times of its runs in the run of 6b92cdd, each taken from the first and last file times in its own run folder under `build/signoff/`. They are wall times of runs that share the cores, so their sum is not the CPU time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| mismatch | 200 | 21.5 |
-| macro | 5 | 13.6 |
-| vddh_ramp | 4 | 12.7 |
-| idle | 4 | 6.0 |
-| powerdown | 4 | 5.5 |
-| model (block runs, model and macro delay) | 4 | 3.5 |
-| toggle | 4 | 2.8 |
-| toggle under the planted cell fault | 4 | 2.6 |
-| startup | 4 | 1.4 |
+| mismatch | 200 | 20.3 |
+| macro | 5 | 13.7 |
+| vddh_ramp | 4 | 12.3 |
+| idle | 4 | 5.8 |
+| powerdown | 4 | 5.7 |
+| model (block runs, model and macro delay) | 4 | 3.8 |
+| toggle | 4 | 3.1 |
+| toggle under the planted cell fault | 4 | 2.4 |
 | delay | 8 | 1.2 |
+| startup | 4 | 1.2 |
 | flow (on two cores) | 1 | 1.1 |
+| the six block benches, with cell A's planted layout fault | 25 | 0.8 |
 | energy | 4 | 0.7 |
-| the six block benches, with cell A's planted layout fault | 25 | 0.6 |
 | delay under the planted buffer fault | 4 | 0.6 |
 | logic and logic_reset, with the planted monitor fault | 3 | less than 0.1 |
-| all benches | | 73.9 |
+| all benches | | 72.8 |

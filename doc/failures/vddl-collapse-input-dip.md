@@ -7,7 +7,7 @@ On the power-down bench at ff_hot, every block extracted, each of the four VDDL 
 Every low node of the VDDL domain goes below vss in the last 0.4 V of the collapse: q to -0.26 V, s1, s3 and bdone to -0.21 V, and t1 to -0.24 V. Their pull-down nfets are gated by the high nodes, which fall with VDDL, so below about 0.4 V nothing holds the low nodes, and they follow their coupling to the falling nodes: the pull-up's drain junction in the VDDL n-well, the gate overlaps, and the wiring. In the drawn front end, a ran on the channel track between t1 and t2, which gave it 2.42 fF to t1 and 1.72 fF to t2, and b ran beside bdone (0.63 fF), with 0.59 fF to d1 and 0.65 fF to s3 from the columns beside its own.
 
 ## Fix, in part
-a now runs on a track of its own below vss, next to the n-channel row, so its coupling to t1 fell to 0.35 fF and to t2 below 0.1 fF. On the power-down bench at ff_hot, extracted, a now dips to -0.085 V at worst, and an to -0.088 V and bn to -0.085 V (scratch run, `signoff sim signoff/wooshift.toml powerdown --corner ff_hot`, after the C-element change). b still dips to -0.115 V, and the bench reads 5.616 V on Xpd_obb. The front end grew from 583.2 to 621.5 um2 with the added track and the bdone column, and its wiring from 136 to 145 fF.
+a now runs on a track of its own below vss, next to the n-channel row, so its coupling to t1 fell to 0.35 fF and to t2 below 0.1 fF. On the power-down bench at ff_hot, extracted, a now dips to -0.085 V at worst, and an to -0.088 V and bn to -0.085 V (scratch run, `signoff sim signoff/wooshift.toml powerdown --corner ff_hot`, after the C-element change). b still dips to -0.115 V, and the bench reads 5.615 V on Xpd_obb. The front end grew from 583.2 to 621.5 um2 with the added track and the bdone column, and its wiring from 136 to 145 fF.
 
 b's dip is set by its neighbouring columns rather than by its track: 0.61 fF to d1 (b is d1's gate), 0.68 fF to s3 (the gate of the bn column beside it) and 0.69 fF to bdone. Moving b as well, onto a track below vss with a between them, took b's coupling to bdone below 0.2 fF but only moved its dip to -0.109 V (5.609 V) for another 27.6 um2, and was not kept; two other orders of a, b and vss read 5.614 and 5.615 V. A scratch run on the extracted netlists of the run before, with the wiring from a to t1 and t2 and from b to bdone, d1 and s3 moved onto vss, still read -0.082 V on a, -0.084 V on b and -0.088 V on an, so wiring alone leaves a dip of about 0.085 V from the devices themselves. That is the size of the toggle bench's overshoot (5.590 V), which puts the power-down bench within a few millivolts of it at best.
 

@@ -29,8 +29,13 @@ rl_oab oab_l 0 1meg
 * CELL B INPUTS
 Xpd_obb obb_l b 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xpd_ob ob_l bn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* the input keepers' upper devices, off with their gates on the loaded outputs
+Xkb_2 b obb_l kb_l 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xkbn_2 bn ob_l kbn_l 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 rl_ob ob_l 0 1meg
 rl_obb obb_l 0 1meg
+rl_kb kb_l 0 1meg
+rl_kbn kbn_l 0 1meg
 
 * CLAMP AND RECHARGE INPUTS
 Xsetpd set_l pds 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

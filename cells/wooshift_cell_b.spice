@@ -22,4 +22,19 @@ Xioab_n oabi oab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0
 Xdk_obb obb oai obb vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xdk_ob ob oabi ob vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* INPUT KEEPERS
+* A VDDL collapse takes the low one of b and bn below vss before the clamp sets (0.115 V
+* on b at ff 125 C), with obb or ob at VDDH above its pull-down. Each input is held at vss
+* while the cell's own state says it is low: b while obb is high and oa low (oai high),
+* bn while ob is high and oab low (oabi high). Cell A switches first and cell B last, so
+* the inverter-gated device has always turned off before the input is driven high, and
+* the output-gated one comes on only after the driver has taken the input low: a keeper
+* never fights the front end. The inverter-gated device sits next to vss: at the clamp's
+* set oabi falls in about 1 ns, and as the upper device its channel charge and its gate
+* wiring took bn 0.13 V below vss.
+Xkb_2 b obb kb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: a dip is driven by about 0.1 uA
+Xkb_1 kb oai vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xkbn_2 bn ob kbn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xkbn_1 kbn oabi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 .ends

@@ -7,6 +7,7 @@ set sizes {
     inv_n nfet  0.42  0.5
     inv_p pfet  0.42  0.5
     dk    pfet  0.42  0.5
+    keep  nfet  0.42  0.5
 }
 set size {}
 foreach {role type w l} $sizes { dict set size $role [list $type $w $l] }
@@ -17,16 +18,19 @@ set out build/layout
 # FLOORPLAN
 # Rows from the top, each with its n-channel and p-channel device of the ob half.
 # The obb half is the mirror image about x = 0. The ob half carries the inverter
-# of oab, whose output drives the kick dummy on ob.
+# of oab, whose output drives the kick dummy on ob. The input keepers take the two
+# n-channel places left free beside the switches and the dummies, so the cell keeps
+# its size.
 set rows {
     {ioab_n ioab_p ioa_n  ioa_p}
-    {{}     sw_ob  {}     sw_obb}
+    {kbn_1  sw_ob  kb_1   sw_obb}
     {pd_ob  pu_ob  pd_obb pu_obb}
-    {{}     dk_ob  {}     dk_obb}
+    {kbn_2  dk_ob  kb_2   dk_obb}
 }
 set roles {
     ioab_n inv_n  ioab_p inv_p  ioa_n inv_n  ioa_p inv_p
     sw_ob sw  sw_obb sw  pd_ob pd  pd_obb pd  pu_ob pu  pu_obb pu  dk_ob dk  dk_obb dk
+    kbn_1 keep  kbn_2 keep  kb_1 keep  kb_2 keep
 }
 set x_p -1.8                    ;# p column center
 set gap_np 1.0                  ;# n-well edge to the n column's p-well
@@ -45,7 +49,7 @@ rect nwell [expr {$x_p - $half_p}] $bottom_p [expr {-$x_p + $half_p}] $top_p
 
 # SOURCE TIES
 # side -1 is the outer strip of the ob half, so the mirror uses the opposite sign
-foreach {left right side} {ioab_n ioa_n -1 ioab_p ioa_p 1 sw_ob sw_obb -1 pd_ob pd_obb -1} {
+foreach {left right side} {ioab_n ioa_n -1 ioab_p ioa_p 1 sw_ob sw_obb -1 pd_ob pd_obb -1 kbn_1 kb_1 1} {
     tie $left $side
     tie $right [expr {-$side}]
 }
@@ -60,7 +64,7 @@ set x_inv [expr {$x_out + $pitch}]                  ;# inverted switch gate (oab
 set x_sw [expr {$x_inv + $pitch}]                   ;# switch gate (oab)
 set x_gate_pd [expr {$x_n - 0.9}]
 
-foreach s {1 -1} side {ob obb} inv {ioab ioa} {
+foreach s {1 -1} side {ob obb} inv {ioab ioa} keep {kbn kb} {
     # output node
     lassign [strip pd_$side $s] x1 y_out_top
     lassign [strip pu_$side [expr {-$s}]] x2 y
@@ -115,6 +119,36 @@ foreach s {1 -1} side {ob obb} inv {ioab ioa} {
     lassign [gate pd_$side 1] x y_pd
     via1 $x $y_pd x
     m2 $x [expr {$s * $x_gate_pd}] $y_pd
+
+    # input keeper: the lower device (row 4) has the input on its inner strip, taken up
+    # to the input's gate stub on metal3, and its gate on the output spine; the upper one
+    # (row 2) is tied to vss and gated from the inverter spine. The series node runs
+    # down the outer side.
+    set x_keep [lindex [dict get $dev ${keep}_2] 2]
+    lassign [strip ${keep}_2 $s] x y
+    set x_in [expr {$x_keep + $s * 0.15}]
+    via1 $x $y
+    # no metal2 past the strip's via, which would come within 0.14 um of the output
+    rect metal2 [expr {$x_in - $s * 0.2}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    via2 $x_in $y
+    m3 $x_in $y $y_pd
+    via2 $x_in $y_pd
+    set x_series [expr {$x_keep - $s * 1.25}]
+    foreach device [list ${keep}_1 ${keep}_2] {
+        lassign [strip $device [expr {-$s}]] x y
+        via1 $x $y
+        m2 $x $x_series $y
+        via2 $x_series $y
+        lappend y_series $y
+    }
+    m3 $x_series {*}$y_series
+    unset y_series
+    foreach device [list ${keep}_1 ${keep}_2] spine [list $x_inv $x_out] {
+        lassign [gate $device 1] x y
+        via1 $x $y x
+        m2 $x [expr {$s * $spine}] $y
+        via2 [expr {$s * $spine}] $y
+    }
 
     # cross-coupled gate, brought to a jog beside the axis
     lassign [gate pu_$side -1] x y

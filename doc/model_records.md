@@ -8,10 +8,10 @@ These records come from the real-number model (model/wooshift_model.sv) driven w
 
 | Corner | VDDL (V) | VDDH (V) | Rise at VDDL 1.5 V (ns) | Fall at VDDL 1.5 V (ns) | Rise at 1.2 V (ns) | Fall at 1.2 V (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1.8 | 5 | 3.23 | 2.98 | 5.10 | 4.35 |
-| ss_cold | 1.5 | 4.5 | 3.76 | 3.45 | 7.72 | 6.52 |
-| ss_hot | 1.5 | 4.5 | 4.14 | 3.66 | 6.16 | 5.03 |
-| ff_hot | 1.95 | 5.5 | 2.96 | 2.74 | 4.07 | 3.52 |
+| tt | 1.8 | 5 | 3.23 | 2.98 | 5.09 | 4.34 |
+| ss_cold | 1.5 | 4.5 | 3.76 | 3.45 | 7.70 | 6.52 |
+| ss_hot | 1.5 | 4.5 | 4.14 | 3.66 | 6.14 | 5.03 |
+| ff_hot | 1.95 | 5.5 | 2.96 | 2.74 | 4.06 | 3.52 |
 
 ## Energy per input cycle
 
@@ -19,10 +19,10 @@ VDDH energy per input cycle, with the 1 pF load, the recharge pulses of idle inp
 
 | Corner | 10 kHz (pJ) | 100 kHz (pJ) | 1 MHz (pJ) | 25 MHz (pJ) |
 |---|---|---|---|---|
-| tt | 633.3 | 94.7 | 39.5 | 35.9 |
-| ss_cold | 512.5 | 75.8 | 31.0 | 28.2 |
-| ss_hot | 631.1 | 88.1 | 32.7 | 28.8 |
-| ff_hot | 780.0 | 117.8 | 49.8 | 45.5 |
+| tt | 633.4 | 94.9 | 39.6 | 36.1 |
+| ss_cold | 512.6 | 76.0 | 31.2 | 28.3 |
+| ss_hot | 631.2 | 88.3 | 32.8 | 28.9 |
+| ff_hot | 780.2 | 118.0 | 50.1 | 45.8 |
 
 ## Random record
 

@@ -186,7 +186,7 @@ The landing with cells A and B drawn was read as a designer reads it: the netlis
    * - 22
      - When VDDL collapses, a floats and is coupled to -0.58 V while oab sits at VDDH, so Xpd_oab sees 6.06 V. No row judged the device limit outside the toggle deck.
      - Serious
-     - Cell A's clamp_n forcing device drives mid_oab, so oab rises only once oa has fallen, and two clamp-gated holders in the front end keep a and b at vss while the clamp is set (doc/failures/vddl-collapse.md). While the clamp is set, holdn now also drives the front end's C-element to q low, so a and b no longer rise against those holders on a VDDL ramp (doc/failures/cell-b-mid-ob-vddl-ramp.md). Before the clamp sets, a collapse still takes b 0.115 V below vss, 5.615 V on cell B's Xpd_obb at ff_hot, which is open in ``signoff/pending`` (doc/failures/vddl-collapse-input-dip.md). The device limit is judged on every deck that prints it, as own rows.
+     - Cell A's clamp_n forcing device drives mid_oab, so oab rises only once oa has fallen, and two clamp-gated holders in the front end keep a and b at vss while the clamp is set (doc/failures/vddl-collapse.md). While the clamp is set, holdn now also drives the front end's C-element to q low, so a and b no longer rise against those holders on a VDDL ramp (doc/failures/cell-b-mid-ob-vddl-ramp.md). Before the clamp set, a collapse still took b 0.115 V below vss with obb at VDDH; cell B now keeps its low input at vss with two series nfets gated by its own output and kick inverter, and a now runs beside vss in the front end (doc/failures/vddl-collapse-input-dip.md). The power-down bench's worst device is then the toggle bench's overshoot on the recharge block. The device limit is judged on every deck that prints it, as own rows.
      - power-down bench at every corner, own rows device_voltage_delay, _energy, _powerdown, _startup, _vddh_ramp, _idle and _macro
    * - 23
      - Drawing cells A and B raised their energy from 2.62 to 4.32 pJ and their drain area on oa and oab from 4.27 to 6.97 um2, with no breakdown.

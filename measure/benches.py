@@ -62,7 +62,14 @@ def toggle(run):
                 run.note(f"missed {SENSE[directions[k]]} half period {k} from {ns(times[k]):.6g} ns")
 
     figures = [("missed_half_periods", missed)]
-    figures += propagation(run, "xdut.a", "xdut.b", run.vdd / 2, run.vdd / 2, start, "td")
+    # t_d is read where out follows in. Where out has already missed half periods, a b that never
+    # follows a is part of that failure: it is noted, and the row reads the missed half periods.
+    try:
+        figures += propagation(run, "xdut.a", "xdut.b", run.vdd / 2, run.vdd / 2, start, "td")
+    except MeasureError as error:
+        if not missed:
+            raise
+        run.note(f"t_d not read, as out missed {missed} half periods: {error}")
     figures.append(("high_step_v", high_step(run, start)))
     return figures
 

@@ -369,7 +369,8 @@ def test_delay_missing_param_fails(tmp_path):
 
 
 # TOGGLE
-def toggle_case(tmp_path, out_changes, step_oa=0.07, step_oab=0.02, pd_at=None, read="100n"):
+def toggle_case(tmp_path, out_changes, step_oa=0.07, step_oab=0.02, pd_at=None, read="100n",
+                b_changes=((62.5, 1.8), (83.5, 0))):
     """Burst edges from 60 to 140 ns, the last one rising, then a lone falling edge at 400 ns. Cell A's
     high node (oa after a rise, oab after a fall) sits its step below VDDH, the low one at 0 V."""
     time = grid(600 * NS)
@@ -377,7 +378,7 @@ def toggle_case(tmp_path, out_changes, step_oa=0.07, step_oab=0.02, pd_at=None, 
     vin = steps(time, 0, [(t * NS, 1.8 * (k % 2 == 0)) for k, t in enumerate(edges)])
     out = steps(time, 0, [(t * NS, v) for t, v in out_changes], slew=1 * NS)
     a = steps(time, 0, [(61 * NS, 1.8), (81 * NS, 0)])
-    b = steps(time, 0, [(62.5 * NS, 1.8), (83.5 * NS, 0)])
+    b = steps(time, 0, [(t * NS, v) for t, v in b_changes])
     oa = steps(time, 0, [(141 * NS, 5 - step_oa), (401 * NS, 0)])
     oab = steps(time, 5, [(141 * NS, 0), (401 * NS, 5 - step_oab)])
     pd = 0.0 if pd_at is None else steps(time, 0, [(pd_at * NS, 1.8)])
@@ -391,6 +392,22 @@ def test_toggle_counts_partial_swing(tmp_path):
     assert result["missed_half_periods"] == 1
     assert result["td_rise_ns"] == pytest.approx(1.5)
     assert result["td_fall_ns"] == pytest.approx(2.5)
+
+
+def test_toggle_without_b_reports_the_missed_half_periods(tmp_path):
+    # b stuck low: t_d can't be read, and the missed half periods still reach the row
+    folder = toggle_case(tmp_path, [(63, 5), (83, 0)], b_changes=[])
+    result = figures(folder, "toggle")
+    assert result["missed_half_periods"] == 2
+    assert "td_rise_ns" not in result and "td_fall_ns" not in result
+    code, stdout, _ = cli(folder, "toggle")
+    assert code == 0 and "t_d not read, as out missed 2 half periods" in stdout
+
+
+def test_toggle_without_b_fails_where_out_follows(tmp_path):
+    folder = toggle_case(tmp_path, [(63, 5), (83, 0), (103, 5), (123, 0), (143, 5)], b_changes=[])
+    with pytest.raises(MeasureError, match="xdut.b"):
+        figures(folder, "toggle")
 
 
 def test_toggle_inverted_output_misses_every_half_period(tmp_path):

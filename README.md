@@ -29,7 +29,7 @@ Every block is drawn by a short Magic script from the kit's device generators (`
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 6b92cdd, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row, and so is the kit buffer that drives rch in the testbench, from the kit's own layout (`parasitics = "c"` on its `[[cell]]`). That buffer belongs to the testbench, so no configuration in CI runs DRC or LVS on it; on a scratch configuration of kind analog, as a row cell between the kit's taps, it passed both. Worst is the worst corner or sample.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 1727fe0, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row, and so is the kit buffer that drives rch in the testbench, from the kit's own layout (`parasitics = "c"` on its `[[cell]]`). That buffer belongs to the testbench, so no configuration in CI runs DRC or LVS on it; on a scratch configuration of kind analog, as a row cell between the kit's taps, it passed both. Worst is the worst corner or sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -37,25 +37,25 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of commit
 | Delay, falling, VDDL 1.5 V, 1 pF | 6 ns | 3.68 ns | ss_hot | met |
 | Missed half periods at 25 MHz | 0 | 0 | all | met |
 | Largest voltage across a device, toggle bench | 5.5 V | 5.589 V | ff_hot | out of reach |
-| Energy of cells A and B per cycle, 25 MHz | 6 pJ | 4.52 pJ | tt | met |
+| Energy of cells A and B per cycle, 25 MHz | 6 pJ | 4.69 pJ | tt | met |
 | Failed transitions, 200 mismatch samples | 0 | 0 | ss_cold | met |
-| Worst delay, 200 mismatch samples | 10 ns | 4.03 ns | ss_cold | met |
-| out while PD is asserted, also 0.5 to 4 ns after an input edge | 0.5 V | 6.6 mV | ss_hot | met |
+| Worst delay, 200 mismatch samples | 10 ns | 4.02 ns | ss_cold | met |
+| out while PD is asserted, also 0.5 to 4 ns after an input edge | 0.5 V | 7.0 mV | ss_hot | met |
 | out while VDDL ramps from 0 V | 0.5 V | 1.2 uV | ff_hot | met |
 | PD released to out following in, every release, in low or high | 500 ns | 326 ns | ss_hot | met |
 | out while VDDH ramps from 0 V, VDDL absent or PD asserted | 0.5 V | 19 mV | ss_cold | met |
-| Droop of the high latch nodes over 10 us idle, from 50 ns after the input edge | 0.25 V | 0.189 V | ff_hot | met |
+| Droop of the high latch nodes over 10 us idle, from 50 ns after the input edge | 0.25 V | 0.171 V | ff_hot | met |
 | Average VDDH current in idle | 2 uA | 1.29 uA | ff_hot | met |
 | Average VDDL current in idle (reported) | | 1.85 uA | ff_hot | reported |
 | Macro errors with the monitor, every corner | 0 | 0 | all | met |
-| Model delay against the transistors, VDDL 1.5 V (model) | 15 % | 1.54 % | tt and ss_cold | met |
+| Model delay against the transistors, VDDL 1.5 V (model) | 15 % | 1.59 % | ss_cold | met |
 | Monitor testbench around the model (RTL) | 0 | 0 | | met |
 | Monitor outputs unknown after reset (RTL, Icarus) | 0 | 0 | | met |
 | Routing violations, monitor through OpenROAD | 0 | 0 | | met |
 | Setup slack, slow Liberty, 5% derate | 0 ns | 17.99 ns | ss 100 C 1.40 V | met |
 | Hold slack, fast Liberty, 5% derate | 0 ns | 0.173 ns | ff -40 C 1.95 V | met |
 | Delay at typical, rising (stretch) | 3 ns | 2.60 ns | tt | met |
-| Macro errors at VDDL 1.2 V (stretch) | 0 | 86 | tt | missed |
+| Macro errors at VDDL 1.2 V (stretch) | 0 | 87 | tt | missed |
 
 The project's own rows in the same configuration:
 
@@ -63,22 +63,22 @@ The project's own rows in the same configuration:
 |---|---|---|---|---|
 | out while VDDH ramps from 0 V, VDDL present, in low | 0.5 V | 22 mV | ss_cold | met |
 | VDDH at 4.5 V to out following in high, same ramps | 500 ns | 136 ns | ff_hot | met |
-| Cell A's high node below VDDH, 100 ns after each lone input edge | 0.1 V | 82 mV | ff_hot | met |
+| Cell A's high node below VDDH, 100 ns after each lone input edge | 0.1 V | 61 mV | ff_hot | met |
 | out from the clamp's set after a loss of VDDL until VDDL returns | 0.5 V | 1.2 uV | ff_hot | met |
 | Loss of VDDL to out below 0.5 V (reported) | | 189 to 363 ns | ff_hot to ss_hot | reported |
 | Largest voltage across a 1.8 V device, toggle bench | 1.95 V | 2.018 V | ff_hot | open |
 | Largest voltage across a 1.8 V device, power-down bench | 1.95 V | 2.047 V | ff_hot | open |
-| Largest voltage across a device, delay, energy, idle and macro benches | 5.5 V | 5.589 V | ff_hot | out of reach |
-| Largest voltage across a device, power-down bench | 5.5 V | 5.615 V | ff_hot | open |
+| Largest voltage across a device, delay, energy, idle and macro benches | 5.5 V | 5.593 V | ff_hot | out of reach |
+| Largest voltage across a device, power-down bench | 5.5 V | 5.590 V | ff_hot | open, as the toggle bench |
 | Largest voltage across a device, start-up bench | 5.5 V | 5.5005 V | ff_hot | open |
 | Largest voltage across a device, VDDH ramp bench | 5.5 V | 5.565 V | ff_hot | open |
 
 Every device is judged against the rating of its own model: 5.5 V across any pair of terminals for the 5 V devices and the MIM capacitors, and 1.95 V, the range of the kit's models, for the 1.8 V devices. Every bench that prints one figure prints both. Every open row is listed in `signoff/pending` with its cause, and CI prints the list.
 
 - At ff_hot VDDH is 5.5 V, so any node outside the rails counts against the device limit. The toggle, delay, energy, idle and macro benches miss it only by small nodes that an edge couples past a rail, on cell B's kick inverters and the recharge block. These rows carry the records of three attempts as out of reach.
-- The power-down bench misses it as VDDL collapses, before the clamp sets: the VDDL domain's low nodes lose their pull-downs' gate drive and follow their coupling below vss, and b reaches -0.115 V with obb at VDDH (`doc/failures/vddl-collapse-input-dip.md`). Cell B's mid_ob, lifted 0.142 V above VDDH on each VDDL ramp, was mended by driving the front end's C-element low while the clamp is set (`doc/failures/cell-b-mid-ob-vddl-ramp.md`). The start-up bench misses it by 0.5 mV on the clamp latch and the VDDH ramp bench by the recharge block's rn. The clamp's sense node, which caused all three before, now stays within its rails (`doc/failures/clamp-sense-vddl-ramp.md`, `doc/failures/clamp-sense-vddh-fall.md`), at the cost of 0.44 uA more idle current at ff_hot.
+- The power-down bench now misses it only by the toggle bench's overshoot, on the recharge block at an input edge (5.590 V). Its own causes were mended: cell B's mid_ob on each VDDL ramp, by driving the front end's C-element low while the clamp is set (`doc/failures/cell-b-mid-ob-vddl-ramp.md`), and the cell inputs dipping up to 0.115 V below vss as VDDL collapses, before the clamp sets, by two series keepers on each of cell B's inputs, gated by the cell's own state, and by moving a beside vss in the front end (`doc/failures/vddl-collapse-input-dip.md`). The start-up bench misses it by 0.5 mV on the clamp latch and the VDDH ramp bench by the recharge block's rn. The clamp's sense node, which caused all three before, now stays within its rails (`doc/failures/clamp-sense-vddl-ramp.md`, `doc/failures/clamp-sense-vddh-fall.md`), at the cost of 0.44 uA more idle current at ff_hot.
 - The 1.8 V devices miss 1.95 V only at ff_hot, where VDDL is 1.95 V and the front end's outputs overshoot the rail by up to 0.1 V at their own edges. The gross excursions on its inner nodes, up to 2.26 V, were mended (`doc/failures/pds-stack-charge.md` and four more).
-- Cell A's high node now sits 27 to 82 mV below VDDH after an edge. The mended t_d stage gives cell A more time before cell B opens its switch.
+- Cell A's high node now sits 26 to 61 mV below VDDH after an edge. The mended t_d stage, and cell B's keepers on b and bn, give cell A more time before cell B opens its switch.
 
 The droop of the high latch nodes over 10 us of idle, from 50 ns after the input edge, and its margin to the 0.25 V limit, from the idle runs of the same CI run (the row itself is set at ff_hot):
 
@@ -86,14 +86,14 @@ The droop of the high latch nodes over 10 us of idle, from 50 ns after the input
 |---|---|---|
 | tt | 73 mV | 177 mV |
 | ss_cold | 52 mV | 198 mV |
-| ss_hot | 64 mV | 186 mV |
-| ff_hot | 189 mV | 61 mV |
+| ss_hot | 63 mV | 187 mV |
+| ff_hot | 171 mV | 79 mV |
 
 The four planted faults are caught in the same run. Each is a patch in `tests/faults/` whose first lines say what it breaks.
 
 | Fault | Caught by |
 |---|---|
-| cell A's ob and obb exchanged in its port order, schematic and layout alike | swing_25mhz, 20 missed half periods at ss_cold |
+| cell A's ob and obb exchanged in its port order, schematic and layout alike | swing_25mhz, 20 missed half periods at ss_cold and at ss_hot |
 | the buffer's output pfet drawn with 0.42 um fingers and entered 2.52 um wide in place of 24 um, both views | delay_rise, 7.89 ns at ss_hot |
 | the monitor's idle counter one bit wider | logic_bench, 597 failures |
 | cell A's switch gate straps moved in the layout | LVS of wooshift_cell_a |
@@ -103,7 +103,7 @@ Each drawn block has its own configuration of kind analog, `signoff/wooshift_<bl
 | Block | DRC | LVS | Area | Own row, worst corner | Verdict |
 |---|---|---|---|---|---|
 | wooshift_cell_a | 0 errors | match | 460.2 um2 | flip, 1.44 ns at ss_hot (at most 2 ns) | PASS |
-| wooshift_cell_b | 0 errors | match | 241.4 um2 | flip, 1.06 ns at ss_hot (at most 2 ns) | PASS |
+| wooshift_cell_b | 0 errors | match | 241.4 um2 | flip, 1.23 ns at ss_hot (at most 2 ns) | PASS |
 | wooshift_delay (front end) | 0 errors | match | 621.5 um2 | in to a or an, 1.34 ns at ss_cold (at most 1.5 ns) | PASS |
 | wooshift_buffer | 0 errors | match | 169.5 um2 | oa to out into 1 pF, 1.30 ns at ss_hot (at most 1.5 ns) | PASS |
 | wooshift_recharge | 0 errors | match | 231.3 um2 | restore a 0.3 V droop, 16.9 ns at ss_hot (at most 50 ns) | PASS |
@@ -182,23 +182,23 @@ make test           # the measurement, crossing record and monitor tests
 
 `.ci/run` installs what it needs, builds the monitor, draws every block, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It ends with SIGNOFF OPEN for `wooshift` and SIGNOFF PASS for the six blocks.
 
-On 8 cores, the run of commit 6b92cdd on a clean clone with an empty HOME took 11 minutes 58 seconds of wall time and 74.6 CPU minutes (user 72.9 and system 1.7, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else ran on the machine. An earlier clean run of 432afa7, whose circuits are the same and whose clamp block bench and model figures differ, took 15 minutes 56 seconds and 100.4 CPU minutes, with most benches about a third slower (toggle 10 %, powerdown 50 %). Eight mismatch samples then took 59 s on ce507f2, before the front end change, and 58 s on it, run side by side, so that difference came from the machine and not from the change; CI times on this kind of machine vary by that much. The minutes of each bench below are the sums of the wall times of its runs in the run of 6b92cdd, each taken from the first and last file times in its own run folder under `build/signoff/`. They are wall times of runs that share the cores, so their sum is not the CPU time.
+On 8 cores, the run of commit 1727fe0 on a clean clone with an empty HOME took 13 minutes 18 seconds of wall time and 83.9 CPU minutes (user 82.3 and system 1.7, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else ran on the machine. Earlier clean runs on this kind of machine took 11 minutes 58 seconds and 74.6 CPU minutes (6b92cdd, before cell B's keepers) and 15 minutes 56 seconds and 100.4 CPU minutes (432afa7, whose circuits are those of 6b92cdd). In that slow run most benches took about a third longer (toggle 10 %, powerdown 50 %), and eight mismatch samples run side by side on ce507f2 and on its front end change took 59 and 58 s, so the difference came from the machine, not from a change; CI times here vary by that much. The minutes of each bench below are the sums of the wall times of its runs in the run of 1727fe0, each taken from the first and last file times in its own run folder under `build/signoff/`. They are wall times of runs that share the cores, so their sum is not the CPU time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| mismatch | 200 | 20.3 |
-| macro | 5 | 13.7 |
-| vddh_ramp | 4 | 12.3 |
-| idle | 4 | 5.8 |
-| powerdown | 4 | 5.7 |
-| model (block runs, model and macro delay) | 4 | 3.8 |
-| toggle | 4 | 3.1 |
-| toggle under the planted cell fault | 4 | 2.4 |
-| delay | 8 | 1.2 |
-| startup | 4 | 1.2 |
-| flow (on two cores) | 1 | 1.1 |
-| the six block benches, with cell A's planted layout fault | 25 | 0.8 |
-| energy | 4 | 0.7 |
-| delay under the planted buffer fault | 4 | 0.6 |
+| mismatch | 200 | 24.5 |
+| macro | 5 | 15.0 |
+| vddh_ramp | 4 | 12.9 |
+| powerdown | 4 | 6.8 |
+| idle | 4 | 6.1 |
+| model (block runs, model and macro delay) | 4 | 4.0 |
+| toggle | 4 | 3.4 |
+| toggle under the planted cell fault | 4 | 2.8 |
+| startup | 4 | 1.7 |
+| delay | 8 | 1.5 |
+| flow (on two cores) | 1 | 1.2 |
+| energy | 4 | 0.9 |
+| the six block benches, with cell A's planted layout fault | 25 | 0.9 |
+| delay under the planted buffer fault | 4 | 0.7 |
 | logic and logic_reset, with the planted monitor fault | 3 | less than 0.1 |
-| all benches | | 72.8 |
+| all benches | | 82.2 |

@@ -1,6 +1,6 @@
 # Capacitance added by drawing cells A and B
 
-Once drawn, cells A and B took 4.32 pJ of VDDH per input cycle at tt, 25 MHz, where their schematics had taken 2.62 pJ (energy bench of the CI run of 26ac41f). The extra charge comes from the wiring of the switching nets and from junction area that the extraction gives to the shorted dummies. The figures below were read from `build/extracted/wooshift_cell_a.spice` and `build/extracted/wooshift_cell_b.spice`, written by `signoff extract` from the layout of this commit, by adding up the capacitors and the ad, as, pd and ps of every device on each net and comparing them with the schematic. Energy is counted as C times VDDH squared, 25 fJ for each fF at 5 V, for a net that is charged once per cycle.
+Once drawn, cells A and B took 4.32 pJ of VDDH per input cycle at tt, 25 MHz, where their schematics had taken 2.62 pJ (energy bench of the CI run of 26ac41f). The extra charge comes from the wiring of the switching nets and from junction area that the extraction gives to the shorted dummies. The figures below were read from `build/extracted/wooshift_cell_a.spice` and `build/extracted/wooshift_cell_b.spice`, written by `signoff extract` from the layout of commit aa70f55, which first carried this note (cell B has since gained its input keepers, which add 1.0 fF of wiring to each of ob and obb and 1.3 fF to each of b and bn in the extracted cell of the CI run of 1727fe0: doc/failures/vddl-collapse-input-dip.md), by adding up the capacitors and the ad, as, pd and ps of every device on each net and comparing them with the schematic. Energy is counted as C times VDDH squared, 25 fJ for each fF at 5 V, for a net that is charged once per cycle.
 
 ## Wiring
 

@@ -2,122 +2,7 @@ set cell wooshift_buffer
 set out build/layout
 
 source layout/common.tcl
-
-# DEVICE HELPERS
-# Each device is generated without a guard ring, measured in its own cell and
-# placed by its diffusion: bottom edge for the p row, top edge for the n row.
-proc measure {def type} {
-    set part {}
-    load $def
-    foreach layer [list mv${type}diff mv${type}dc pc poly li m1] {
-        select top cell
-        select clear
-        select area $layer
-        dict set part $layer [lmap v [select bbox] { magic::i2u $v }]
-    }
-    select top cell
-    dict set part bbox [lmap v [box values] { magic::i2u $v }]
-    select clear
-    return $part
-}
-
-proc device {name type w nf x_center y_edge} {
-    global cell dev staging
-    box position [u [expr {$staging * 25}]] [u 30]
-    incr staging
-    magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name w $w l 0.5 nf $nf guard 0 \
-        topc [expr {$type eq "nfet"}] botc [expr {$type eq "pfet"}]
-    set part [measure [instance list celldef $name] [string index $type 0]]
-    load $cell
-
-    # offset from the cell's own coordinates to the block's
-    lassign [dict get $part mv[string index $type 0]diff] d1 d2 d3 d4
-    set dx [expr {$x_center - ($d1 + $d3) / 2.0}]
-    set dy [expr {$y_edge - ($type eq "pfet" ? $d2 : $d4)}]
-    lassign [dict get $part bbox] b1 b2
-    select cell $name
-    move to [u [expr {$b1 + $dx}]] [u [expr {$b2 + $dy}]]
-
-    lassign [dict get $part mv[string index $type 0]dc] c1
-    set pitch [expr {([lindex [dict get $part mv[string index $type 0]dc] 2] - $c1 - 0.17) / $nf}]
-    set strips {}
-    set gates {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend strips [expr {$c1 + 0.085 + $i * $pitch + $dx}]
-        if {$i < $nf} { lappend gates [expr {$c1 + 0.085 + ($i + 0.5) * $pitch + $dx}] }
-    }
-    lassign [dict get $part pc] - pad_low - pad_high
-    set core {}
-    foreach layer [list mv[string index $type 0]diff poly li m1] {
-        lassign [dict get $part $layer] l1 l2 l3 l4
-        set box [list [expr {$l1 + $dx}] [expr {$l2 + $dy}] [expr {$l3 + $dx}] [expr {$l4 + $dy}]]
-        if {$core eq ""} { set core $box } else {
-            set core [list [expr {min([lindex $core 0], [lindex $box 0])}] \
-                [expr {min([lindex $core 1], [lindex $box 1])}] \
-                [expr {max([lindex $core 2], [lindex $box 2])}] \
-                [expr {max([lindex $core 3], [lindex $box 3])}]]
-        }
-    }
-    dict set dev $name [dict create type $type strips $strips gates $gates \
-        pad [expr {($pad_low + $pad_high) / 2.0 + $dy}] \
-        bottom [expr {$d2 + $dy}] top [expr {$d4 + $dy}] core $core]
-}
-
-proc strip_x {name i} { global dev; lindex [dict get $dev $name strips] $i }
-proc gate_x {name i} { global dev; lindex [dict get $dev $name gates] $i }
-proc field {name key} { global dev; dict get $dev $name $key }
-
-proc shift {name dy} {
-    global dev
-    select cell $name
-    lassign [lmap v [box values] { magic::i2u $v }] x1 y1
-    move to [u $x1] [u [expr {$y1 + $dy}]]
-    foreach key {pad bottom top} {
-        dict set dev $name $key [expr {[field $name $key] + $dy}]
-    }
-    lassign [field $name core] c1 c2 c3 c4
-    dict set dev $name core [list $c1 [expr {$c2 + $dy}] $c3 [expr {$c4 + $dy}]]
-}
-
-proc bounds {names} {
-    set all {}
-    foreach name $names {
-        set core [field $name core]
-        if {$all eq ""} { set all $core } else {
-            set all [list [expr {min([lindex $all 0], [lindex $core 0])}] \
-                [expr {min([lindex $all 1], [lindex $core 1])}] \
-                [expr {max([lindex $all 2], [lindex $core 2])}] \
-                [expr {max([lindex $all 3], [lindex $core 3])}]]
-        }
-    }
-    return $all
-}
-
-# Guard ring from the kit's own ring procedure, drawn in the block around a
-# contact-centre rectangle. Metal1 goes on the outer side only, so that gate
-# links cross the inner side on metal1.
-proc guard {type x1 y1 x2 y2 metal_side} {
-    if {$type eq "pfet"} {
-        set kind {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}
-    } else {
-        set kind {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}
-    }
-    set parameters [dict merge $sky130::ruleset $kind \
-        [list glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100 full_metal 1 \
-            viagl 0 viagr 0 viagt [expr {$metal_side eq "top" ? 100 : 0}] \
-            viagb [expr {$metal_side eq "bottom" ? 100 : 0}]]]
-    tech unlock *
-    box values [u [expr {($x1 + $x2) / 2.0}]] [u [expr {($y1 + $y2) / 2.0}]] \
-        [u [expr {($x1 + $x2) / 2.0}]] [u [expr {($y1 + $y2) / 2.0}]]
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $parameters
-    tech revert
-}
-
-# via1 and via2 on one spot
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
+source layout/devices.tcl
 
 # DEVICES
 # Stages run left to right. Each stage's p and n devices share their centre, so
@@ -141,11 +26,11 @@ foreach {name nf} [list n1h 1 p1 2 p2 1 p3 2 p4 $nf_out] {
     dict set centers $name [expr {$x + $half}]
     set x [expr {$x + 2 * $half + $gap}]
 }
-device n1h pfet 0.42 1 [dict get $centers n1h] 0
-device p1 pfet 0.75 2 [dict get $centers p1] 0
-device p2 pfet 2 1 [dict get $centers p2] 0
-device p3 pfet 3.5 2 [dict get $centers p3] 0
-device p4 pfet [expr {24.0 / $nf_out}] $nf_out [dict get $centers p4] 0
+device n1h pfet_g5v0d10v5 0.42 1 [dict get $centers n1h] 0
+device p1 pfet_g5v0d10v5 0.75 2 [dict get $centers p1] 0
+device p2 pfet_g5v0d10v5 2 1 [dict get $centers p2] 0
+device p3 pfet_g5v0d10v5 3.5 2 [dict get $centers p3] 0
+device p4 pfet_g5v0d10v5 [expr {24.0 / $nf_out}] $nf_out [dict get $centers p4] 0
 
 # RINGS AND WELL
 # Ring contact centres sit 0.525 um out from the devices, as in the generator.
@@ -160,7 +45,7 @@ set n_ring_top [expr {$well_bottom - 0.45 - 0.145}]   ;# 0.78 um from the n-tap 
 
 # n row: placed at its own height first, then moved down so its ring clears the well
 foreach {name w nf} [list n1 1 2 n2 1 1 n3 1.75 2 n4 [expr {12.0 / $nf_out}] $nf_out] {
-    device $name nfet $w $nf [dict get $centers [string replace $name 0 0 p]] 0
+    device $name nfet_g5v0d10v5 $w $nf [dict get $centers [string replace $name 0 0 p]] 0
 }
 set n_reach [lindex [bounds {n1 n2 n3 n4}] 3]
 foreach name {n1 n2 n3 n4} {
@@ -298,10 +183,5 @@ label_port vddh metal2 [expr {($ring_x1 + $ring_x2) / 2}] $y_vddh 4
 label_port vss metal2 [expr {($ring_x1 + $ring_x2) / 2}] $y_vss 5
 
 # OUTPUT FILE
-# gencell leaves a FIXED_BBOX on the block after the measuring loads, which Magic
-# would write out as a stray boundary, so it is removed.
-file mkdir $out
-select top cell
-property FIXED_BBOX ""
-gds write $out/$cell.gds
+write_block
 quit -noprompt

@@ -70,7 +70,8 @@ proc device {name model w nf x_center y_edge {l 0.5} {gates default}} {
     }
     dict set dev $name [dict create type $type strips $strips gates $gate_list \
         pad [expr {($pad_low + $pad_high) / 2.0 + $dy}] \
-        bottom [expr {$d2 + $dy}] top [expr {$d4 + $dy}] core $core]
+        bottom [expr {$d2 + $dy}] top [expr {$d4 + $dy}] \
+        left [expr {$d1 + $dx}] right [expr {$d3 + $dx}] core $core]
 }
 
 proc strip_x {name i} { global dev; lindex [dict get $dev $name strips] $i }

@@ -1,202 +1,166 @@
-# DEVICE SIZES
-# role    type  w     l    (um, one finger each, both halves)
-set sizes {
-    pd    nfet  1.5   0.5
-    sw    pfet  1     0.5
-    pu    pfet  1     0.5
-    inv_n nfet  0.42  0.5
-    inv_p pfet  0.42  0.5
-    dk    pfet  0.42  0.5
-    keep  nfet  0.42  0.5
-}
-set size {}
-foreach {role type w l} $sizes { dict set size $role [list $type $w $l] }
-
 set cell wooshift_cell_b
 set out build/layout
 
-# FLOORPLAN
-# Rows from the top, each with its n-channel and p-channel device of the ob half.
-# The obb half is the mirror image about x = 0. The ob half carries the inverter
-# of oab, whose output drives the kick dummy on ob. The input keepers take the two
-# n-channel places left free beside the switches and the dummies, so the cell keeps
-# its size.
-set rows {
-    {ioab_n ioab_p ioa_n  ioa_p}
-    {kbn_1  sw_ob  kb_1   sw_obb}
-    {pd_ob  pu_ob  pd_obb pu_obb}
-    {kbn_2  dk_ob  kb_2   dk_obb}
-}
-set roles {
-    ioab_n inv_n  ioab_p inv_p  ioa_n inv_n  ioa_p inv_p
-    sw_ob sw  sw_obb sw  pd_ob pd  pd_obb pd  pu_ob pu  pu_obb pu  dk_ob dk  dk_obb dk
-    kbn_1 keep  kbn_2 keep  kb_1 keep  kb_2 keep
-}
-set x_p -1.8                    ;# p column center
-set gap_np 1.0                  ;# n-well edge to the n column's p-well
-set gap_row 0.3
-set x_jog 0.7                   ;# cross-coupling jogs, either side of the axis
-
-# SHARED HELPERS, DEVICES, PLACEMENT AND RING JOINS
 source layout/common.tcl
-source layout/rows.tcl
+source layout/devices.tcl
 
-# N-WELL
-# One well under both p columns keeps the 5 V well spacing rules out of the cell.
-set top_p [expr {[lindex [dict get $dev ioab_p] 3] + [lindex [dict get $half_size ioab_p] 1]}]
-set bottom_p [expr {[lindex [dict get $dev dk_ob] 3] - [lindex [dict get $half_size dk_ob] 1]}]
-rect nwell [expr {$x_p - $half_p}] $bottom_p [expr {-$x_p + $half_p}] $top_p
+# FLOORPLAN
+# One p row in a shared n-well and one n row in a shared p-tap ring, the ob half on the
+# left and the obb half its mirror image about x = 0. Each switch shares its mid node
+# with its pull-up, and the two halves share the vddhc strip between the switches:
+#   p row  ioab_p  dk_ob  [ob pu_ob mid_ob sw_ob vddhc sw_obb mid_obb pu_obb obb]  dk_obb  ioa_p
+#   n row  ioab_n  [vss kbn_1 kbn kbn_2 bn]  [ob pd_ob vss pd_obb obb]  [b kb_2 kb kb_1 vss]  ioa_n
+# The kick dummies and the inverter-gated keepers share their gate columns, and so do
+# the two devices of each inverter. Gates face the channel between the rows, and every
+# source strip runs straight out to its ring.
+load $cell
+box 0 0 0 0
+set dev {}
+set gap 0.31                    ;# diffusion to diffusion within a row, close enough to merge the thick-oxide marker
+set pitch 0.79                  ;# strip pitch at l = 0.5
+set half_4 [expr {2 * $pitch + 0.145}]
+set half_2 [expr {$pitch + 0.145}]
+set half_1 [expr {$pitch / 2 + 0.145}]
+set x_dk [expr {$half_4 + $gap + $half_1}]
+set x_inv [expr {$x_dk + 2 * $half_1 + $gap}]
+set x_keep [expr {$half_2 + $gap + $half_2}]
 
-# SOURCE TIES
-# side -1 is the outer strip of the ob half, so the mirror uses the opposite sign
-foreach {left right side} {ioab_n ioa_n -1 ioab_p ioa_p 1 sw_ob sw_obb -1 pd_ob pd_obb -1 kbn_1 kb_1 1} {
-    tie $left $side
-    tie $right [expr {-$side}]
+# P ROW
+device sw_pu pfet_g5v0d10v5 1 4 0 0
+foreach {name x} [list dk_ob -$x_dk dk_obb $x_dk ioab_p -$x_inv ioa_p $x_inv] {
+    device $name pfet_g5v0d10v5 0.42 1 $x 0
 }
 
-# SIGNAL ROUTING, ONE HALF AT A TIME
-# Spines run on metal3, rows on metal2. Channel 1 lies between the n and p columns.
-set x_strip_n [lindex [strip pd_ob 1] 0]
-set x_strip_p [lindex [strip pu_ob -1] 0]
-set pitch [expr {($x_strip_p - $x_strip_n - 1.0) / 2}]
-set x_out [expr {$x_strip_n + 0.5}]                 ;# output node (ob)
-set x_inv [expr {$x_out + $pitch}]                  ;# inverted switch gate (oabi)
-set x_sw [expr {$x_inv + $pitch}]                   ;# switch gate (oab)
-set x_gate_pd [expr {$x_n - 0.9}]
+# N ROW
+# placed by the top edge of its diffusion, below the channel and the two rings
+set margin 0.525                ;# ring contact centre to the devices, as in the generator
+set y_p_ring [expr {[lindex [bounds {sw_pu dk_ob ioab_p}] 1] - $margin}]
+set y_n_ring [expr {$y_p_ring - 0.145 - 0.33 - 0.45 - 0.145}]
+set y_n [expr {$y_n_ring - $margin - 0.44}]
+device pd nfet_g5v0d10v5 1.5 2 0 $y_n
+device keep_bn nfet_g5v0d10v5 0.42 2 -$x_keep $y_n
+device keep_b nfet_g5v0d10v5 0.42 2 $x_keep $y_n
+foreach {name x} [list ioab_n -$x_inv ioa_n $x_inv] {
+    device $name nfet_g5v0d10v5 0.42 1 $x $y_n
+}
 
-foreach s {1 -1} side {ob obb} inv {ioab ioa} keep {kbn kb} {
-    # output node
-    lassign [strip pd_$side $s] x1 y_out_top
-    lassign [strip pu_$side [expr {-$s}]] x2 y
-    via1 $x1 $y
-    via1 $x2 $y
-    m2 $x1 $x2 $y
-    via2 [expr {$s * $x_out}] $y
-    lassign [strip dk_$side [expr {-$s}]] x1 y_out_bottom
-    lassign [strip dk_$side $s] x2 y
-    via1 $x1 $y
-    via1 $x2 $y
-    m2 [expr {$s * $x_out}] $x2 $y
-    via2 [expr {$s * $x_out}] $y
-    m3 [expr {$s * $x_out}] $y_out_top $y_out_bottom
+# RINGS AND WELL
+lassign [bounds {sw_pu dk_ob dk_obb ioab_p ioa_p}] - - - p_top
+lassign [bounds {pd keep_bn keep_b ioab_n ioa_n}] n_left n_bottom n_right
+set ring_x2 [expr {max($n_right, [lindex [bounds {ioa_p}] 2]) + $margin}]
+set ring_x1 [expr {-$ring_x2}]
+set y_p_top [expr {$p_top + $margin}]
+set y_n_bottom [expr {$n_bottom - $margin}]
+guard pfet $ring_x1 $y_p_ring $ring_x2 $y_p_top top
+guard nfet $ring_x1 $y_n_bottom $ring_x2 $y_n_ring bottom
+rect nwell [expr {$ring_x1 - 0.475}] [expr {$y_p_ring - 0.475}] [expr {$ring_x2 + 0.475}] [expr {$y_p_top + 0.475}]
 
-    # switch-gate inverter and the kick dummy
-    lassign [strip ${inv}_n $s] x1 y
-    lassign [strip ${inv}_p [expr {-$s}]] x2 y
-    via1 $x1 $y
-    via1 $x2 $y
-    m2 $x1 $x2 $y
-    via2 [expr {$s * $x_inv}] $y
-    lassign [gate dk_$side -1] x y_dk
-    via1 $x $y_dk x
-    m2 $x [expr {$s * $x_inv}] $y_dk
-    via2 [expr {$s * $x_inv}] $y_dk
-    m3 [expr {$s * $x_inv}] $y $y_dk
-
-    # switch gate
-    lassign [gate ${inv}_n 1] x1 y1
-    lassign [gate ${inv}_p 1] x2 y2
-    via1 $x1 $y1 x
-    via1 $x2 $y2 x
-    m2 $x1 $x2 $y1 $y2
-    via2 [expr {$s * $x_sw}] $y2
-    lassign [gate sw_$side 1] x y_sw
-    via1 $x $y_sw x
-    m2 $x [expr {$s * $x_sw}] $y_sw
-    via2 [expr {$s * $x_sw}] $y_sw
-    m3 [expr {$s * $x_sw}] $y2 $y_sw
-
-    # mid node, straight down the inner strips
-    lassign [strip sw_$side $s] x y1
-    lassign [strip pu_$side $s] x y2
-    foreach y [list $y1 $y2] {
-        via1 $x $y
-        via2 $x $y
+# SUPPLY RAILS
+# The outer ring sides carry metal1, doubled on metal2.
+set y_vddhc [expr {$y_p_top + 0.25}]
+set y_vss [expr {$y_n_bottom - 0.25}]
+foreach {y_ring y_rail} [list $y_p_top $y_vddhc $y_n_bottom $y_vss] {
+    set sign [expr {$y_rail > $y_ring ? 1 : -1}]
+    rect metal1 [expr {$ring_x1 - 0.115}] [expr {$y_ring - 0.115 * $sign}] \
+        [expr {$ring_x2 + 0.115}] [expr {$y_rail + 0.25 * $sign}]
+    rect metal2 [expr {$ring_x1 - 0.115}] [expr {$y_rail - 0.25}] \
+        [expr {$ring_x2 + 0.115}] [expr {$y_rail + 0.25}]
+    for {set x [expr {$ring_x1 + 0.3}]} {$x < $ring_x2 - 0.2} {set x [expr {$x + 0.6}]} {
+        via1 $x $y_rail x
     }
-    m3 $x $y1 $y2
+}
 
-    # input pull-down gate, out to the edge
-    lassign [gate pd_$side 1] x y_pd
-    via1 $x $y_pd x
-    m2 $x [expr {$s * $x_gate_pd}] $y_pd
+# SOURCES TO THE RINGS
+foreach {name i} {sw_pu 2 ioab_p 1 ioa_p 0} {
+    rect metal1 [expr {[strip_x $name $i] - 0.115}] [field $name top] [expr {[strip_x $name $i] + 0.115}] $y_p_top
+}
+foreach {name i} {pd 1 keep_bn 0 keep_b 2 ioab_n 1 ioa_n 0} {
+    rect metal1 [expr {[strip_x $name $i] - 0.115}] $y_n_bottom [expr {[strip_x $name $i] + 0.115}] [field $name bottom]
+}
 
-    # input keeper: the lower device (row 4) has the input on its inner strip, taken up
-    # to the input's gate stub on metal3, and its gate on the output spine; the upper one
-    # (row 2) is tied to vss and gated from the inverter spine. The series node runs
-    # down the outer side.
-    set x_keep [lindex [dict get $dev ${keep}_2] 2]
-    lassign [strip ${keep}_2 $s] x y
-    set x_in [expr {$x_keep + $s * 0.15}]
-    via1 $x $y
-    # no metal2 past the strip's via, which would come within 0.14 um of the output
-    rect metal2 [expr {$x_in - $s * 0.2}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-    via2 $x_in $y
-    m3 $x_in $y $y_pd
-    via2 $x_in $y_pd
-    set x_series [expr {$x_keep - $s * 1.25}]
-    foreach device [list ${keep}_1 ${keep}_2] {
-        lassign [strip $device [expr {-$s}]] x y
-        via1 $x $y
-        m2 $x $x_series $y
-        via2 $x_series $y
-        lappend y_series $y
-    }
-    m3 $x_series {*}$y_series
-    unset y_series
-    foreach device [list ${keep}_1 ${keep}_2] spine [list $x_inv $x_out] {
-        lassign [gate $device 1] x y
-        via1 $x $y x
-        m2 $x [expr {$s * $spine}] $y
-        via2 [expr {$s * $spine}] $y
-    }
+# CHANNEL TRACKS
+# From the p gate contacts down: the switch gates, the two cross-couplings and the
+# inverter outputs. Each pair of mirrored tracks shares its height.
+set y_pad_p [field sw_pu pad]
+set y_pad_n [field pd pad]
+set y_cross_ob [expr {$y_pad_p - 0.55}]
+set y_cross_obb [expr {$y_pad_p - 1.1}]
+set y_kick [expr {$y_pad_p - 1.65}]
+set y_bus_p [expr {[field sw_pu bottom] + 0.25}]
+set y_bus_n [expr {$y_n - 0.21}]
+set y_bus_pd [expr {$y_n - 1.2}]
 
-    # cross-coupled gate, brought to a jog beside the axis
-    lassign [gate pu_$side -1] x y
-    via1 $x $y x
-    m2 $x [expr {$s * -$x_jog}] $y
-    via2 [expr {$s * -$x_jog}] $y
-    set y_gate_pu $y
+foreach s {-1 1} side {ob obb} other {obb ob} inv {ioab ioa} keep {keep_bn keep_b} {
+    set x_spine [expr {$s * [strip_x sw_pu 4]}]
+
+    # inverter: gate column, and the output on metal3 from row to row
+    set x [gate_x ${inv}_p 0]
+    rect metal1 [expr {$x - 0.13}] [field ${inv}_n pad] [expr {$x + 0.13}] [field ${inv}_p pad]
+    set x_invout [strip_x ${inv}_p [expr {$s < 0 ? 0 : 1}]]
+    stack $x_invout $y_bus_p
+    stack $x_invout [expr {$y_n - 0.21}]
+    m3 $x_invout $y_bus_p [expr {$y_n - 0.21}]
+
+    # switch gate: the switch contact to the inverter gate column
+    set x_sw [gate_x sw_pu [expr {$s < 0 ? 1 : 2}]]
+    via1 $x_sw $y_pad_p x
+    via1 $x $y_pad_p x
+    m2 $x_sw $x $y_pad_p
+
+    # kick dummy and keeper gate column, fed from the inverter output
+    set x_kick [gate_x dk_$side 0]
+    set i_kick [expr {$s < 0 ? 0 : 1}]
+    rect metal1 [expr {$x_kick - 0.13}] [field $keep pad] [expr {$x_kick + 0.13}] [field dk_$side pad]
+    via2 $x_invout $y_kick
+    via1 $x_kick $y_kick
+    m2 $x_invout $x_kick $y_kick
+
+    # output: the p row bus from the dummy to the pull-up strip, a metal3 spine down
+    # to the pull-down's drain, and the output-gated keeper
+    foreach i {0 1} { via1 [strip_x dk_$side $i] $y_bus_p }
+    via1 $x_spine $y_bus_p
+    m2 [strip_x dk_$side [expr {$s < 0 ? 0 : 1}]] $x_spine $y_bus_p
+    via2 $x_spine $y_bus_p
+    set x_pd [strip_x pd [expr {$s < 0 ? 0 : 2}]]
+    via1 $x_pd $y_bus_pd
+    stack $x_spine $y_bus_pd
+    m2 $x_spine $x_pd $y_bus_pd
+    set x_keep_gate [gate_x $keep [expr {$s < 0 ? 1 : 0}]]
+    via1 $x_keep_gate $y_pad_n x
+    m2 $x_keep_gate $x_spine $y_pad_n
+    via2 $x_spine $y_pad_n
+    m3 $x_spine $y_bus_p $y_bus_pd
+    set y_spine($side) $y_bus_p
+
+    # input: the keeper's inner strip to the pull-down gate
+    set x_in [strip_x $keep [expr {$s < 0 ? 2 : 0}]]
+    set x_pd_gate [gate_x pd [expr {$s < 0 ? 0 : 1}]]
+    via1 $x_in $y_bus_n
+    via1 $x_pd_gate $y_pad_n x
+    m2 $x_in $x_pd_gate $y_bus_n
+    rect metal2 [expr {$x_pd_gate - 0.2}] $y_bus_n [expr {$x_pd_gate + 0.2}] [expr {$y_pad_n + 0.15}]
+    set y_input($side) $y_bus_n
 }
 
 # CROSS-COUPLING
-# The two crossings sit on separate tracks below the pull-ups. Each runs from one
-# half's output spine to the jog of the other half's pull-up gate.
-set y_cross_obb [expr {$y_gate_pu - 0.6}]
-set y_cross_ob [expr {$y_gate_pu - 1.2}]
-m3 [expr {-$x_jog}] $y_gate_pu $y_cross_obb
-via2 [expr {-$x_jog}] $y_cross_obb
-m2 [expr {-$x_jog}] [expr {-$x_out}] $y_cross_obb
-via2 [expr {-$x_out}] $y_cross_obb
-m3 $x_jog $y_gate_pu $y_cross_ob
-via2 $x_jog $y_cross_ob
-m2 $x_jog $x_out $y_cross_ob
-via2 $x_out $y_cross_ob
-
-# SUPPLIES
-# Each column's top ring is strapped to its rail along the ring's outer side.
-set y_vss 0.6                    ;# the top row starts at y = 0
-set y_vddhc [expr {$y_vss - 0.6}]
-m2 [expr {$x_n - $half_n}] [expr {-$x_n + $half_n}] $y_vss
-m2 [expr {$x_p - $half_p}] [expr {-$x_p + $half_p}] $y_vddhc
-foreach {name sign y_rail} [list ioab_n 1 $y_vss ioa_n -1 $y_vss ioab_p 1 $y_vddhc ioa_p -1 $y_vddhc] {
-    set y [lindex [dict get $dev $name] 3]
-    set x_ring [ring $name [expr {-$sign}]]
-    rect metal1 [expr {$x_ring - 0.115}] $y [expr {$x_ring + 0.115}] [expr {$y_rail + 0.16}]
-    via1 $x_ring $y_rail
+# Each pull-up gate drops on metal1 to its own track and runs to the far spine.
+foreach {gate y x_spine} [list 0 $y_cross_obb [strip_x sw_pu 4] 3 $y_cross_ob [strip_x sw_pu 0]] {
+    set x [gate_x sw_pu $gate]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $y_pad_p
+    via1 $x $y
+    m2 $x $x_spine $y
+    via2 $x_spine $y
 }
 
 # PORTS
-label_port b metal2 [expr {-$x_gate_pd}] $y_pd 1
-label_port bn metal2 $x_gate_pd $y_pd 2
-label_port oa metal3 [expr {-$x_sw}] [expr {$y_sw - 0.1}] 3
-label_port oab metal3 $x_sw [expr {$y_sw - 0.1}] 4
-label_port ob metal3 $x_out [expr {$y_out_top - 0.1}] 5
-label_port obb metal3 [expr {-$x_out}] [expr {$y_out_top - 0.1}] 6
+label_port b metal2 [gate_x pd 1] $y_pad_n 1
+label_port bn metal2 [gate_x pd 0] $y_pad_n 2
+label_port oa metal2 [gate_x ioa_p 0] $y_pad_p 3
+label_port oab metal2 [gate_x ioab_p 0] $y_pad_p 4
+label_port ob metal3 [strip_x sw_pu 0] [expr {$y_bus_p - 0.3}] 5
+label_port obb metal3 [strip_x sw_pu 4] [expr {$y_bus_p - 0.3}] 6
 label_port vddhc metal2 0 $y_vddhc 7
 label_port vss metal2 0 $y_vss 8
 
-# OUTPUT
-file mkdir $out
-select top cell
-gds write $out/$cell.gds
+write_block
 quit -noprompt

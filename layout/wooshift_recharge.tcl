@@ -2,298 +2,270 @@ set cell wooshift_recharge
 set out build/layout
 
 source layout/common.tcl
-
-# LOCAL HELPERS
-# Generated cells are symmetric about their origin, so a device is placed by its center.
-proc place {name x y} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [u [expr {$x - ($x2 - $x1) / 400.0}]] [u [expr {$y - ($y2 - $y1) / 400.0}]]
-}
-
-proc stack12 {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-proc wire {layer half x1 y1 x2 y2} {
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
+source layout/devices.tcl
 
 proc via3 {x y} {
     box values [u [expr {$x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + 0.16}]] [u [expr {$y + 0.16}]]
     sky130::via3_draw
 }
 
-# Tap ring from the kit's helpers, the box given by the contact centerlines
-proc tap_ring {kind x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    sky130::${kind}_draw
-}
-
-proc tap_strap {x1 x2 y} {
-    box values [u $x1] [u [expr {$y - 0.085}]] [u $x2] [u [expr {$y + 0.085}]]
-    sky130::mcon_draw
-}
-
-# DEVICES
-# Every device is one generated cell without its own ring. Cells of one row share
-# their end strips, so the diffusion of a series stack runs through without a break.
+# FLOORPLAN
+# Four p rows in one n-well, each series chain drawn as generated cells that share their
+# end strips, so a chain's diffusion runs through without a break:
+#   A1  oa  | sel_oa  e4 dk_oa  e4 en_oa  e3 | eight weak devices | e2 | en_c | vddh
+#   A2  oab | sel_oab f4 dk_oab f4 en_oab f3 | eight weak devices | e2
+#   B1  rhn | rh_p  rh_s  | rh_l  | vddh
+#   B2  rh  | rhn_p rhn_s | rhn_l | vddh
+# Each pair of rows is mirrored about the channel between them, where their gate
+# contacts meet. The n-channel pair sits in its own ring left of the B rows, next to the
+# rh and rhn ends, and the two MIM plates lie over the weak stacks.
 load $cell
 box 0 0 0 0
-set index 0
-foreach {name type w l nf} {
-    node_oa   pfet 0.42 0.5  3
-    stack_oa  pfet 0.42 1    8
-    stack_oab pfet 0.42 1    8
-    node_oab  pfet 0.42 0.5  3
-    rh_p      pfet 0.42 0.5  1
-    limit     pfet 0.42 8    2
-    rhn_p     pfet 0.42 0.5  1
-    en_c      pfet 0.42 0.5  1
-    pull      nfet 0.42 0.5  2
-    keep      nfet 1    0.5  2
-} {
-    # instances of one generated cell can't share a spot, so stage them apart
-    box position [u [expr {$index * 30}]] 0
-    incr index
-    magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name w $w l $l nf $nf guard 0
+set dev {}
+set short 0.79                  ;# strip pitch at l = 0.5
+set long 1.29                   ;# at l = 1
+set limit 8.29                  ;# at l = 8
+
+set x_oa 0
+set x_e3 [expr {$x_oa + 3 * $short}]
+set x_e2 [expr {$x_e3 + 8 * $long}]
+set x_vddh [expr {$x_e2 + $short}]
+set x_rh_s [expr {$x_vddh - $limit}]
+set x_rhn [expr {$x_rh_s - $short}]
+
+set y_a1 0                      ;# bottom edge of A1, gates below
+set y_a2 -1.26                  ;# top edge of A2, gates above
+set y_b1 -2.38                  ;# top edge of B1, gates below
+set y_b2 -4.06                  ;# top edge of B2, gates above
+
+# A ROWS
+foreach {row y gates} [list a1 $y_a1 bottom a2 [expr {$y_a2 - 0.42}] top] {
+    device node_$row pfet_g5v0d10v5 0.42 3 [expr {$x_oa + 1.5 * $short}] $y 0.5 $gates
+    device stack_$row pfet_g5v0d10v5 0.42 8 [expr {($x_e3 + $x_e2) / 2}] $y 1 $gates
 }
-foreach name {cap_rh cap_rhn} {
-    box position [u [expr {$index * 30}]] 0
-    incr index
-    # the generator's 2 um floor is a default, not a rule (capm.1 allows 1 um)
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 1.5 l 1.5 wmin 1.5 lmin 1.5
+device en_c pfet_g5v0d10v5 0.42 1 [expr {$x_e2 + $short / 2}] $y_a1 0.5 bottom
+
+# B ROWS
+foreach {row y gates} [list b1 [expr {$y_b1 - 0.42}] bottom b2 [expr {$y_b2 - 0.42}] top] {
+    device switch_$row pfet_g5v0d10v5 0.42 1 [expr {$x_rhn + $short / 2}] $y 0.5 $gates
+    device limit_$row pfet_g5v0d10v5 0.42 1 [expr {$x_rh_s + $limit / 2}] $y 8 $gates
 }
-
-# PLACEMENT
-# Row A (y = 2.5), strips from the left:
-#   oa | sel_oa | e4 | dk_oa | e4 | en_oa | e3 | eight weak devices | e2 | eight weak devices | f3 | ...
-# and the mirror image to oab. Row B (y = 0), the enable and the r shifter's mirrored halves:
-#   vddh | en_c | e2    rhn | rh_p | rh_s | rh_l | vddh | rhn_l | rhn_s | rhn_p | rh
-# The n-channel pair sits in its own ring on the right, the MIM plates over the right half.
-set pitch_stack 1.29                    ;# l + 0.29 um between strip centers
-set pitch_short 0.79
-set y_a 2.5
-set y_b 0
-set x_e3 [expr {8 * $pitch_stack}]
-set x_node [expr {$x_e3 + 1.5 * $pitch_short}]
-set x_oa [expr {-($x_e3 + 3 * $pitch_short)}]
-set x_oab [expr {-$x_oa}]
-set x_rhn -9.08
-set x_rh 9.08
-set x_en_c -12.3
-place node_oa [expr {-$x_node}] $y_a
-place stack_oa [expr {-$x_e3 / 2}] $y_a
-place stack_oab [expr {$x_e3 / 2}] $y_a
-place node_oab $x_node $y_a
-place rh_p [expr {$x_rhn + $pitch_short / 2}] $y_b
-place limit 0 $y_b
-place rhn_p [expr {$x_rh - $pitch_short / 2}] $y_b
-place en_c $x_en_c $y_b
-
-# n-channel pair: pull (0.42 um) above keep (1 um), strips rhn | vss | rh in both
-set x_n 16.56
-set x_n_rhn [expr {$x_n - $pitch_short}]
-set x_n_rh [expr {$x_n + $pitch_short}]
-set y_keep 0
-set y_pull 1.89
-place pull $x_n $y_pull
-place keep $x_n $y_keep
-
-# MIM capacitors over the right half, plates abutting. Other metal3 must stay 1.2 um
-# from a plate (capm.2b) and 1.34 um from a capm (capm.11).
-set y_cap 1.5
-set x_cap_rhn 3.11
-set x_cap_rh [expr {$x_cap_rhn + 3.36}]
-place cap_rhn $x_cap_rhn $y_cap
-place cap_rh $x_cap_rh $y_cap
-
-# WELL AND RINGS
-set ring_n [list [expr {$x_en_c - 0.395 - 0.67}] -1.235 [expr {$x_oab + 0.67}] [expr {$y_a + 1.235}]]
-set ring_p {15.1 -1.465 18.02 3.065}
-lassign $ring_n n_left n_bottom n_right n_top
-lassign $ring_p p_left p_bottom p_right p_top
-tap_ring mvnwell {*}$ring_n
-tap_ring mvsubconn_guard {*}$ring_p
-tap_strap [expr {$n_left + 0.45}] [expr {$n_right - 0.45}] $n_bottom
-tap_strap [expr {$p_left + 0.25}] [expr {$p_right - 0.25}] $p_bottom
-tap_strap [expr {$p_left + 0.25}] [expr {$p_right - 0.25}] $p_top
-box values [u [expr {$p_left - 0.085}]] [u [expr {$p_bottom + 0.25}]] [u [expr {$p_left + 0.085}]] [u [expr {$p_top - 0.25}]]
-sky130::mcon_draw
-rect metal1 [expr {$p_left - 0.115}] [expr {$p_bottom - 0.115}] [expr {$p_left + 0.4}] [expr {$p_top + 0.115}]
-
-# en_c's vddh strip is the outer one, tied to the ring on li
-rect li [expr {$n_left}] [expr {$y_b - 0.085}] [expr {$x_en_c - 0.395}] [expr {$y_b + 0.085}]
-
-# WEAK STACK GATES TO VSS
-# The bottom pads of each stack are joined, and two metal1 spines run from the
-# limiter pads through row A to the vss rail above the well.
-set y_pad_p 0.53                        ;# pfet gate pads, w/2 + 0.32
-foreach sign {-1 1} {
-    set x_center [expr {$sign * $x_e3 / 2}]
-    rect metal1 [expr {$x_center - 4 * $pitch_stack + 0.165}] [expr {$y_a - $y_pad_p - 0.115}] \
-        [expr {$x_center + 4 * $pitch_stack - 0.165}] [expr {$y_a - $y_pad_p + 0.115}]
-}
-set y_vss 4.5
-set x_spine [expr {3.5 * $pitch_stack}]
-foreach sign {-1 1} {
-    wire metal1 0.115 [expr {$sign * $x_spine}] [expr {$y_b - $y_pad_p}] [expr {$sign * $x_spine}] $y_vss
-}
-rect metal1 [expr {-$x_spine - 0.115}] [expr {$y_vss - 0.15}] [expr {$p_left + 0.3}] [expr {$y_vss + 0.15}]
-rect metal1 [expr {$p_left - 0.1}] $p_top [expr {$p_left + 0.3}] $y_vss
-
-# NODE ENDS
-# Both dummy strips of each side are joined across the dummy's channel
-foreach sign {-1 1} {
-    rect metal1 [expr {$sign * ($x_node - 0.395)}] [expr {$y_a - 0.115}] \
-        [expr {$sign * ($x_node + 0.395)}] [expr {$y_a + 0.115}]
-}
-
-# sel_oa is gated by oab and sel_oab by oa, each from the far end of row A
-set x_west -14.2
-set y_oa [expr {$y_a - 0.95}]
-set x_sel [expr {$x_oab - $pitch_short / 2}]
-via1 [expr {-$x_sel}] [expr {$y_a + $y_pad_p}] x
-wire metal2 0.15 [expr {-$x_sel}] [expr {$y_a + $y_pad_p}] $x_oab [expr {$y_a + $y_pad_p}]
-wire metal2 0.15 $x_oab [expr {$y_a + $y_pad_p}] $x_oab $y_a
-via1 $x_oab $y_a
-via1 $x_sel [expr {$y_a - $y_pad_p}] x
-wire metal2 0.15 $x_sel [expr {$y_a - $y_pad_p}] $x_sel $y_oa
-wire metal2 0.15 $x_sel $y_oa $x_west $y_oa
-wire metal2 0.15 $x_oa $y_oa $x_oa $y_a
-via1 $x_oa $y_a
-
-# A vss shield on metal2 runs between the oa and rh tracks. Without it the two ran
-# side by side across the block, 2.6 fF, and rh's fall at the end of a pulse
-# pulled the floating oa 0.25 V down (ss, 125 C).
-set y_shield 1.08
-wire metal2 0.1 [expr {$x_oa + 0.2}] $y_shield [expr {$x_sel - 0.2}] $y_shield
-foreach sign {-1 1} { via1 [expr {$sign * $x_spine}] $y_shield }
-
-# pulse switch (rhn) and dummy (rh) gates drop on metal1 to the shifter's tracks
-set y_rh [expr {$y_b + $y_pad_p}]
-set y_rhn [expr {$y_b - $y_pad_p}]
-set x_dk $x_node
-set x_en [expr {$x_node - $pitch_short}]
-foreach sign {-1 1} {
-    wire metal1 0.07 [expr {$sign * $x_dk}] [expr {$y_a - $y_pad_p}] [expr {$sign * $x_dk}] $y_rh
-    via1 [expr {$sign * $x_dk}] $y_rh x
-    wire metal1 0.07 [expr {$sign * $x_en}] [expr {$y_a - $y_pad_p}] [expr {$sign * $x_en}] $y_rhn
-    via1 [expr {$sign * $x_en}] $y_rhn x
-}
-
-# ENABLE
-# e2 runs on metal3 from the middle of row A to en_c, and clamp leaves to the west
-set x_e2_en [expr {$x_en_c + 0.395}]
-set y_e2 1.08                          ;# over the shield
-stack12 0 $y_a
-stack12 $x_e2_en $y_b
-wire metal3 0.17 0 $y_a 0 $y_e2
-wire metal3 0.17 0 $y_e2 $x_e2_en $y_e2
-wire metal3 0.17 $x_e2_en $y_e2 $x_e2_en $y_b
-via1 $x_en_c $y_rhn x
-wire metal2 0.15 $x_en_c $y_rhn $x_west $y_rhn
-
-# R SHIFTER
-# rh crosses above row B, rhn below it
-set x_hook_in 14.2
-via1 [expr {$x_rhn + $pitch_short / 2}] $y_rh x
-wire metal2 0.15 [expr {-$x_dk}] $y_rh $x_hook_in $y_rh
-wire metal2 0.15 $x_rh $y_rh $x_rh $y_b
-via1 $x_rh $y_b
-via1 [expr {$x_rh - $pitch_short / 2}] $y_rhn x
-wire metal2 0.15 [expr {-$x_en}] $y_rhn $x_n_rhn $y_rhn
-wire metal2 0.15 $x_rhn $y_rhn $x_rhn $y_b
-via1 $x_rhn $y_b
-
-# rh hooks round the top of the n-channel ring and enters its strip from the right
-set y_hook 3.45
-set x_hook_out [expr {$x_n_rh + 0.6}]
-wire metal2 0.15 $x_hook_in $y_rh $x_hook_in $y_hook
-wire metal2 0.15 $x_hook_in $y_hook $x_hook_out $y_hook
-wire metal2 0.15 $x_hook_out $y_hook $x_hook_out $y_pull
-wire metal2 0.15 $x_hook_out $y_pull $x_n_rh $y_pull
 
 # N-CHANNEL PAIR
-# rhn and rh strips joined on metal2, the vss strips on metal3 down to the ring
-foreach y [list $y_pull $y_keep] {
-    via1 $x_n_rhn $y
-    via1 $x_n_rh $y
-    stack12 $x_n $y
-}
-set y_pad_keep [expr {$y_keep - 0.775}]
-wire metal2 0.15 $x_n_rhn $y_pull $x_n_rhn $y_pad_keep
-wire metal2 0.15 $x_n_rh $y_pull $x_n_rh $y_keep
-stack12 $p_left $p_bottom
-wire metal3 0.17 $x_n $y_pull $x_n $p_bottom
-wire metal3 0.17 $x_n $p_bottom $p_left $p_bottom
+# strips rhn | vss | rh in both devices, keep above pull, gates facing out
+set x_pair 1.8
+set y_ring_top -2.6
+device keep nfet_g5v0d10v5 1 2 $x_pair [expr {$y_ring_top - 0.525 - 0.44}] 0.5 top
+device pull nfet_g5v0d10v5 0.42 2 $x_pair [expr {[field keep bottom] - 0.6}] 0.5 bottom
+set margin 0.525
+lassign [bounds {keep pull}] n_left n_bottom n_right n_top
+set ring_n [list [expr {$n_left - $margin}] [expr {$n_bottom - $margin}] [expr {$n_right + $margin}] $y_ring_top]
+guard nfet {*}$ring_n bottom
+lassign $ring_n ring_left ring_bottom ring_right
+box values [u [expr {$ring_left - 0.085}]] [u [expr {$ring_bottom + 0.3}]] [u [expr {$ring_left + 0.085}]] [u [expr {$y_ring_top - 0.3}]]
+sky130::mcon_draw
+rect metal1 [expr {$ring_left - 0.115}] [expr {$ring_bottom - 0.115}] [expr {$ring_left + 0.115}] [expr {$y_ring_top - 0.2}]
 
-# keep gates: the rh one loops round the right on metal1, the rhn one runs on metal2
-set x_keep_rh [expr {$x_n - $pitch_short / 2}]
-set x_keep_rhn [expr {$x_n + $pitch_short / 2}]
-set x_loop_rh [expr {$x_n_rh + 0.45}]
-set y_loop_rh -1.12
-wire metal1 0.07 $x_keep_rh $y_pad_keep $x_keep_rh $y_loop_rh
-wire metal1 0.07 $x_keep_rh $y_loop_rh $x_loop_rh $y_loop_rh
-wire metal1 0.07 $x_loop_rh $y_loop_rh $x_loop_rh $y_keep
-wire metal1 0.07 $x_loop_rh $y_keep $x_n_rh $y_keep
+# N-WELL AND TAPS
+# Tap strips above A1 and below B2 hold the well, which covers both A rows and the
+# part of the B rows right of the n-channel ring.
+proc ntap {x1 x2 y} {
+    box values [u $x1] [u [expr {$y - 0.085}]] [u $x2] [u [expr {$y + 0.085}]]
+    paint mvnsc
+    box grow e 0.08um
+    box grow w 0.08um
+    paint li
+    box grow c 0.065um
+    paint mvnsd
+    box values [u $x1] [u [expr {$y - 0.085}]] [u $x2] [u [expr {$y + 0.085}]]
+    sky130::mcon_draw
+    rect metal1 [expr {$x1 - 0.1}] [expr {$y - 0.16}] [expr {$x2 + 0.1}] [expr {$y + 0.16}]
+}
+set x_left [expr {[field node_a1 left] - 0.33}]
+set x_right [expr {[field en_c right] + 0.33}]
+set y_tap_top [expr {[field node_a1 top] + 0.5}]
+set y_tap_bottom [expr {[field switch_b2 bottom] - 0.5}]
+ntap [expr {$x_left + 0.5}] [expr {$x_right - 0.5}] $y_tap_top
+ntap [expr {[field switch_b2 left] + 0.2}] [expr {$x_right - 0.5}] $y_tap_bottom
+rect nwell $x_left [expr {[field node_a2 bottom] - 0.33}] $x_right [expr {$y_tap_top + 0.5}]
+rect nwell [expr {[field switch_b1 left] - 0.33}] [expr {$y_tap_bottom - 0.5}] $x_right [expr {[field node_a2 bottom] - 0.33}]
+
+set x_vddh_strap $x_vddh
+rect metal2 [expr {$x_vddh_strap - 0.2}] $y_tap_bottom [expr {$x_vddh_strap + 0.2}] [expr {$y_tap_top + 0.45}]
+foreach y [list $y_tap_top $y_tap_bottom [expr {$y_a1 + 0.21}] [expr {$y_b1 - 0.21}] [expr {$y_b2 - 0.21}]] {
+    via1 $x_vddh_strap $y
+}
+set y_vddh [expr {$y_tap_top + 0.45}]
+rect metal2 $x_left [expr {$y_vddh - 0.25}] $x_right [expr {$y_vddh + 0.25}]
+rect metal1 [expr {$x_left + 0.4}] $y_tap_top [expr {$x_right - 0.4}] [expr {$y_vddh + 0.25}]
+for {set x [expr {$x_left + 0.7}]} {$x < $x_right - 0.6} {set x [expr {$x + 0.6}]} { via1 $x $y_vddh x }
+
+# CHANNEL A
+# The weak stacks' gate contacts of both rows form one vss plate. The dummies' rh and the
+# switches' rhn gates meet straight across the channel, and the side selects cross over
+# to the other row's node strip outside the left end.
+set y_pad_a1 [field node_a1 pad]
+set y_pad_a2 [field node_a2 pad]
+set plate_a [list [expr {[gate_x stack_a1 0] - 0.23}] [expr {$y_pad_a2 - 0.115}] \
+    [expr {[gate_x stack_a1 7] + 0.23}] [expr {$y_pad_a1 + 0.115}]]
+rect metal1 {*}$plate_a
+foreach i {1 2} {
+    set x [gate_x node_a1 $i]
+    rect metal1 [expr {$x - 0.13}] $y_pad_a2 [expr {$x + 0.13}] $y_pad_a1
+}
+foreach row {a1 a2} y [list [expr {$y_a1 + 0.21}] [expr {$y_a2 - 0.21}]] {
+    rect metal1 [strip_x node_$row 1] [expr {$y - 0.115}] [strip_x node_$row 2] [expr {$y + 0.115}]
+}
+
+set x_sel [gate_x node_a1 0]
+set x_node [strip_x node_a1 0]
+set x_oab_cross [expr {$x_node - 0.7}]
+set x_oa_cross [expr {$x_node - 1.3}]
+via1 $x_sel $y_pad_a1 x
+m2 $x_sel $x_oab_cross $y_pad_a1
+via2 $x_oab_cross $y_pad_a1
+m3 $x_oab_cross $y_pad_a1 [expr {$y_a2 - 0.21}]
+via2 $x_oab_cross [expr {$y_a2 - 0.21}]
+m2 $x_oab_cross $x_node [expr {$y_a2 - 0.21}]
+via1 $x_node [expr {$y_a2 - 0.21}]
+via1 $x_sel $y_pad_a2 x
+m2 $x_sel $x_oa_cross $y_pad_a2
+m2 $x_oa_cross $x_oa_cross $y_pad_a2 [expr {$y_a1 + 0.21}]
+m2 $x_oa_cross $x_node [expr {$y_a1 + 0.21}]
+via1 $x_node [expr {$y_a1 + 0.21}]
+
+# e2 joins both stacks on metal2, clear of en_c's gate contact
+set x_e2_node [strip_x stack_a1 8]
+via1 $x_e2_node [expr {$y_a1 + 0.21}]
+via1 $x_e2_node [expr {$y_a2 - 0.21}]
+m2 $x_e2_node $x_e2_node [expr {$y_a1 + 0.21}] [expr {$y_a2 - 0.21}]
+
+# clamp leaves to the right on metal1
+set x_clamp [expr {$x_right + 0.3}]
+rect metal1 [gate_x en_c 0] [expr {$y_pad_a1 - 0.115}] $x_clamp [expr {$y_pad_a1 + 0.115}]
+via1 $x_clamp $y_pad_a1 x
+
+# SPINES
+# rh and rhn run down on metal3 between the n-channel ring and the B rows.
+set x_rh 3.4
+set x_rhn 4.19
+set y_rh_a [expr {$y_pad_a1 - 0.08}]
+set y_rhn_a [expr {$y_pad_a2 + 0.08}]
+via1 [gate_x node_a1 1] $y_rh_a x
+m2 [gate_x node_a1 1] $x_rh $y_rh_a
+via2 $x_rh $y_rh_a
+via1 [gate_x node_a1 2] $y_rhn_a x
+m2 [gate_x node_a1 2] $x_rhn $y_rhn_a
+via2 $x_rhn $y_rhn_a
+
+# CHANNEL B
+set y_pad_b1 [field switch_b1 pad]
+set y_pad_b2 [field switch_b2 pad]
+set plate_b [list [expr {[field limit_b1 left] + 0.31}] [expr {$y_pad_b2 - 0.115}] \
+    [expr {[field limit_b1 right] - 0.31}] [expr {$y_pad_b1 + 0.115}]]
+rect metal1 {*}$plate_b
+set x_switch [gate_x switch_b1 0]
+set x_b_node [strip_x switch_b1 0]
+via1 $x_switch $y_pad_b1 x
+m2 $x_switch $x_rh $y_pad_b1
+via2 $x_rh $y_pad_b1
+via1 $x_switch $y_pad_b2 x
+m2 $x_switch $x_rhn $y_pad_b2
+via2 $x_rhn $y_pad_b2
+via1 $x_b_node [expr {$y_b1 - 0.21}]
+m2 $x_b_node $x_rhn [expr {$y_b1 - 0.21}]
+via2 $x_rhn [expr {$y_b1 - 0.21}]
+set y_rh_low [expr {$y_b2 - 0.21}]
+via1 $x_b_node $y_rh_low
+m2 $x_b_node $x_rh $y_rh_low
+via2 $x_rh $y_rh_low
+
+# N-CHANNEL PAIR
+# rh joins the two right strips on metal1 and rhn the two left strips on metal2. The
+# vss strips meet between the devices and run to the ring's left side.
+set x_n_rhn [strip_x keep 0]
+set x_n_vss [strip_x keep 1]
+set x_n_rh [strip_x keep 2]
+set y_mid [expr {([field keep bottom] + [field pull top]) / 2}]
+rect metal1 [expr {$x_n_rh - 0.115}] [field pull bottom] [expr {$x_n_rh + 0.115}] [field keep top]
+rect metal1 [expr {$x_n_vss - 0.115}] [field pull top] [expr {$x_n_vss + 0.115}] [field keep bottom]
+rect metal1 $ring_left [expr {$y_mid - 0.115}] $x_n_vss [expr {$y_mid + 0.115}]
+set y_rhn_n [expr {[field keep top] - 0.21}]
+set y_pull_mid [expr {([field pull top] + [field pull bottom]) / 2}]
+via1 $x_n_rhn $y_rhn_n
+via1 $x_n_rhn $y_pull_mid
+m2 $x_n_rhn $x_n_rhn $y_rhn_n $y_pull_mid
+m2 $x_n_rhn $x_switch $y_pad_b2
+rect metal2 [expr {$x_n_rhn - 0.2}] $y_rhn_n [expr {$x_n_rhn + 0.2}] $y_pad_b2
+set y_rh_n [expr {[field keep bottom] + 0.25}]
+via1 $x_n_rh $y_rh_n
+m2 $x_n_rh $x_rh $y_rh_n
+via2 $x_rh $y_rh_n
+
+# keep gates: rh on the left contact, rhn on the right
+set y_pad_keep [field keep pad]
+set x_keep_rh [gate_x keep 0]
+set x_keep_rhn [gate_x keep 1]
+set y_rh_keep [expr {$y_pad_keep + 0.44}]
+via1 $x_keep_rh $y_pad_keep x
+m2 $x_keep_rh $x_keep_rh $y_pad_keep $y_rh_keep
+m2 $x_keep_rh $x_rh $y_rh_keep
+m2 $x_rh $x_rh $y_rh_keep $y_pad_b1
 via1 $x_keep_rhn $y_pad_keep x
-wire metal2 0.15 $x_keep_rhn $y_pad_keep $x_n_rhn $y_pad_keep
+m2 $x_keep_rhn $x_keep_rhn $y_pad_keep $y_pad_b2
+m3 $x_rh $y_rh_a $y_rh_low
+m3 $x_rhn $y_rhn_a $y_pad_b2
 
-# pull gates r and rn, lifted clear of the vss via before going up on metal3
-set y_pad_pull [expr {$y_pull + 0.485}]
-set y_in [expr {$y_pull + 0.75}]
-set y_port_in 5.0
-foreach x [list [expr {$x_n - $pitch_short / 2}] [expr {$x_n + $pitch_short / 2}]] {
-    wire metal1 0.07 $x $y_pad_pull $x $y_in
-    stack12 $x $y_in
-    wire metal3 0.17 $x $y_in $x $y_port_in
-}
+# pull gates r and rn
+set y_pad_pull [field pull pad]
+foreach i {0 1} { via1 [gate_x pull $i] $y_pad_pull x }
+
+# VSS
+# Both plates and the capacitors' bottom plates reach the ring's lower strap on metal2.
+set x_vss 11.0
+set y_vss [expr {$ring_bottom - 0.25}]
+via1 $x_vss [expr {([lindex $plate_a 1] + [lindex $plate_a 3]) / 2}]
+via1 $x_vss [expr {([lindex $plate_b 1] + [lindex $plate_b 3]) / 2}]
+rect metal2 [expr {$x_vss - 0.2}] $y_vss [expr {$x_vss + 0.2}] [expr {([lindex $plate_a 1] + [lindex $plate_a 3]) / 2}]
+rect metal2 $ring_left [expr {$y_vss - 0.25}] [expr {$x_vss + 0.2}] [expr {$y_vss + 0.25}]
+rect metal1 [expr {$ring_left - 0.115}] [expr {$ring_bottom - 0.115}] [expr {$ring_right + 0.115}] [expr {$y_vss - 0.25}]
+for {set x [expr {$ring_left + 0.3}]} {$x < $ring_right - 0.2} {set x [expr {$x + 0.6}]} { via1 $x $y_vss x }
 
 # CAPACITORS
-# Top plates reach their nets through metal4 below the plates and via stacks
-# clear of them. The plates (vss) are tied to the right spine above row A.
+# Over the weak stacks, clear of the spines by 1.2 um of metal3. Each top plate reaches its
+# spine on metal4 and a via stack.
+foreach {name x} {cap_rhn 5.75 cap_rh 9.11} {
+    box position [u [expr {[dict size $dev] * 25}]] [u 60]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 1.5 l 1.5 wmin 1.5 lmin 1.5
+    select cell $name
+    move to [u $x] [u -1.58]
+    dict set dev $name {}
+}
 proc cap_via {x y} {
     via3 $x $y
     via2 $x $y
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
-set x_top_rhn [expr {$x_cap_rhn - 0.73}]
-set x_top_rh [expr {$x_cap_rh - 0.73}]
-set x_via_rhn -0.8
-set x_via_rh 9.6
-set y_m4 0.1
-wire metal4 0.15 $x_top_rhn $y_cap $x_top_rhn $y_m4
-wire metal4 0.15 $x_top_rhn $y_m4 $x_via_rhn $y_m4
-wire metal4 0.165 $x_via_rhn $y_m4 $x_via_rhn $y_rhn
-cap_via $x_via_rhn $y_rhn
-wire metal4 0.15 $x_top_rh $y_cap $x_top_rh $y_m4
-wire metal4 0.15 $x_top_rh $y_m4 $x_via_rh $y_m4
-wire metal4 0.165 $x_via_rh $y_m4 $x_via_rh $y_rh
-cap_via $x_via_rh $y_rh
-set y_plate_tie 3.5
-stack12 $x_spine $y_plate_tie
-rect metal3 [expr {$x_spine - 0.17}] [expr {$y_cap + 0.9}] [expr {$x_spine + 0.17}] [expr {$y_plate_tie + 0.17}]
-
-# SUPPLIES
-# the limiter's vddh strip reaches the ring strap on metal3
-stack12 0 $y_b
-wire metal3 0.17 0 $y_b 0 $n_bottom
-stack12 0 $n_bottom
+cap_via $x_rhn $y_rhn_a
+rect metal4 [expr {$x_rhn - 0.16}] [expr {$y_rhn_a - 0.15}] 6.3 [expr {$y_rhn_a + 0.15}]
+set y_rh_top 0.75
+cap_via $x_rh $y_rh_top
+m3 $x_rh $y_rh_top $y_rh_a
+rect metal4 [expr {$x_rh - 0.16}] [expr {$y_rh_top - 0.15}] 9.8 [expr {$y_rh_top + 0.15}]
+rect metal4 9.55 -0.5 9.85 [expr {$y_rh_top + 0.15}]
+foreach x {8.85 11.9} {
+    via1 $x -0.63
+    via2 $x -0.63
+}
 
 # PORTS
-label_port r metal3 [expr {$x_n - $pitch_short / 2}] [expr {$y_port_in - 0.1}] 1
-label_port rn metal3 [expr {$x_n + $pitch_short / 2}] [expr {$y_port_in - 0.1}] 2
-label_port clamp metal2 [expr {$x_west + 0.2}] $y_rhn 3
-label_port oa metal2 [expr {$x_west + 0.2}] $y_oa 4
-label_port oab metal2 $x_oab [expr {$y_a + $y_pad_p}] 5
-label_port vddh metal2 0 $n_bottom 6
-label_port vss metal1 0 $y_vss 7
+label_port r metal2 [gate_x pull 0] $y_pad_pull 1
+label_port rn metal2 [gate_x pull 1] $y_pad_pull 2
+label_port clamp metal2 $x_clamp $y_pad_a1 3
+label_port oa metal2 $x_oa_cross [expr {$y_a1 + 0.21}] 4
+label_port oab metal3 $x_oab_cross [expr {$y_a2 - 0.21}] 5
+label_port vddh metal2 $x_vddh_strap $y_vddh 6
+label_port vss metal2 $x_vss $y_vss 7
 
-# OUTPUT
-file mkdir $out
-select top cell
-gds write $out/$cell.gds
+write_block
 quit -noprompt

@@ -13,6 +13,13 @@ Xsw_obb mid_obb oa vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 Xpu_ob ob obb mid_ob vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpu_obb obb ob mid_obb vddhc sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* MID NODE CAPACITORS
+* Each mid node floats once its switch and pull-up are both off, and follows the switch gate up
+* through its overlap as the gate rises past the turn-off point. Sharing one strip between the
+* switch and the pull-up left about 1 fF on it, and mid_ob settled 91 mV above VDDH (ff, 125 C).
+Xmid_ob_c mid_ob vddhc sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xmid_obb_c mid_obb vddhc sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
 * SWITCH KICK CANCELLATION
 * ob and obb float from cell A's edge until b arrives, so they get the same dummies as cell A
 Xioa_p oai oa vddhc vddhc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -13,9 +13,11 @@ Xrhn_p rh rhn rhn_s vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0
 * lands on a released output (without them rh went 0.18 V below vss at ff, 125 C)
 Xrh_k rh rhn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrhn_k rhn rh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 5 fF each, to slow the edges that kick the released output
-Xrh_c rh vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-Xrhn_c rhn vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* about 15 fF each, to slow the edges that kick the released output. The end of a pulse lifts the
+* node by the switch's channel charge less what leaves through the stack while rhn rises. 5 fF sufficed
+* while rh and rhn carried 10 fF of wiring; on the compact block oa settled 67 mV above VDDH (ff, 125 C).
+Xrh_c rh vss sky130_fd_pr__cap_mim_m3_1 w=3 l=2.5
+Xrhn_c rhn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=2.5
 
 * ENABLE
 * The stacks hang from vddh between pulses and are cut off at the node end, so they stay charged and take

@@ -48,7 +48,10 @@ def read_config(path):
         bench, _, figure = row["figure"].partition(".")
         rows.setdefault(bench, []).append(dict(row, bench=bench, short=figure))
     drawn = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
-    return corners, rows, drawn
+    library = config.get("library", {}).get("cells", [])
+    # None when the configuration has no library to compare with
+    undrawn = [name for name in library if name not in drawn] if library else None
+    return corners, rows, (drawn, undrawn)
 
 
 def limit_text(row):
@@ -283,13 +286,17 @@ def summary_table(summaries):
     return lines
 
 
-def netlist_text(logs, drawn):
+def netlist_text(logs, layouts):
+    drawn, undrawn = layouts
     netlists = sorted({verdict["netlist"] for log in logs for verdict in log["verdicts"].values()
                        if verdict["netlist"]})
     if not netlists:
         return "No row was measured, so signoff named no netlist."
     text = f"Every figure here comes from the {' and '.join(netlists)} netlists, as signoff reported for each row."
-    if drawn:
+    if drawn and undrawn == []:
+        text += (f" The configuration gives every block a layout ({', '.join(drawn)}), so every block is "
+                 "simulated from its extracted netlist.")
+    elif drawn:
         text += (f" The configuration gives {' and '.join(drawn)} a layout, so those blocks are simulated from "
                  "their extracted netlists and the others from their schematics.")
     return text

@@ -152,6 +152,40 @@ foreach {gate y x_spine} [list 0 $y_cross_obb [strip_x sw_pu 4] 3 $y_cross_ob [s
     via2 $x_spine $y
 }
 
+# MID NODE CAPACITORS
+# Above the vddhc rail, mirrored, each bottom plate on the rail and each top plate dropped
+# on metal4 to a via stack on its mid strip. The stacks sit low in the strip, 1.2 um of
+# metal3 below the plates.
+proc via3 {x y} {
+    box values [u [expr {$x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + 0.16}]] [u [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+set y_cap [expr {$y_vddhc - 0.05}]
+set y_land [expr {[field sw_pu bottom] + 0.3}]
+foreach s {-1 1} side {ob obb} {
+    set name cap_$side
+    box position [u [expr {[dict size $dev] * 25}]] [u 60]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 1 l 1 wmin 1 lmin 1
+    select cell $name
+    lassign [lmap v [box values] { magic::i2u $v }] c1 c2 c3 c4
+    if {$s < 0} { sideways }
+    # the plate's own via strip faces outwards
+    set x_plate [expr {$s < 0 ? -0.3 - ($c3 - $c1) : 0.3}]
+    move to [u $x_plate] [u $y_cap]
+    set x_mid [strip_x sw_pu [expr {$s < 0 ? 1 : 3}]]
+    via1 $x_mid $y_land
+    via2 $x_mid $y_land
+    via3 $x_mid $y_land
+    rect metal3 [expr {$x_mid - 0.3}] [expr {$y_land - 0.3}] [expr {$x_mid + 0.3}] [expr {$y_land + 0.3}]
+    set x_top [expr {$x_plate + ($s < 0 ? ($c3 - $c1) - 0.7 : 0.7)}]
+    rect metal4 [expr {min($x_mid, $x_top) - 0.16}] [expr {$y_land - 0.16}] [expr {max($x_mid, $x_top) + 0.16}] [expr {$y_land + 0.16}]
+    rect metal4 [expr {$x_top - 0.16}] [expr {$y_land - 0.16}] [expr {$x_top + 0.16}] [expr {$y_cap + 0.7}]
+    set x_strip [expr {$x_plate + ($s < 0 ? 0.25 : ($c3 - $c1) - 0.25)}]
+    via2 $x_strip [expr {$y_vddhc + 0.05}]
+}
+# one bottom plate under both, as the plates may not stand 0.6 um apart
+rect metal3 -0.3 $y_cap 0.3 [expr {$y_cap + $c4 - $c2}]
+
 # PORTS
 label_port b metal2 [gate_x pd 1] $y_pad_n 1
 label_port bn metal2 [gate_x pd 0] $y_pad_n 2

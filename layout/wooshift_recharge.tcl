@@ -232,31 +232,33 @@ rect metal1 [expr {$ring_left - 0.115}] [expr {$ring_bottom - 0.115}] [expr {$ri
 for {set x [expr {$ring_left + 0.3}]} {$x < $ring_right - 0.2} {set x [expr {$x + 0.6}]} { via1 $x $y_vss x }
 
 # CAPACITORS
-# Over the weak stacks, clear of the spines by 1.2 um of metal3. Each top plate reaches its
-# spine on metal4 and a via stack.
-foreach {name x} {cap_rhn 5.75 cap_rh 9.11} {
-    box position [u [expr {[dict size $dev] * 25}]] [u 60]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 1.5 l 1.5 wmin 1.5 lmin 1.5
-    select cell $name
-    move to [u $x] [u -1.58]
-    dict set dev $name {}
-}
+# rhn's plate over the A rows and rh's over the B rows, each clear of the spines by 1.2 um
+# of metal3. A top plate reaches its spine on metal4, and a bottom plate drops to the vss
+# plate of its channel beside the capacitor.
 proc cap_via {x y} {
     via3 $x $y
     via2 $x $y
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
-cap_via $x_rhn $y_rhn_a
-rect metal4 [expr {$x_rhn - 0.16}] [expr {$y_rhn_a - 0.15}] 6.3 [expr {$y_rhn_a + 0.15}]
-set y_rh_top 0.75
-cap_via $x_rh $y_rh_top
-m3 $x_rh $y_rh_top $y_rh_a
-rect metal4 [expr {$x_rh - 0.16}] [expr {$y_rh_top - 0.15}] 9.8 [expr {$y_rh_top + 0.15}]
-rect metal4 9.55 -0.5 9.85 [expr {$y_rh_top + 0.15}]
-foreach x {8.85 11.9} {
-    via1 $x -0.63
-    via2 $x -0.63
+set x_cap 5.75
+set cap_w 3
+set cap_l 2.5
+foreach {name y_cap x_spine y_spine y_plate} [list \
+        cap_rhn -1.9 $x_rhn $y_rhn_a [expr {([lindex $plate_a 1] + [lindex $plate_a 3]) / 2}] \
+        cap_rh [expr {-1.9 - 0.44 - $cap_l - 0.4}] $x_rh $y_rh_low [expr {([lindex $plate_b 1] + [lindex $plate_b 3]) / 2}]] {
+    box position [u [expr {[dict size $dev] * 25}]] [u 60]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $cap_w l $cap_l wmin 1 lmin 1
+    select cell $name
+    move to [u $x_cap] [u $y_cap]
+    dict set dev $name {}
+    cap_via $x_spine $y_spine
+    rect metal4 [expr {$x_spine - 0.16}] [expr {$y_spine - 0.15}] [expr {$x_cap + 0.6}] [expr {$y_spine + 0.15}]
+    set x_tie [expr {$x_cap + $cap_w + 1.6}]
+    via1 $x_tie $y_plate
+    via2 $x_tie $y_plate
 }
+# one bottom plate under both, so that the capm edges keep 0.84 um apart
+rect metal3 $x_cap -2.34 [expr {$x_cap + $cap_w + 1.86}] -1.9
 
 # PORTS
 label_port r metal2 [gate_x pull 0] $y_pad_pull 1

@@ -129,3 +129,14 @@ def test_script_runs_on_its_own(tmp_path):
         capture_output=True, text=True)
     assert result.returncode != 0
     assert not output.exists()
+
+
+def test_a_library_drawn_whole_is_said_so(tmp_path):
+    layouts = '\n[[cell]]\nname = "wooshift_cell_a"\nlayout = "cell_a.gds"\n'
+    for cells, expected in [('["wooshift_cell_a"]', "gives every block a layout (wooshift_cell_a), so every block"),
+                            ('["wooshift_cell_a", "wooshift_cell_b"]', "gives wooshift_cell_a a layout, so those blocks")]:
+        config = tmp_path / "library.toml"
+        config.write_text(CONFIG.read_text() + f"\n[library]\ncells = {cells}\n" + layouts)
+        output = tmp_path / "crossings.md"
+        assert record.main(["--config", str(config), "--logs", str(CASES / "met"), "--output", str(output), "delay"]) == 0
+        assert expected in output.read_text()

@@ -537,6 +537,13 @@ def figure_only(result):
     return number(result.worst[1], result.row.spec["unit"])
 
 
+def total_area(areas):
+    """Sum of the blocks' areas, or None when a block has no figure, so the total is never short."""
+    if not areas or any(area is None or area.worst is None for area in areas):
+        return None
+    return sum(area.worst[1] for area in areas)
+
+
 def document(ctx):
     corners, results, model = ctx["corners"], ctx["results"], ctx["model"]
     run, records_run = ctx["run"], ctx["records_run"]
@@ -820,9 +827,12 @@ def document(ctx):
         "boxes of the drawn blocks in the sign-off run.",
         "",
     ]
-    lines += table(["Block", "Layout", "Area"], [
-        [label, f"![{label}]({ctx['layout'][row]})", figure_only(find(results, top, row))]
-        for row, label in LAYOUT_BLOCKS])
+    areas = [find(results, top, row) for row, _ in LAYOUT_BLOCKS]
+    rows = [[label, f"![{label}]({ctx['layout'][row]})", figure_only(area)]
+            for (row, label), area in zip(LAYOUT_BLOCKS, areas)]
+    total = total_area(areas)
+    lines += table(["Block", "Layout", "Area"],
+                   rows + [["all six blocks", "", "not run" if total is None else number(total, "um2")]])
     return "\n".join(lines) + "\n"
 
 

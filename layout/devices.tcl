@@ -127,6 +127,18 @@ proc guard {type x1 y1 x2 y2 metal_side {volts 5}} {
     tech revert
 }
 
+# Supply rail along a ring's outer metal1 side: the side widened outwards to the rail,
+# doubled on metal2 and tied down with a row of via1
+proc rail {x1 x2 y_ring y_rail} {
+    set sign [expr {$y_rail > $y_ring ? 1 : -1}]
+    rect metal1 [expr {$x1 - 0.115}] [expr {$y_ring - 0.115 * $sign}] \
+        [expr {$x2 + 0.115}] [expr {$y_rail + 0.25 * $sign}]
+    rect metal2 [expr {$x1 - 0.115}] [expr {$y_rail - 0.25}] [expr {$x2 + 0.115}] [expr {$y_rail + 0.25}]
+    for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.2} {set x [expr {$x + 0.6}]} {
+        via1 $x $y_rail x
+    }
+}
+
 # via1 and via2 on one spot
 proc stack {x y} {
     via1 $x $y

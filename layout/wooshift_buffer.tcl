@@ -64,16 +64,8 @@ rect nwell $well_left $well_bottom $well_right $well_top
 # The outer ring sides carry metal1, widened outwards and doubled on metal2.
 set y_vddh [expr {$p_ring_top + 0.25}]
 set y_vss [expr {$n_ring_bottom - 0.25}]
-foreach {y_ring y_rail} [list $p_ring_top $y_vddh $n_ring_bottom $y_vss] {
-    set sign [expr {$y_rail > $y_ring ? 1 : -1}]
-    rect metal1 [expr {$ring_x1 - 0.115}] [expr {$y_ring - 0.115 * $sign}] \
-        [expr {$ring_x2 + 0.115}] [expr {$y_rail + 0.25 * $sign}]
-    rect metal2 [expr {$ring_x1 - 0.115}] [expr {$y_rail - 0.25}] \
-        [expr {$ring_x2 + 0.115}] [expr {$y_rail + 0.25}]
-    for {set x_via [expr {$ring_x1 + 0.3}]} {$x_via < $ring_x2 - 0.2} {set x_via [expr {$x_via + 0.6}]} {
-        via1 $x_via $y_rail x
-    }
-}
+rail $ring_x1 $ring_x2 $p_ring_top $y_vddh
+rail $ring_x1 $ring_x2 $n_ring_bottom $y_vss
 
 # SOURCES TO THE RAILS
 foreach {name strips} [list p1 1 p2 0 p3 1 p4 $out_sources] {

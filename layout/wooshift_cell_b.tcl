@@ -59,16 +59,8 @@ rect nwell [expr {$ring_x1 - 0.475}] [expr {$y_p_ring - 0.475}] [expr {$ring_x2 
 # The outer ring sides carry metal1, doubled on metal2.
 set y_vddhc [expr {$y_p_top + 0.25}]
 set y_vss [expr {$y_n_bottom - 0.25}]
-foreach {y_ring y_rail} [list $y_p_top $y_vddhc $y_n_bottom $y_vss] {
-    set sign [expr {$y_rail > $y_ring ? 1 : -1}]
-    rect metal1 [expr {$ring_x1 - 0.115}] [expr {$y_ring - 0.115 * $sign}] \
-        [expr {$ring_x2 + 0.115}] [expr {$y_rail + 0.25 * $sign}]
-    rect metal2 [expr {$ring_x1 - 0.115}] [expr {$y_rail - 0.25}] \
-        [expr {$ring_x2 + 0.115}] [expr {$y_rail + 0.25}]
-    for {set x [expr {$ring_x1 + 0.3}]} {$x < $ring_x2 - 0.2} {set x [expr {$x + 0.6}]} {
-        via1 $x $y_rail x
-    }
-}
+rail $ring_x1 $ring_x2 $y_p_top $y_vddhc
+rail $ring_x1 $ring_x2 $y_n_bottom $y_vss
 
 # SOURCES TO THE RINGS
 foreach {name i} {sw_pu 2 ioab_p 1 ioa_p 0} {

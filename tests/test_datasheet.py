@@ -115,3 +115,12 @@ def test_unknown_row_wrong_unit_and_repeated_row_fail(tmp_path):
         (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + line + "\n")
         with pytest.raises(datasheet.DatasheetError, match=message):
             datasheet.collect(tmp_path, CASES / "signoff")
+
+
+def test_total_area_adds_every_block_or_none():
+    from types import SimpleNamespace as Result
+    areas = [Result(worst=("tt", 98.6)), Result(worst=("tt", 169.5)), Result(worst=("tt", 138.0))]
+    assert datasheet.total_area(areas) == pytest.approx(406.1)
+    assert datasheet.total_area(areas + [None]) is None
+    assert datasheet.total_area(areas + [Result(worst=None)]) is None
+    assert datasheet.total_area([]) is None

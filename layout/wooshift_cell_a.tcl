@@ -1,238 +1,197 @@
-# DEVICE SIZES
-# role    type  w     l    (um, one finger each, both halves)
-set sizes {
-    pd    nfet  2     0.5
-    dm    nfet  4.8   0.5
-    sw    pfet  1.5   0.5
-    pu    pfet  1.5   0.5
-    inv_n nfet  0.42  0.5
-    inv_p pfet  0.42  0.5
-    dk    pfet  0.42  0.5
-    f_n   nfet  0.42  0.5
-    f_p   pfet  0.42  0.5
-}
-
-set size {}
-foreach {role type w l} $sizes { dict set size $role [list $type $w $l] }
-
 set cell wooshift_cell_a
 set out build/layout
 
-# FLOORPLAN
-# Rows from the top, each with its n-channel and p-channel device of the oa half.
-# The oab half is the mirror image about x = 0. The clamp row is the one exception,
-# because f_oa is an nfet and f_oab a pfet. The kick dummies sit just below their
-# inverters, so that obi and obbi never run beside the output spines. Drawn in the
-# bottom row, obi ran 15 um beside oa and coupled 1.6 fF onto it.
-set rows {
-    {f_oa   {}    {}     f_oab}
-    {iob_n  iob_p iobb_n iobb_p}
-    {{}     dk_oa {}     dk_oab}
-    {{}     sw_oa {}     sw_oab}
-    {pd_oa  pu_oa pd_oab pu_oab}
-    {dm_oa  {}    dm_oab {}}
-}
-set roles {
-    f_oa f_n  f_oab f_p  iob_n inv_n  iob_p inv_p  iobb_n inv_n  iobb_p inv_p
-    sw_oa sw  sw_oab sw  pd_oa pd  pd_oab pd  pu_oa pu  pu_oab pu
-    dm_oa dm  dm_oab dm  dk_oa dk  dk_oab dk
-}
-set x_p -1.8                    ;# p column center
-set gap_np 1.0                  ;# n-well edge to the n column's p-well
-set gap_row 0.3
-set x_jog 0.7                   ;# cross-coupling jogs, either side of the axis
-
-# SHARED HELPERS, DEVICES, PLACEMENT AND RING JOINS
 source layout/common.tcl
-source layout/rows.tcl
+source layout/devices.tcl
 
-# N-WELL
-# One well under both p columns keeps the 5 V well spacing rules out of the cell.
-set top_p [expr {[lindex [dict get $dev f_oab] 3] + [lindex [dict get $half_size f_oab] 1]}]
-set bottom_p [expr {[lindex [dict get $dev pu_oa] 3] - [lindex [dict get $half_size pu_oa] 1]}]
-rect nwell [expr {$x_p - $half_p}] $bottom_p [expr {-$x_p + $half_p}] $top_p
+# FLOORPLAN
+# One p row in one well and n-tap ring at vddhc over one n row in one p-tap ring at
+# vss, the oa half on the left and the oab half mirrored on the right:
+#
+#   p row  iob_p   dk_oa  oa pu_oa mid_oa sw_oa vddhc sw_oab mid_oab pu_oab oab  dk_oab  f_oab iobb_p
+#   n row  iob_n f_oa  dm_oa         oa pd_oa vss pd_oab oab          dm_oab         iobb_n
+#
+# The kick inverters stand at the outer edges, each on one gate column with its
+# output on one metal3 column, so obi and obbi stay well away from the oa and oab
+# spines (failures/obi-coupling.md). They reach their dummies above the p row.
+load $cell
+box 0 0 0 0
+set dev {}
+set staging 0
+set pitch 0.79                  ;# 5 V finger pitch at l = 0.5
+set x_dk 2.765
+set x_dm 2.37
 
-# SOURCE TIES
-# side -1 is the outer strip of the oa half, so the mirror uses the opposite sign
-foreach {left right side} {iob_n iobb_n -1 iob_p iobb_p 1 sw_oa sw_oab -1 pd_oa pd_oab -1} {
-    tie $left $side
-    tie $right [expr {-$side}]
+# iob_n and f_oa stand 0.36 um from dm_oa, so that their thick-oxide areas merge.
+# At 0.5 um the oxide edge below f_oa kept a 0.025 um step (hvi.2a).
+set x_inv 4.995                 ;# inverter gate columns
+
+# P ROW
+# The kick dummies take their gate contacts on top, where obi and obbi arrive.
+device pp pfet_g5v0d10v5 1.5 4 0 0              ;# pu_oa sw_oa sw_oab pu_oab
+device dk_oa pfet_g5v0d10v5 0.42 1 -$x_dk 0 0.5 top
+device dk_oab pfet_g5v0d10v5 0.42 1 $x_dk 0 0.5 top
+device iob_p pfet_g5v0d10v5 0.42 1 -$x_inv 0
+device ip pfet_g5v0d10v5 0.42 2 [expr {$x_inv - $pitch / 2}] 0   ;# f_oab iobb_p
+
+# mid_oab over the p row to f_oab
+set y_mid [expr {[field pp top] + 0.4}]
+set x_mid1 [strip_x pp 3]
+set x_mid2 [strip_x ip 0]
+rect metal1 [expr {$x_mid1 - 0.115}] [field pp top] [expr {$x_mid1 + 0.115}] [expr {$y_mid + 0.115}]
+rect metal1 [expr {$x_mid1 - 0.115}] [expr {$y_mid - 0.115}] [expr {$x_mid2 + 0.115}] [expr {$y_mid + 0.115}]
+rect metal1 [expr {$x_mid2 - 0.115}] [field ip top] [expr {$x_mid2 + 0.115}] [expr {$y_mid + 0.115}]
+
+# N ROW
+# placed at its own height first, and moved down below the rings
+device pn nfet_g5v0d10v5 2 2 0 0                ;# pd_oa pd_oab
+device dm_oa nfet_g5v0d10v5 2.4 2 -$x_dm 0
+device dm_oab nfet_g5v0d10v5 2.4 2 $x_dm 0
+device in nfet_g5v0d10v5 0.42 2 [expr {-$x_inv + $pitch / 2}] 0  ;# iob_n f_oa
+device iobb_n nfet_g5v0d10v5 0.42 1 $x_inv 0
+set p_names {pp dk_oa dk_oab iob_p ip}
+set n_names {pn dm_oa dm_oab in iobb_n}
+
+# RINGS AND WELL
+# Ring contact centres sit 0.525 um out from the devices, as in the generator.
+set margin 0.525
+lassign [bounds $p_names] px1 py1 px2 py2
+lassign [bounds $n_names] nx1 - nx2 -
+set ring_x1 [expr {min($px1, $nx1) - $margin}]
+set ring_x2 [expr {max($px2, $nx2) + $margin}]
+set p_ring_bottom [expr {$py1 - $margin}]
+set p_ring_top [expr {max($py2, $y_mid + 0.115) + $margin}]
+set well_bottom [expr {$p_ring_bottom - 0.145 - 0.33}]
+set n_ring_top [expr {$well_bottom - 0.45 - 0.145}]   ;# 0.78 um from the n-tap (diff/tap.20)
+set n_reach [lindex [bounds $n_names] 3]
+foreach name $n_names {
+    shift $name [expr {$n_ring_top - $margin - $n_reach}]
 }
-tie f_oa -1
-tie f_oab -1
+set n_ring_bottom [expr {[lindex [bounds $n_names] 1] - $margin}]
 
-# SIGNAL ROUTING, ONE HALF AT A TIME
-# Spines run on metal3, rows on metal2. Channel 1 lies between the n and p columns.
-set x_strip_n [lindex [strip pd_oa 1] 0]
-set x_strip_p [lindex [strip pu_oa -1] 0]
-set pitch [expr {($x_strip_p - $x_strip_n - 1.0) / 2}]
-set x_out [expr {$x_strip_n + 0.5}]                 ;# output node (oa)
-set x_inv [expr {$x_out + $pitch}]                  ;# inverted switch gate (obi)
-set x_sw [expr {$x_inv + $pitch}]                   ;# switch gate (ob)
-set x_gate_pd [expr {$x_n - 1.6}]
-set x_gate_dm [expr {$x_n - 0.9}]
+guard pfet $ring_x1 $p_ring_bottom $ring_x2 $p_ring_top top
+guard nfet $ring_x1 $n_ring_bottom $ring_x2 $n_ring_top bottom
+rect nwell [expr {$ring_x1 - 0.145 - 0.33}] $well_bottom \
+    [expr {$ring_x2 + 0.145 + 0.33}] [expr {$p_ring_top + 0.145 + 0.33}]
 
-foreach s {1 -1} side {oa oab} {
-    set f [expr {$s == 1 ? "f_oa" : "f_oab"}]
-    set inv_n [expr {$s == 1 ? "iob_n" : "iobb_n"}]
-    set inv_p [expr {$s == 1 ? "iob_p" : "iobb_p"}]
-
-    # output node
-    # f_oa forces oa on its right strip. f_oab forces mid_oab, so that oab is pulled up
-    # only through pu_oab once oa has fallen; it is joined on at the mid spine below.
-    lassign [strip $f 1] x y_f
-    set y_out_top [lindex [strip dk_$side $s] 1]
-    if {$s == 1} {
-        set y_out_top $y_f
-        via1 $x $y_f
-        m2 $x $x_out $y_f
-        via2 $x_out $y_f
+# SUPPLY RAILS
+# The outer ring sides carry metal1, widened outwards and doubled on metal2.
+set y_vddhc [expr {$p_ring_top + 0.25}]
+set y_vss [expr {$n_ring_bottom - 0.25}]
+foreach {y_ring y_rail} [list $p_ring_top $y_vddhc $n_ring_bottom $y_vss] {
+    set sign [expr {$y_rail > $y_ring ? 1 : -1}]
+    rect metal1 [expr {$ring_x1 - 0.115}] [expr {$y_ring - 0.115 * $sign}] \
+        [expr {$ring_x2 + 0.115}] [expr {$y_rail + 0.25 * $sign}]
+    rect metal2 [expr {$ring_x1 - 0.115}] [expr {$y_rail - 0.25}] \
+        [expr {$ring_x2 + 0.115}] [expr {$y_rail + 0.25}]
+    for {set x_via [expr {$ring_x1 + 0.3}]} {$x_via < $ring_x2 - 0.2} {set x_via [expr {$x_via + 0.6}]} {
+        via1 $x_via $y_rail x
     }
-    foreach {n p} [list pd_$side pu_$side] {
-        lassign [strip $n $s] x1 y
-        lassign [strip $p [expr {-$s}]] x2 y
-        via1 $x1 $y
-        via1 $x2 $y
-        m2 $x1 $x2 $y
-        via2 [expr {$s * $x_out}] $y
-    }
-    lassign [strip dk_$side [expr {-$s}]] x1 y
-    lassign [strip dk_$side $s] x2 y
-    foreach x [list $x1 $x2] { via1 $x $y }
-    m2 [expr {$s * $x_out}] $x2 $y
-    via2 [expr {$s * $x_out}] $y
-    lassign [strip dm_$side [expr {-$s}]] x1 y
-    foreach x [list $x1 [lindex [strip dm_$side $s] 0]] { via1 $x $y }
-    m2 $x1 [expr {$s * $x_out}] $y
-    via2 [expr {$s * $x_out}] $y
-    set y_out_bottom $y
-    m3 [expr {$s * $x_out}] $y_out_top $y_out_bottom
-
-    # switch-gate inverter and the kick dummy
-    lassign [strip $inv_n $s] x1 y
-    lassign [strip $inv_p [expr {-$s}]] x2 y
-    via1 $x1 $y
-    via1 $x2 $y
-    m2 $x1 $x2 $y
-    via2 [expr {$s * $x_inv}] $y
-    lassign [gate dk_$side -1] x y_dk
-    via1 $x $y_dk x
-    m2 $x [expr {$s * $x_inv}] $y_dk
-    via2 [expr {$s * $x_inv}] $y_dk
-    m3 [expr {$s * $x_inv}] $y $y_dk
-
-    # switch gate
-    lassign [gate $inv_n 1] x1 y1
-    lassign [gate $inv_p 1] x2 y2
-    via1 $x1 $y1 x
-    via1 $x2 $y2 x
-    m2 $x1 $x2 $y1 $y2
-    via2 [expr {$s * $x_sw}] $y2
-    lassign [gate sw_$side 1] x y_sw
-    via1 $x $y_sw x
-    m2 $x [expr {$s * $x_sw}] $y_sw
-    via2 [expr {$s * $x_sw}] $y_sw
-    m3 [expr {$s * $x_sw}] $y2 $y_sw
-
-    # mid node, straight down the inner strips
-    lassign [strip sw_$side $s] x y1
-    lassign [strip pu_$side $s] x y2
-    foreach y [list $y1 $y2] {
-        via1 $x $y
-        via2 $x $y
-    }
-    m3 $x $y1 $y2
-    if {$s == -1} {
-        lassign [strip f_oab 1] x_f y_f
-        via1 $x_f $y_f
-        m2 $x_f $x $y_f
-        via2 $x $y_f
-        m3 $x $y_f $y1
-    }
-
-    # input pull-down and charge dummy gates, out to the edge
-    lassign [gate pd_$side 1] x y
-    via1 $x $y x
-    m2 $x [expr {$s * $x_gate_pd}] $y
-    via2 [expr {$s * $x_gate_pd}] $y
-    set y_gate_pd($side) $y
-    lassign [gate dm_$side -1] x y
-    via1 $x $y x
-    m2 $x [expr {$s * $x_gate_dm}] $y
-    via2 [expr {$s * $x_gate_dm}] $y
-    set y_gate_dm($side) $y
-
-    # cross-coupled gate, brought to a jog beside the axis
-    lassign [gate pu_$side -1] x y
-    via1 $x $y x
-    m2 $x [expr {$s * -$x_jog}] $y
-    via2 [expr {$s * -$x_jog}] $y
-    set y_gate_pu $y
 }
 
-# CROSS-COUPLING
-# The two crossings sit on separate tracks below the pull-ups. Each runs from one
-# half's output spine to the jog of the other half's pull-up gate.
-set y_cross_oab [expr {$y_gate_pu - 0.6}]
-set y_cross_oa [expr {$y_gate_pu - 1.2}]
-m3 [expr {-$x_jog}] $y_gate_pu $y_cross_oab
-via2 [expr {-$x_jog}] $y_cross_oab
-m2 [expr {-$x_jog}] [expr {-$x_out}] $y_cross_oab
-via2 [expr {-$x_out}] $y_cross_oab
-m3 $x_jog $y_gate_pu $y_cross_oa
-via2 $x_jog $y_cross_oa
-m2 $x_jog $x_out $y_cross_oa
-via2 $x_out $y_cross_oa
+# SOURCES TO THE RAILS
+foreach {name i} {pp 2 iob_p 1 ip 1} {
+    set x [strip_x $name $i]
+    rect metal1 [expr {$x - 0.115}] [field $name top] [expr {$x + 0.115}] $p_ring_top
+}
+foreach {name i} {pn 1 in 1 iobb_n 0} {
+    set x [strip_x $name $i]
+    rect metal1 [expr {$x - 0.115}] $n_ring_bottom [expr {$x + 0.115}] [field $name bottom]
+}
+
+# TRACKS
+# Row buses on metal2 and spines on metal3. Between the rows run five metal2 tracks:
+# ob and obb on the p gate contacts (1), the crossings of oa (2) and oab (3), a (4)
+# and an on the n gate contacts (5). The n buses sit 1 um down the strips, away from
+# track 5, which took an's coupling onto oab from 0.77 to 0.65 fF.
+set y_pb [expr {[field pp bottom] + 0.21}]
+set y_nb [expr {[field pn top] - 1.0}]
+set y_small [expr {[field in top] - 0.21}]          ;# the 0.42 um n strips
+set y_t1 [field pp pad]
+set y_t5 [field pn pad]
+set y_t2 [expr {$y_t1 - 0.6}]
+set y_t3 [expr {$y_t1 - 1.2}]
+set y_t4 [expr {($y_t3 + $y_t5) / 2}]
+
+proc drop {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
+}
+
+# OUTPUT NODES
+# Each spine runs straight down from the outer strip of the four-finger device to
+# the inner strip of the charge dummy.
+foreach side {oa oab} i_pp {0 4} i_pn {0 2} track [list $y_t2 $y_t3] i_cross {3 0} {
+    set x_spine [strip_x pp $i_pp]
+    set p_strips [list $x_spine [strip_x dk_$side 0] [strip_x dk_$side 1]]
+    set n_strips [concat [strip_x pn $i_pn] [field dm_$side strips]]
+    foreach {strips y} [list $p_strips $y_pb $n_strips $y_nb] {
+        foreach x $strips { via1 $x $y }
+        m2 [tcl::mathfunc::min {*}$strips] [tcl::mathfunc::max {*}$strips] $y
+        via2 $x_spine $y
+    }
+    m3 $x_spine $y_pb $y_nb
+    set x_gate [gate_x pp $i_cross]
+    via2 $x_spine $track
+    m2 $x_spine $x_gate $track
+    via1 $x_gate $track
+    drop $x_gate $y_t1 $track
+}
+
+# f_oa drain
+set x1 [strip_x in 2]
+set x2 [strip_x dm_oa 0]
+rect metal1 $x1 [expr {$y_small - 0.115}] $x2 [expr {$y_small + 0.115}]
+
+# SWITCH GATES AND KICK INVERTERS
+foreach {p_name n_name i_out i_switch dummy s} {iob_p in 0 1 dk_oa -1 ip iobb_n 2 2 dk_oab 1} {
+    set x_col [expr {$s * $x_inv}]
+    set x_out [strip_x $p_name $i_out]
+    set x_switch [gate_x pp $i_switch]
+    set y_dk [field $dummy pad]
+
+    drop $x_col [field $p_name pad] [field $n_name pad]
+    via1 $x_switch $y_t1 x
+    m2 $x_switch $x_col $y_t1
+    via1 $x_col $y_t1 x
+
+    stack $x_out $y_pb
+    stack $x_out $y_small
+    m3 $x_out $y_pb $y_small
+    m2 $x_out $x_out $y_pb $y_dk
+    m2 $x_out [gate_x $dummy 0] $y_dk
+    via1 [gate_x $dummy 0] $y_dk x
+}
 
 # INPUTS
-# a drives pd_oab and dm_oa, an drives pd_oa and dm_oab
-set y_a [expr {$y_bottom - 0.5}]
-set y_an [expr {$y_a - 1.0}]
-foreach {x1 y1 x2 y2 y_track} [list \
-        $x_gate_dm $y_gate_dm(oa) [expr {-$x_gate_pd}] $y_gate_pd(oab) $y_a \
-        $x_gate_pd $y_gate_pd(oa) [expr {-$x_gate_dm}] $y_gate_dm(oab) $y_an] {
-    m3 $x1 $y1 $y_track
-    m3 $x2 $y2 $y_track
-    via2 $x1 $y_track
-    via2 $x2 $y_track
-    m2 $x1 $x2 $y_track
+set a_gates [concat [field dm_oa gates] [gate_x pn 1]]
+foreach x $a_gates {
+    drop $x $y_t5 $y_t4
+    via1 $x $y_t4 x
 }
+m2 [lindex $a_gates 0] [lindex $a_gates end] $y_t4
+set an_gates [concat [gate_x pn 0] [field dm_oab gates]]
+foreach x $an_gates { via1 $x $y_t5 x }
+m2 [lindex $an_gates 0] [lindex $an_gates end] $y_t5
 
 # CLAMP GATES
-lassign [gate f_oa -1] x y_clamp
-via1 $x $y_clamp x
-m2 $x $x_gate_pd $y_clamp
-lassign [gate f_oab -1] x y_clamp_n
-via1 $x $y_clamp_n x
-m2 $x $x_jog $y_clamp_n
-
-# SUPPLIES
-# Each column's top ring is strapped to its rail along the ring's outer side.
-set y_vss 0.6                    ;# the top row starts at y = 0
-set y_vddhc [expr {$y_vss - 0.6}]
-m2 [expr {$x_n - $half_n}] [expr {-$x_n + $half_n}] $y_vss
-m2 [expr {$x_p - $half_p}] [expr {-$x_p + $half_p}] $y_vddhc
-foreach {name sign y_rail} [list f_oa 1 $y_vss iobb_n -1 $y_vss iob_p 1 $y_vddhc f_oab -1 $y_vddhc] {
-    set y [lindex [dict get $dev $name] 3]
-    set x_ring [ring $name [expr {-$sign}]]
-    rect metal1 [expr {$x_ring - 0.115}] $y [expr {$x_ring + 0.115}] [expr {$y_rail + 0.16}]
-    via1 $x_ring $y_rail
-}
+set x_clamp [gate_x in 1]
+via1 $x_clamp $y_t5 x
+set x_clamp_n [gate_x ip 0]
+drop $x_clamp_n $y_t1 $y_t2
+via1 $x_clamp_n $y_t2 x
 
 # PORTS
-label_port a metal2 0 $y_a 1
-label_port an metal2 0 $y_an 2
-label_port ob metal3 $x_sw [expr {$y_sw - 0.1}] 3
-label_port obb metal3 [expr {-$x_sw}] [expr {$y_sw - 0.1}] 4
-label_port clamp metal2 $x_gate_pd $y_clamp 5
-label_port clamp_n metal2 $x_jog $y_clamp_n 6
-label_port oa metal3 $x_out [expr {$y_out_top - 0.1}] 7
-label_port oab metal3 [expr {-$x_out}] [expr {$y_out_top - 0.1}] 8
+label_port a metal2 -1 $y_t4 1
+label_port an metal2 1 $y_t5 2
+label_port ob metal1 -$x_inv $y_t3 3
+label_port obb metal1 $x_inv $y_t3 4
+label_port clamp metal2 $x_clamp $y_t5 5
+label_port clamp_n metal2 $x_clamp_n $y_t2 6
+label_port oa metal3 [strip_x pp 0] [expr {($y_pb + $y_nb) / 2}] 7
+label_port oab metal3 [strip_x pp 4] [expr {($y_pb + $y_nb) / 2}] 8
 label_port vddhc metal2 0 $y_vddhc 9
 label_port vss metal2 0 $y_vss 10
 
-# OUTPUT
-file mkdir $out
-select top cell
-gds write $out/$cell.gds
+# OUTPUT FILE
+write_block
 quit -noprompt

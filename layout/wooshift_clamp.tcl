@@ -2,309 +2,324 @@ set cell wooshift_clamp
 set out build/layout
 
 source layout/common.tcl
+source layout/devices.tcl
+
 load $cell
 box 0 0 0 0
-
-# DEVICE PLACEMENT
-# Each device is placed by its channel centre. Devices of a row abut so that
-# neighbours share their diffusion contact, at the generator's own finger pitch
-# of l + 0.29 um. Gate contacts sit on one side only ("top" or "bottom").
 set dev {}
-set stage 0
-proc place {name type w l contact x y} {
-    global dev stage
-    if {$type eq "pfet"} {
-        set dx [expr {$l / 2.0 + 0.47}]
-        set dy [expr {$contact eq "top" ? 0.52 : 0.71}]
-    } else {
-        set dx [expr {$l / 2.0 + 0.29}]
-        set dy [expr {$w / 2.0 + ($contact eq "top" ? 0.13 : 0.44)}]
-    }
-    set topc [expr {$contact eq "top"}]
-    # instances of one generated cell can't share a spot, so stage them apart
-    box position [u [expr {-200 - 20 * [incr stage]}]] [u -200]
-    magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name w $w l $l nf 1 \
-        guard 0 topc $topc botc [expr {1 - $topc}]
-    select cell $name
-    move to [u [expr {$x - $dx}]] [u [expr {$y - $dy}]]
-    dict set dev $name [list $type $w $l $contact $x $y]
+set staging 0
+
+# LOCAL HELPERS
+proc m1 {x1 y1 x2 y2 {half 0.085}} {
+    rect metal1 [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-proc pitch {l} { expr {$l + 0.29} }
-
-# x of a source or drain contact, side -1 left and 1 right
-proc contact {name side} {
-    lassign [dict get $::dev $name] type w l contact x y
-    expr {$x + $side * ($l / 2.0 + 0.145)}
+proc li {x1 y1 x2 y2 {half 0.085}} {
+    rect li [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# centre of the gate contact's metal1
-proc gate_pad {name} {
-    lassign [dict get $::dev $name] type w l contact x y
-    set reach [expr {$w / 2.0 + ($type eq "nfet" ? 0.275 : 0.32)}]
-    list $x [expr {$contact eq "top" ? $y + $reach : $y - $reach}]
-}
-
-proc place_row {row type w contact x0 y} {
-    set x $x0
-    foreach {name l} $row {
-        if {$name ne ""} {
-            place $name $type $w $l $contact [expr {$x + [pitch $l] / 2.0}] $y
-        }
-        set x [expr {$x + [pitch $l]}]
-    }
-}
-
-proc m1v {x y1 y2} {
-    rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
-}
-
-proc m1h {x1 x2 y} {
-    rect metal1 [expr {min($x1, $x2)}] [expr {$y - 0.115}] [expr {max($x1, $x2)}] [expr {$y + 0.115}]
-}
-
-proc m4 {x1 y1 x2 y2} {
-    rect metal4 [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] \
-        [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
-}
-
-# Magic's via3 is drawn with its enclosure, 0.32 um square
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-}
-
-# metal1 strip with contacts on a guard ring's local interconnect
-proc ring_strap {x1 y1 x2 y2 {direction default}} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
+proc mcon {x y {direction default}} {
+    box values [u [expr {$x - 0.085}]] [u [expr {$y - 0.085}]] [u [expr {$x + 0.085}]] [u [expr {$y + 0.085}]]
     sky130::mcon_draw $direction
 }
 
-# metal1 to metal4, with metal3 enough for its minimum area
+# poly contact with its local interconnect and metal1
+proc poly_contact {x y} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    li $x [expr {$y - 0.08}] $x [expr {$y + 0.08}]
+    mcon $x $y
+}
+
+proc via3 {x y} {
+    box values [u [expr {$x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + 0.16}]] [u [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+# metal1 up to metal4, with metal3 enough for its minimum area
 proc via_stack {x y} {
-    via1 $x $y
-    via2 $x $y
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    stack $x $y
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     via3 $x $y
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
-# SENSE STACK
-# Six rows of four in series, as a serpentine from vddh at the lower left to sense
-# at the upper left. Rows of a pair face each other with their gate contacts
-# merged, so one metal1 strap takes vss to eight gates.
-set l_stack 5
-set x_left 0
-set x_right [expr {4 * [pitch $l_stack]}]
-set y_stack {0 1.06 1.95 3.01 3.90 4.96}
-foreach y $y_stack row {0 1 2 3 4 5} {
-    set names {}
-    for {set k 0} {$k < 4} {incr k} {
-        # even rows run left to right, odd rows right to left
-        set n [expr {$row % 2 == 0 ? 4 * $row + $k + 1 : 4 * $row + 4 - $k}]
-        lappend names Xpullup$n $l_stack
+proc m2v {x y1 y2} {
+    rect metal2 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+
+proc m4 {x1 y1 x2 y2} {
+    rect metal4 [expr {min($x1, $x2) - 0.3}] [expr {min($y1, $y2) - 0.3}] \
+        [expr {max($x1, $x2) + 0.3}] [expr {max($y1, $y2) + 0.3}]
+}
+
+# devices of one diffusion, abutting on their shared strips, listed as name w l
+proc chain {model x_left y_edge parts {gates default}} {
+    set x $x_left
+    foreach {name w l} $parts {
+        set length [expr {$l + 0.58}]
+        device $name $model $w 1 [expr {$x + $length / 2.0}] $y_edge $l $gates
+        set x [expr {$x + $length - 0.29}]
     }
-    place_row $names pfet 0.42 [expr {$row % 2 == 0 ? "top" : "bottom"}] $x_left $y
+    return [expr {$x + 0.29}]
 }
 
-# serpentine turns
-foreach {row x} [list 0 $x_right 1 $x_left 2 $x_right 3 $x_left 4 $x_right] {
-    set y1 [lindex $y_stack $row]
-    set y2 [lindex $y_stack [expr {$row + 1}]]
-    via1 $x $y1
-    via1 $x $y2
-    m2 $x $x $y1 $y2
+# P ROWS
+# Twelve rows of the sense stack, two 5 um fingers each, and below them the two
+# latch halves, mirrored about the channel between them. Every gate on vss is one
+# piece of poly: stack columns run through the 0.3 um row gaps into the limiters,
+# so only the channel holds a gate contact for them.
+set pitch_row 0.72
+set y_l2 0
+set y_l1 1.6
+set y_stack_low [expr {$y_l1 + 0.42 + 0.47}]
+set rows 12
+for {set row 1} {$row <= $rows} {incr row} {
+    device stack$row pfet_g5v0d10v5 0.42 2 5.435 [expr {$y_stack_low + ($rows - $row) * $pitch_row}] 5 none
+}
+set x_l 0.5
+chain pfet_g5v0d10v5 $x_l $y_l1 {Xpresentp 0.42 0.5} bottom
+set x [expr {$x_l + 0.79}]
+device Xlimit1 pfet_g5v0d10v5 0.42 1 [expr {$x + 4.29}] $y_l1 8 none
+device Xlimit2 pfet_g5v0d10v5 0.42 1 [expr {$x + 4.29}] $y_l2 8 none
+set x [expr {$x + 8.29}]
+chain pfet_g5v0d10v5 $x $y_l1 {Xlatchp1 0.42 0.5} bottom
+chain pfet_g5v0d10v5 $x $y_l2 {Xlatchp2 0.42 0.5} top
+
+# serpentine, vddh in at the top left and sense out at the bottom left
+for {set row 1} {$row < $rows} {incr row} {
+    set strip [expr {$row % 2 ? 2 : 0}]
+    set x [strip_x stack$row $strip]
+    li $x [field stack[expr {$row + 1}] top] $x [field stack$row bottom]
 }
 
-# gate straps and their vss bus
-set x_gate_bus 21.6
-foreach row {0 2 4} {
-    m1h [expr {$x_left + 0.165}] [expr {$x_gate_bus + 0.115}] [expr {[lindex $y_stack $row] + 0.53}]
+# poly joining the vss gates
+for {set row 1} {$row < $rows} {incr row} {
+    foreach gate {0 1} {
+        set x [gate_x stack$row $gate]
+        rect poly [expr {$x - 2.5}] [field stack[expr {$row + 1}] top] [expr {$x + 2.5}] [field stack$row bottom]
+    }
 }
-set y_gate_bus_top [expr {[lindex $y_stack 4] + 0.645}]
-
-# LATCH ROW
-# The halves mirror about the vddh contact shared by the two limiters. presentp
-# sits at the left end on its own diffusion.
-set y_latch -1.25
-place_row {Xlatchp1 0.5 Xlimit1 8 Xlimit2 8 Xlatchp2 0.5} pfet 0.42 top 1.5 $y_latch
-place_row {Xpresentp 0.5} pfet 0.42 top 0.1 $y_latch
-set y_gate_p [lindex [gate_pad Xlatchp1] 1]
-m1h [expr {[lindex [gate_pad Xlimit1] 0] - 3.98}] [expr {[lindex [gate_pad Xlimit2] 0] + 3.98}] $y_gate_p
+set limit_x1 [expr {[gate_x Xlimit1 0] - 4}]
+set limit_x2 [expr {[gate_x Xlimit1 0] + 4}]
+rect poly $limit_x1 [field stack$rows bottom] [expr {[gate_x stack$rows 0] + 2.5}] [field Xlimit1 top]
+rect poly [expr {[gate_x stack$rows 1] - 2.5}] [field stack$rows bottom] $limit_x2 [field Xlimit1 top]
+rect poly $limit_x1 [field Xlimit2 top] $limit_x2 [field Xlimit1 bottom]
+set y_channel [expr {([field Xlimit2 top] + [field Xlimit1 bottom]) / 2.0}]
+set x_vss_gate 2.0
+poly_contact $x_vss_gate $y_channel
 
 # N ROW
-# Diffusion tops aligned under the channel, gate contacts below. Every net leaves
-# upwards on metal1, gates across their own channel. Left to right: the sense and
-# latch devices, the set and reset stack, and the reset device with the wide latch
-# pull-down.
-set y_ntop -5.0
-place_row {Xpresentn 0.5 Xsetsense 0.5 Xsetshield 0.5 Xlatchn1 0.5 Xsense 1.21 Xshield 0.5} nfet 0.42 bottom 1.51 [expr {$y_ntop - 0.21}]
-place_row {Xsetpd 0.5 Xresetpdn 0.5 Xresetr 0.5} nfet 2 bottom 7.56 [expr {$y_ntop - 1}]
-place_row {Xresetpresent 0.5 Xlatchn2 0.5} nfet 1 bottom 10.53 [expr {$y_ntop - 0.5}]
-set vss_contacts [list [contact Xsetsense -1] [contact Xlatchn1 1] [contact Xsetpd 1] [contact Xlatchn2 1]]
+# One row, diffusion tops aligned, gate contacts below. From the left: the sense
+# devices, the sense set behind its shield, latchn1 and the present device on one
+# diffusion, then the pd set device with the r and pdn stack, and the present
+# device of the reset stack with latchn2 under the latch.
+set y_ntop [expr {$y_l2 - 0.42 - 1.1 - 0.515}]
+set x [chain nfet_g5v0d10v5 0 $y_ntop {
+    Xshield 0.42 0.5 Xsense 0.42 1.21 Xsetsense 0.42 0.5 Xsetshield 0.42 0.5
+    Xlatchn1 0.42 0.5 Xpresentn 0.42 0.5
+} bottom]
+set x [chain nfet_g5v0d10v5 [expr {$x + 0.3}] $y_ntop {Xsetpd 2 0.5 Xresetpdn 2 0.5 Xresetr 2 0.5} bottom]
+set x_n_right [chain nfet_g5v0d10v5 [expr {$x + 0.3}] $y_ntop {Xresetpresent 1 0.5 Xlatchn2 1 0.5} bottom]
 
-# WELL AND GUARD RINGS
-# One n-well and n-tap ring around every pfet, one p-tap ring around every nfet,
-# both on local interconnect and strapped on metal1 only where a net lands. The
-# p-tap is widened to 0.3 um first, because thick oxide around a lone 0.17 um tap
-# is narrower than hvi.1 allows.
-box values [u -0.7] [u -2.1] [u 21.9] [u 5.8]
-sky130::mvnwell_draw
+# WELL AND RINGS
+# Ring contact centres sit 0.42 um from the diffusion (diff/tap.3) and 0.2 um
+# outside any gate contact.
+lassign [bounds [list stack1 Xlimit2 Xlatchp1 Xlatchp2 Xpresentp]] px1 py1 px2 py2
+set p_left -0.42
+set p_right [expr {$px2 + 0.45}]
+set p_top [expr {[field stack1 top] + 0.42}]
+set p_bottom [expr {[field Xlimit2 bottom] - 0.42}]
+guard pfet $p_left $p_bottom $p_right $p_top top
+rect nwell [expr {$p_left - 0.475}] [expr {$p_bottom - 0.475}] [expr {$p_right + 0.475}] [expr {$p_top + 0.475}]
 
-lassign {0.81 -7.95 12.8 -4.45} x1 y1 x2 y2
-set x_ptap $x1
-foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-    rect mvpsd [expr {$a - 0.15}] [expr {$b - 0.15}] [expr {$c + 0.15}] [expr {$d + 0.15}]
-}
-box values [u $x1] [u $y1] [u $x2] [u $y2]
-sky130::mvsubconn_guard_draw
+lassign [bounds {Xshield Xsetpd Xlatchn2}] nx1 ny1 nx2 ny2
+set n_top [expr {$p_bottom - 1.1}]
+set n_bottom [expr {$ny1 - 0.35}]
+set n_left [expr {$nx1 - 0.52}]
+set n_right [expr {$nx2 + 0.52}]
+guard nfet $n_left $n_bottom $n_right $n_top bottom
 
-ring_strap -0.785 -2.1 -0.615 5.8
-ring_strap -0.785 -2.185 0.13 -2.015
-ring_strap 10.3 -2.185 10.86 -2.015
-ring_strap [expr {$x1 - 0.085}] $y1 [expr {$x1 + 0.085}] -5.2
-ring_strap $x1 -8.035 $x2 -7.865
-foreach x $vss_contacts {
-    ring_strap [expr {$x - 0.085}] -4.535 [expr {$x + 0.085}] -4.365 vert
-}
-ring_strap 4.585 -4.535 5.135 -4.365 vert
+# P ROW WIRING
+# vddh: the stack's first strip and the lower limiter reach the ring's left side
+# on local interconnect, the upper limiter joins the lower one on metal2.
+set y_l2_mid [expr {$y_l2 + 0.21}]
+set y_l1_mid [expr {$y_l1 + 0.21}]
+set x_vddh [strip_x Xlimit2 0]
+li $p_left [expr {[field stack1 bottom] + 0.21}] [strip_x stack1 0] [expr {[field stack1 bottom] + 0.21}]
+li $p_left $y_l2_mid $x_vddh $y_l2_mid
+via1 $x_vddh $y_l2_mid
+via1 $x_vddh $y_l1_mid
+m2 $x_vddh $x_vddh $y_l2_mid $y_l1_mid
 
-# CAPACITORS
-# Each generated cell is placed by the lower left of its metal3. The kit keeps
-# other metal3 1.2 um from a bottom plate, so the plates sit over the pfets and
-# over the nfets with only metal1 and metal2 under them, and the top plates are
-# reached on metal4. resetcap is mirrored to bring its top plate to the right.
-foreach {name w x y} {
-    Xsensecap 6 -0.6 -0.4
-    Xbiasset 3 8.46 -1.25
-    Xbiasclear 4.8 14.52 -1.25
-    Xresetcap 4 1.6 -8.0
-} {
-    box position [u $x] [u $y]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
-}
-select cell Xresetcap
-sideways
+# latch cross links: clamp on metal2 from p1's gate down to p2's drain, clamp_n
+# on metal1 round the right end from p2's gate up to p1's drain
+set x_gate_p [gate_x Xlatchp1 0]
+set x_drain [strip_x Xlatchp1 1]
+set y_p1_gate [field Xlatchp1 pad]
+set y_p2_gate [field Xlatchp2 pad]
+set x_clamp_n 11.05
+via1 $x_gate_p $y_p1_gate x
+m2 $x_gate_p $x_gate_p $y_p1_gate $y_l2_mid
+m2 $x_gate_p $x_drain $y_l2_mid
+via1 $x_drain $y_l2_mid
+m1 $x_gate_p $y_p2_gate $x_clamp_n $y_p2_gate
+m1 $x_clamp_n $y_p2_gate $x_clamp_n $y_l1_mid
+m1 $x_drain $y_l1_mid $x_clamp_n $y_l1_mid
 
 # ROUTING CHANNEL
-# Metal2 tracks between the rings. Pfet nets drop and nfet nets rise to them on
-# metal1. vddh runs between clamp and clamp_n, which swing in opposite directions
-# and slowed the set by their coupling when they were neighbours. present is kept
-# off clamp, which it lifted 40 mV above VDDH as it rose. sense has only present
-# beside it, because next to clamp_n the pd edge pulled it below vss.
-set track(clamp) -2.75
-set track(vddh) -3.25
-set track(clamp_n) -3.75
-set track(present) -4.25
-set track(sense) -4.75
+# Metal2 tracks between the rings. clamp reaches latchn1 through the limiter
+# channel instead, so that clamp and clamp_n never run side by side. present keeps
+# one empty track from clamp_n, and sense runs only where clamp_n does not.
+set track(clamp_n) -0.25
+set track(present) -1.3
+set track(sense) -1.8
+set y_n_strip [expr {$y_ntop - 0.21}]
+set y_p_ring $p_bottom
+set y_n_ring $n_top
 
-proc drop {net x y} {
-    m1v $x $y $::track($net)
+proc up {net x y {half 0.115}} {
+    m1 $x $y $x $::track($net) $half
     via1 $x $::track($net)
 }
 
-# VDDH
-set x_vddh [contact Xpresentp -1]
-set x_limit [contact Xlimit1 1]
-m1h -0.7 0 0
-foreach x [list $x_vddh $x_limit] {
-    m1v $x -2.1 $y_latch
-    via1 $x $y_latch
+# sense
+set x_sense [strip_x stack$rows 0]
+via1 $x_sense [expr {[field stack$rows bottom] + 0.21}]
+m2v $x_sense [expr {[field stack$rows bottom] + 0.21}] $track(sense)
+up sense $x_sense $y_n_strip
+li $x_sense $y_p1_gate [gate_x Xpresentp 0] $y_p1_gate
+mcon $x_sense $y_p1_gate
+via1 $x_sense $y_p1_gate
+foreach name {Xpresentn Xsetsense} {
+    up sense [gate_x $name 0] [field $name pad] 0.085
 }
-m2 $x_vddh 12.1 $y_latch
-m2 12.1 12.1 $y_latch -1.0
-via2 12.1 -1.0
-via_stack $x_vddh -1.9
-m4 $x_vddh -1.9 $x_vddh 0.3
+m2 $x_sense [gate_x Xpresentn 0] $track(sense)
 
-# shield gates, from their own track
-m1v $x_vddh -2.1 $track(vddh)
-via1 $x_vddh $track(vddh)
-drop vddh {*}[gate_pad Xsetshield]
-drop vddh {*}[gate_pad Xshield]
-m2 $x_vddh [lindex [gate_pad Xshield] 0] $track(vddh)
+# present
+set x_present [expr {[strip_x Xpresentp 0] - 0.095}]
+set x_present_via 0.9
+m1 $x_present $y_l1_mid $x_present $track(present) 0.07
+m1 $x_present $track(present) $x_present_via $track(present) 0.07
+via1 $x_present_via $track(present)
+up present [strip_x Xpresentn 1] $y_n_strip
+up present [gate_x Xresetpresent 0] [field Xresetpresent pad] 0.085
+m2 $x_present_via [gate_x Xresetpresent 0] $track(present)
 
-# SENSE
-via1 0 [lindex $y_stack 5]
-m2 -0.5 6.1 [lindex $y_stack 5]
-via2 6.1 [lindex $y_stack 5]
-rect metal2 -0.64 $y_gate_p -0.36 [lindex $y_stack 5]
-m2 -0.5 0.495 $y_gate_p
-via1 0.495 $y_gate_p x
-drop sense 0.495 $y_gate_p
-drop sense [contact Xshield 1] $y_ntop
-lassign [gate_pad Xpresentn] x1 y
-lassign [gate_pad Xsetsense] x2
-m1h [expr {$x1 - 0.23}] [expr {$x2 + 0.23}] $y
-drop sense $x2 $y
-m2 0.495 [contact Xshield 1] $track(sense)
+# clamp
+set x_clamp_gate [gate_x Xlatchn1 0]
+m2 $x_gate_p $x_clamp_gate $y_p1_gate
+via1 $x_clamp_gate $y_p1_gate x
+m1 $x_clamp_gate $y_p1_gate $x_clamp_gate [field Xlatchn1 pad]
+set y_clamp_jog [expr {($track(clamp_n) + $track(present)) / 2.0}]
+m1 $x_drain $y_l2_mid $x_drain $y_clamp_jog 0.115
+m1 $x_drain $y_clamp_jog [strip_x Xlatchn2 0] $y_clamp_jog 0.115
+m1 [strip_x Xlatchn2 0] $y_clamp_jog [strip_x Xlatchn2 0] $y_n_strip 0.115
 
-# PRESENT
-drop present [contact Xpresentp 1] $y_latch
-drop present [contact Xpresentn -1] $y_ntop
-drop present {*}[gate_pad Xresetpresent]
-m2 [contact Xpresentp 1] [lindex [gate_pad Xresetpresent] 0] $track(present)
+# clamp_n
+set x_latchn2 [gate_x Xlatchn2 0]
+set y_jog [expr {$y_ntop + 0.25}]
+m1 $x_clamp_n $y_p2_gate $x_clamp_n $y_jog
+m1 $x_latchn2 $y_jog $x_clamp_n $y_jog
+m1 $x_latchn2 $y_jog $x_latchn2 [field Xlatchn2 pad]
+via1 $x_clamp_n $track(clamp_n)
+up clamp_n [strip_x Xsetshield 1] $y_n_strip
+up clamp_n [strip_x Xsetpd 0] $y_n_strip
+m2 [strip_x Xsetshield 1] $x_clamp_n $track(clamp_n)
 
-# CLAMP
-drop clamp [lindex [gate_pad Xlatchp1] 0] $y_gate_p
-drop clamp [contact Xlatchp2 1] $y_latch
-drop clamp {*}[gate_pad Xlatchn1]
-set x [contact Xlatchn2 -1]
-drop clamp $x $y_ntop
-via_stack $x $track(clamp)
-m4 $x $track(clamp) $x -0.6
-m2 [lindex [gate_pad Xlatchp1] 0] [contact Xlatchp2 1] $track(clamp)
+# vddh to the shield gates
+foreach {name x_ring} [list Xshield 1.4 Xsetshield 3.3] {
+    set x_gate [gate_x $name 0]
+    mcon $x_ring $y_p_ring
+    m1 $x_ring $y_p_ring $x_ring $y_jog
+    m1 $x_ring $y_jog $x_gate $y_jog
+    m1 $x_gate $y_jog $x_gate [field $name pad]
+}
 
-# CLAMP_N
-drop clamp_n [contact Xlatchp1 -1] $y_latch
-drop clamp_n [lindex [gate_pad Xlatchp2] 0] $y_gate_p
-drop clamp_n [contact Xlatchn1 -1] $y_ntop
-drop clamp_n [contact Xsetpd -1] $y_ntop
-drop clamp_n {*}[gate_pad Xlatchn2]
-rect metal3 16.25 [expr {$track(clamp_n) - 0.25}] 16.75 [expr {$track(clamp_n) + 0.25}]
-via2 16.5 $track(clamp_n)
-via3 16.5 $track(clamp_n)
-m4 16.5 $track(clamp_n) 16.5 -0.6
-m2 [contact Xlatchp1 -1] [lindex [gate_pad Xlatchp2] 0] $track(clamp_n)
+# reset_mid across the diffusion gap
+set x1 [strip_x Xresetr 1]
+set x2 [strip_x Xresetpresent 0]
+m1 $x1 -2.6 $x2 -2.6
 
-# RESET_MID
-# the two reset_mid contacts face each other across the diffusion gap
-set x1 [contact Xresetr 1]
-set x2 [contact Xresetpresent -1]
-rect metal1 [expr {$x1 - 0.115}] -5.7 [expr {$x2 + 0.115}] -5.3
-via_stack [expr {($x1 + $x2) / 2}] -5.5
-m4 7.0 -5.5 [expr {($x1 + $x2) / 2}] -5.5
+# vss: n sources to the ring, the limiter and stack gates down from the channel
+foreach {name strip} {Xsense 1 Xlatchn1 1 Xresetpdn 0 Xlatchn2 1} {
+    set x [strip_x $name $strip]
+    li $x $y_n_strip $x $y_n_ring
+}
+m1 $x_vss_gate $y_channel $x_vss_gate $y_n_ring
+mcon $x_vss_gate $y_n_ring
 
-# VSS
-# The gate bus of the sense stack joins vss on metal2 at the latch gates.
-via1 18.5 $y_gate_p x
-m2 18.5 $x_gate_bus $y_gate_p
-via2 20.1 $y_gate_p
-m1v $x_gate_bus $y_gate_bus_top $y_gate_p
-via1 $x_gate_bus $y_gate_p
-m1v 5.05 $y_gate_p -4.45
-foreach x $vss_contacts { m1v $x $y_ntop -4.45 }
-via1 $x_ptap -6.0
-m2 $x_ptap 2.7 -6.0
-via2 2.7 -6.0
+# CAPACITORS
+# Each generated cell is placed by the lower left of its metal3 (the bottom plate).
+# Metal3 of another net stays 1.34 um from a plate's capm, so the plates keep to
+# four corners: sensecap over the stack with its strip turned left, biasset turned
+# up beside it, biasclear and resetcap below on one vss plate. The top plates of
+# clamp, clamp_n and reset_mid come down on metal4 to via stacks over the n row,
+# 1.5 um below the lower plates.
+proc cap {name w x y {turn ""}} {
+    global staging
+    box position [u [expr {[incr staging] * 25}]] [u 60]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    select cell $name
+    if {$turn ne ""} {
+        {*}$turn
+        select cell $name
+    }
+    move to [u $x] [u $y]
+}
+set y_lower_caps -1.015
+cap Xsensecap 6 -0.94 5.325 sideways
+cap Xbiasset 3 8.06 4.525 {rotate 270}
+cap Xbiasclear 4.8 -0.94 $y_lower_caps
+cap Xresetcap 4 5.71 $y_lower_caps
+
+# top plates
+set y_island -2.6
+set x_clamp_island [strip_x Xlatchn2 0]
+set x_clamp_n_island [strip_x Xsetpd 0]
+set x_reset_island [strip_x Xresetr 1]
+foreach x [list $x_clamp_island $x_clamp_n_island $x_reset_island] { via_stack $x $y_island }
+set x_corridor 10.44
+m4 $x_clamp_island $y_island $x_corridor $y_island
+rect metal4 [expr {$x_corridor - 0.25}] $y_island [expr {$x_corridor + 0.25}] 5.2
+m4 3.5 $y_island $x_clamp_n_island $y_island
+m4 3.5 $y_island 3.5 -0.4
+m4 $x_reset_island $y_island $x_reset_island -0.4
+
+# bottom plates: sense from its column, vddh from the ring, vss from the n ring
+m2v $x_sense [expr {[field stack$rows bottom] + 0.21}] 5.6
+via2 $x_sense 5.6
+set x_vddh_plate 10.5
+via1 $x_vddh_plate $p_top x
+m2v $x_vddh_plate $p_top 8.35
+via2 $x_vddh_plate 8.35
+set x_vss_plate [strip_x Xlatchn1 1]
+mcon $x_vss_plate $y_n_ring vert
+m1 $x_vss_plate $y_n_ring $x_vss_plate 0.6
+stack $x_vss_plate 0.6
+
+# sensecap's top plate to biasset's strip, both vddh
+m4 6.4 9.12 8.5 9.12
 
 # PORTS
-# In the schematic's order. A new port is one more line here.
+# In the schematic's order
 set ports [list \
-    vddl    metal1 {*}[gate_pad Xsense] \
-    pd      metal1 {*}[gate_pad Xsetpd] \
-    pdn     metal1 {*}[gate_pad Xresetpdn] \
-    r       metal1 {*}[gate_pad Xresetr] \
-    clamp   metal2 10 $track(clamp) \
-    clamp_n metal2 10 $track(clamp_n) \
-    vddh    metal2 5 $y_latch \
-    vss     metal1 7 -7.95 \
+    vddl    metal1 [gate_x Xsense 0] [field Xsense pad] \
+    pd      metal1 [gate_x Xsetpd 0] [field Xsetpd pad] \
+    pdn     metal1 [gate_x Xresetpdn 0] [field Xresetpdn pad] \
+    r       metal1 [gate_x Xresetr 0] [field Xresetr pad] \
+    clamp   metal2 8 $y_p1_gate \
+    clamp_n metal2 8 $track(clamp_n) \
+    vddh    metal1 5 $p_top \
+    vss     metal1 5 $n_bottom \
 ]
 set index 0
 foreach {name layer x y} $ports { label_port $name $layer $x $y [incr index] }
 
 # OUTPUT
-file mkdir $out
-select top cell
-gds write $out/$cell.gds
+dict for {name value} $dev { puts "DEV $name [dict get $value strips] | [dict get $value gates] | pad [dict get $value pad] b [dict get $value bottom] t [dict get $value top] core [dict get $value core]" }
+puts "RING p $p_left $p_bottom $p_right $p_top n $n_left $n_bottom $n_right $n_top"
+write_block
 quit -noprompt

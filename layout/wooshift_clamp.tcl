@@ -40,8 +40,14 @@ proc via3 {x y} {
 
 # metal1 up to metal4, with metal3 enough for its minimum area
 proc via_stack {x y} {
-    stack $x $y
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via1 $x $y
+    plate_via $x $y
+}
+
+# metal2 up to metal4
+proc plate_via {x y} {
+    via2 $x $y
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     via3 $x $y
     rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
@@ -116,7 +122,7 @@ poly_contact $x_vss_gate $y_channel
 # devices, the sense set behind its shield, latchn1 and the present device on one
 # diffusion, then the pd set device with the r and pdn stack, and the present
 # device of the reset stack with latchn2 under the latch.
-set y_ntop [expr {$y_l2 - 0.42 - 1.1 - 0.515}]
+set y_ntop [expr {$y_l2 - 0.42 - 1.06 - 0.52}]
 set x [chain nfet_g5v0d10v5 0 $y_ntop {
     Xshield 0.42 0.5 Xsense 0.42 1.21 Xsetsense 0.42 0.5 Xsetshield 0.42 0.5
     Xlatchn1 0.42 0.5 Xpresentn 0.42 0.5
@@ -129,15 +135,15 @@ set x_n_right [chain nfet_g5v0d10v5 [expr {$x + 0.3}] $y_ntop {Xresetpresent 1 0
 # outside any gate contact.
 lassign [bounds [list stack1 Xlimit2 Xlatchp1 Xlatchp2 Xpresentp]] px1 py1 px2 py2
 set p_left -0.42
-set p_right [expr {$px2 + 0.45}]
+set p_right [expr {$px2 + 0.42}]
 set p_top [expr {[field stack1 top] + 0.42}]
 set p_bottom [expr {[field Xlimit2 bottom] - 0.42}]
 guard pfet $p_left $p_bottom $p_right $p_top top
 rect nwell [expr {$p_left - 0.475}] [expr {$p_bottom - 0.475}] [expr {$p_right + 0.475}] [expr {$p_top + 0.475}]
 
 lassign [bounds {Xshield Xsetpd Xlatchn2}] nx1 ny1 nx2 ny2
-set n_top [expr {$p_bottom - 1.1}]
-set n_bottom [expr {$ny1 - 0.35}]
+set n_top [expr {$p_bottom - 1.06}]
+set n_bottom [expr {$ny1 - 0.3}]
 set n_left [expr {$nx1 - 0.52}]
 set n_right [expr {$nx2 + 0.52}]
 guard nfet $n_left $n_bottom $n_right $n_top bottom
@@ -238,10 +244,11 @@ foreach {name x_ring} [list Xshield 1.4 Xsetshield 3.3] {
     m1 $x_gate $y_jog $x_gate [field $name pad]
 }
 
-# reset_mid across the diffusion gap
+# reset_mid across the diffusion gap, at its via stack
+set y_island -2.6
 set x1 [strip_x Xresetr 1]
 set x2 [strip_x Xresetpresent 0]
-m1 $x1 -2.6 $x2 -2.6
+m1 $x1 $y_island $x2 $y_island
 
 # vss: n sources to the ring, the limiter and stack gates down from the channel
 foreach {name strip} {Xsense 1 Xlatchn1 1 Xresetpdn 0 Xlatchn2 1} {
@@ -271,19 +278,18 @@ proc cap {name w x y {turn ""}} {
 }
 set y_lower_caps -1.015
 cap Xsensecap 6 -0.94 5.325 sideways
-cap Xbiasset 3 8.06 4.525 {rotate 270}
+cap Xbiasset 3 8.06 6.265 {rotate 270}
 cap Xbiasclear 4.8 -0.94 $y_lower_caps
 cap Xresetcap 4 5.71 $y_lower_caps
 
 # top plates
-set y_island -2.6
-set x_clamp_island [strip_x Xlatchn2 0]
 set x_clamp_n_island [strip_x Xsetpd 0]
 set x_reset_island [strip_x Xresetr 1]
-foreach x [list $x_clamp_island $x_clamp_n_island $x_reset_island] { via_stack $x $y_island }
-set x_corridor 10.44
-m4 $x_clamp_island $y_island $x_corridor $y_island
-rect metal4 [expr {$x_corridor - 0.25}] $y_island [expr {$x_corridor + 0.25}] 5.2
+foreach x [list $x_clamp_n_island $x_reset_island] { via_stack $x $y_island }
+set y_clamp_island 4.825
+m2v $x_gate_p $y_p1_gate $y_clamp_island
+plate_via $x_gate_p $y_clamp_island
+m4 $x_gate_p $y_clamp_island $x_gate_p 6.8
 m4 3.5 $y_island $x_clamp_n_island $y_island
 m4 3.5 $y_island 3.5 -0.4
 m4 $x_reset_island $y_island $x_reset_island -0.4
@@ -293,15 +299,15 @@ m2v $x_sense [expr {[field stack$rows bottom] + 0.21}] 5.6
 via2 $x_sense 5.6
 set x_vddh_plate 10.5
 via1 $x_vddh_plate $p_top x
-m2v $x_vddh_plate $p_top 8.35
-via2 $x_vddh_plate 8.35
+m2v $x_vddh_plate $p_top 10.1
+via2 $x_vddh_plate 10.1
 set x_vss_plate [strip_x Xlatchn1 1]
 mcon $x_vss_plate $y_n_ring vert
 m1 $x_vss_plate $y_n_ring $x_vss_plate 0.6
 stack $x_vss_plate 0.6
 
 # sensecap's top plate to biasset's strip, both vddh
-m4 6.4 9.12 8.5 9.12
+rect metal4 6.4 10.625 8.5 11.105
 
 # PORTS
 # In the schematic's order

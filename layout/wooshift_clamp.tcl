@@ -128,11 +128,12 @@ set x [chain nfet_g5v0d10v5 0 $y_ntop {
     Xlatchn1 0.42 0.5 Xpresentn 0.42 0.5
 } bottom]
 set x [chain nfet_g5v0d10v5 [expr {$x + 0.3}] $y_ntop {Xsetpd 2 0.5 Xresetpdn 2 0.5 Xresetr 2 0.5} bottom]
-set x_n_right [chain nfet_g5v0d10v5 [expr {$x + 0.3}] $y_ntop {Xresetpresent 1 0.5 Xlatchn2 1 0.5} bottom]
+chain nfet_g5v0d10v5 [expr {$x + 0.3}] $y_ntop {Xresetpresent 1 0.5 Xlatchn2 1 0.5} bottom
 
 # WELL AND RINGS
-# Ring contact centres sit 0.42 um from the diffusion (diff/tap.3) and 0.2 um
-# outside any gate contact.
+# The n-tap ring sits 0.42 um from the p diffusion and the p-tap ring 0.52 um
+# from the n diffusion (diff/tap.3), 0.3 um below the gate contacts and 1.06 um
+# from the n-tap ring (diff/tap.20).
 lassign [bounds [list stack1 Xlimit2 Xlatchp1 Xlatchp2 Xpresentp]] px1 py1 px2 py2
 set p_left -0.42
 set p_right [expr {$px2 + 0.42}]
@@ -259,12 +260,13 @@ m1 $x_vss_gate $y_channel $x_vss_gate $y_n_ring
 mcon $x_vss_gate $y_n_ring
 
 # CAPACITORS
-# Each generated cell is placed by the lower left of its metal3 (the bottom plate).
-# Metal3 of another net stays 1.34 um from a plate's capm, so the plates keep to
-# four corners: sensecap over the stack with its strip turned left, biasset turned
-# up beside it, biasclear and resetcap below on one vss plate. The top plates of
-# clamp, clamp_n and reset_mid come down on metal4 to via stacks over the n row,
-# 1.5 um below the lower plates.
+# Each generated cell is placed by the lower left of its metal3, the bottom plate.
+# Metal3 of another net must stay 1.34 um from a capm (capm.11, capm.2b_a), so the
+# plates keep to four corners: sensecap over the stack with its strip turned left,
+# biasset beside it with its strip on top, biasclear and resetcap below on one vss
+# plate. The clamp_n and reset_mid top plates come down on metal4 to via stacks
+# over the n row, 1.5 um below the lower plates. clamp's via stack stands in the
+# 4 um between resetcap and biasset, straight above latchp1's gate.
 proc cap {name w x y {turn ""}} {
     global staging
     box position [u [expr {[incr staging] * 25}]] [u 60]
@@ -325,7 +327,5 @@ set index 0
 foreach {name layer x y} $ports { label_port $name $layer $x $y [incr index] }
 
 # OUTPUT
-dict for {name value} $dev { puts "DEV $name [dict get $value strips] | [dict get $value gates] | pad [dict get $value pad] b [dict get $value bottom] t [dict get $value top] core [dict get $value core]" }
-puts "RING p $p_left $p_bottom $p_right $p_top n $n_left $n_bottom $n_right $n_top"
 write_block
 quit -noprompt

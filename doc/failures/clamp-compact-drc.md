@@ -1,8 +1,8 @@
 # Ring and plate spacing in the compact clamp
 
 ## What was seen
-The compact clamp's first drawings failed `signoff run signoff/wooshift_clamp.toml --only drc,lvs` in three places:
-- licon.14 and licon.9 + psdm.5a under the 2 um pd, pdn and r devices, whose gate contacts stood 0.2 um from the p-tap ring;
+The compact clamp's first drawings failed DRC in three places, in `signoff run signoff/wooshift_clamp.toml --only drc,lvs` and in Magic's full rule deck run on the drawn GDS:
+- licon.14 and licon.9 + psdm.5a under the 2 um pd, pdn and r devices, with the p-tap ring centred 0.2 um below their gate contacts;
 - diff/tap.20 along the whole gap between the rings, with the ring centres 1.05 um apart;
 - met4.5b between biasclear's strip and resetcap's top plate, and capm.8 at biasset's vddh via2, which had landed inside its capm.
 

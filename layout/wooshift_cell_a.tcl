@@ -32,15 +32,23 @@ device pp pfet_g5v0d10v5 1.5 4 0 0              ;# pu_oa sw_oa sw_oab pu_oab
 device dk_oa pfet_g5v0d10v5 0.42 1 -$x_dk 0 0.5 top
 device dk_oab pfet_g5v0d10v5 0.42 1 $x_dk 0 0.5 top
 device iob_p pfet_g5v0d10v5 0.42 1 -$x_inv 0
-device ip pfet_g5v0d10v5 0.42 2 [expr {$x_inv - $pitch / 2}] 0   ;# f_oab iobb_p
+device iobb_p pfet_g5v0d10v5 0.42 1 $x_inv 0
 
-# mid_oab over the p row to f_oab
+# f_oab stands apart, outside iobb_p. Sharing iobb_p's vddhc strip put its clamp_n gate
+# next to the obb gate (0.18 fF), and clamp_n's fall at the clamp's set took the
+# floating obb 0.11 V below vss.
+set x_force [expr {$x_inv + $pitch + 0.31 + 0.29}]
+device f_oab pfet_g5v0d10v5 0.42 1 $x_force 0
+
+# mid_oab over the p row to f_oab, on metal2 across the vddhc risers
 set y_mid [expr {[field pp top] + 0.4}]
 set x_mid1 [strip_x pp 3]
-set x_mid2 [strip_x ip 0]
-rect metal1 [expr {$x_mid1 - 0.115}] [field pp top] [expr {$x_mid1 + 0.115}] [expr {$y_mid + 0.115}]
-rect metal1 [expr {$x_mid1 - 0.115}] [expr {$y_mid - 0.115}] [expr {$x_mid2 + 0.115}] [expr {$y_mid + 0.115}]
-rect metal1 [expr {$x_mid2 - 0.115}] [field ip top] [expr {$x_mid2 + 0.115}] [expr {$y_mid + 0.115}]
+set x_mid2 [strip_x f_oab 1]
+rect metal1 [expr {$x_mid1 - 0.115}] [field pp top] [expr {$x_mid1 + 0.115}] [expr {$y_mid + 0.16}]
+rect metal1 [expr {$x_mid2 - 0.115}] [field f_oab top] [expr {$x_mid2 + 0.115}] [expr {$y_mid + 0.16}]
+via1 $x_mid1 $y_mid
+via1 $x_mid2 $y_mid
+m2 $x_mid1 $x_mid2 $y_mid
 
 # N ROW
 # placed at its own height first, and moved down below the rings
@@ -49,7 +57,7 @@ device dm_oa nfet_g5v0d10v5 2.4 2 -$x_dm 0
 device dm_oab nfet_g5v0d10v5 2.4 2 $x_dm 0
 device in nfet_g5v0d10v5 0.42 2 [expr {-$x_inv + $pitch / 2}] 0  ;# iob_n f_oa
 device iobb_n nfet_g5v0d10v5 0.42 1 $x_inv 0
-set p_names {pp dk_oa dk_oab iob_p ip}
+set p_names {pp dk_oa dk_oab iob_p iobb_p f_oab}
 set n_names {pn dm_oa dm_oab in iobb_n}
 
 # RINGS AND WELL
@@ -90,7 +98,7 @@ foreach {y_ring y_rail} [list $p_ring_top $y_vddhc $n_ring_bottom $y_vss] {
 }
 
 # SOURCES TO THE RAILS
-foreach {name i} {pp 2 iob_p 1 ip 1} {
+foreach {name i} {pp 2 iob_p 1 iobb_p 0 f_oab 0} {
     set x [strip_x $name $i]
     rect metal1 [expr {$x - 0.115}] [field $name top] [expr {$x + 0.115}] $p_ring_top
 }
@@ -143,7 +151,7 @@ set x2 [strip_x dm_oa 0]
 rect metal1 $x1 [expr {$y_small - 0.115}] $x2 [expr {$y_small + 0.115}]
 
 # SWITCH GATES AND KICK INVERTERS
-foreach {p_name n_name i_out i_switch dummy s} {iob_p in 0 1 dk_oa -1 ip iobb_n 2 2 dk_oab 1} {
+foreach {p_name n_name i_out i_switch dummy s} {iob_p in 0 1 dk_oa -1 iobb_p iobb_n 1 2 dk_oab 1} {
     set x_col [expr {$s * $x_inv}]
     set x_out [strip_x $p_name $i_out]
     set x_switch [gate_x pp $i_switch]
@@ -176,7 +184,7 @@ m2 [lindex $an_gates 0] [lindex $an_gates end] $y_t5
 # CLAMP GATES
 set x_clamp [gate_x in 1]
 via1 $x_clamp $y_t5 x
-set x_clamp_n [gate_x ip 0]
+set x_clamp_n [gate_x f_oab 0]
 drop $x_clamp_n $y_t1 $y_t2
 via1 $x_clamp_n $y_t2 x
 

@@ -1,115 +1,135 @@
-# DEVICE SIZES
-# role      type            w     l    (um, one finger each)
-set sizes {
-    inv_p     pfet_01v8       0.84  0.15
-    inv_n     nfet_01v8       0.42  0.15
-    pds_p     pfet_01v8       1.68  0.15
-    pds_n     nfet_01v8       0.42  0.15
-    pds_r     nfet_01v8       0.42  0.67
-    r_p       pfet_01v8       0.84  0.15
-    r_n       nfet_01v8       0.42  0.5
-    gate_p    pfet_01v8       0.42  0.15
-    gate_n    nfet_01v8       0.84  0.15
-    c_p       pfet_01v8       1.68  0.15
-    c_n       nfet_01v8       0.84  0.15
-    drv_a_p   pfet_01v8       1.68  0.15
-    drv_a_n   nfet_01v8       0.42  0.5
-    drv_an_n  nfet_01v8       0.84  0.25
-    td_p      pfet_01v8       0.84  0.15
-    td_n      nfet_01v8       0.42  0.15
-    td_cap    nfet_01v8       1.4   1.4
-    td_limit  nfet_g5v0d10v5  0.42  1
-    drv_b_p   pfet_01v8       1.26  0.15
-    drv_b_n   nfet_01v8       0.42  0.5
-    ret_p     pfet_01v8       0.42  0.15
-    ret_n     nfet_01v8       0.42  0.5
-    hold_cap  pfet_01v8       1.68  1.4
-    hold_p    pfet_g5v0d10v5  0.84  0.5
-    hold_n    nfet_g5v0d10v5  0.42  0.5
-    holder    nfet_g5v0d10v5  0.42  0.5
-}
-set mim_size 3                  ;# pds capacitor, square
-
-set size {}
-foreach {role type w l} $sizes { dict set size $role [list $type $w $l] }
-
 set cell wooshift_delay
 set out build/layout
 
-# FLOORPLAN
-# One column per gate: the p-channel device above the routing channel, the n-channel
-# device below it, mostly on the same gate net. Nets are given left, gate, right; the
-# C-element's halves mirror about the qn column. The 5 V devices sit to the right in
-# their own rings, and the pds capacitor to the left.
-set columns {
-    {pdn_p   inv_p    {vddl pd pdn}       pdn_n   inv_n    {vss pd pdn}}
-    {pds_p   pds_p    {vddl pdn pds}      pds_n   pds_n    {pds1 pdn pds}}
-    {-       -        -                   pds_r1  pds_r    {pds2 vddl pds1}}
-    {-       -        -                   pds_r2  pds_r    {vss vddl pds2}}
-    {rx_p    inv_p    {vddl rch rx}       rx_n    inv_n    {vss rch rx}}
-    {r_p     r_p      {vddl rx r}         r_n     r_n      {vss rx r}}
-    {ry_p    inv_p    {vddl rx ry}        ry_n    inv_n    {vss rx ry}}
-    {rn_p    r_p      {vddl ry rn}        rn_n    r_n      {vss ry rn}}
-    {g_pa    gate_p   {vddl in ingn}      g_na    gate_n   {g1 in ingn}}
-    {g_pb    gate_p   {ingn pdn vddl}     g_nb    gate_n   {g1 pdn g2}}
-    {-       -        -                   g_nd    inv_n    {vddl pd g1}}
-    {g_pc    gate_p   {vddl holdn ingn}   g_nc    gate_n   {vss holdn g2}}
-    {c_pa1   c_p      {vddl ingn c1p}     c_na1   c_n      {q ingn c1n}}
-    {c_pb1   c_p      {c1p bdone q}       c_nb1   c_n      {c1n bdone vss}}
-    {c_pq    c_p      {q qn c2p}          c_nq    c_n      {q qn c2n}}
-    {c_pb2   c_p      {c2p bdone vddl}    c_nb2   c_n      {c2n bdone vss}}
-    {c_pa2   c_p      {vddl ingn c2p}     c_na2   c_n      {vss ingn c2n}}
-    {qn_p    inv_p    {vddl q qn}         qn_n    inv_n    {vss q qn}}
-    {an_p    drv_a_p  {vddl q an}         an_n    drv_an_n {vss q an}}
-    {a_p     drv_a_p  {vddl qn a}         a_n     drv_a_n  {vss qn a}}
-    {s1_p    td_p     {vddl qn s1}        s1_n    td_n     {t1 qn s1}}
-    {hold_c1 hold_cap {vddl holdn vddl}   s1_c    td_cap   {vss s1 vss}}
-    {s2_p    td_p     {vddl s1 s2}        s2_n    td_n     {t2 s1 vss}}
-    {hold_c2 hold_cap {vddl holdn vddl}   s2_c    td_cap   {vss s2 vss}}
-    {s3_p    td_p     {vddl s2 s3}        s3_n    td_n     {vss s2 s3}}
-    {b_p     drv_b_p  {vddl s2 b}         b_n     drv_b_n  {vss s2 b}}
-    {bn_p    drv_b_p  {vddl s3 bn}        bn_n    drv_b_n  {vss s3 bn}}
-    {d1_p    ret_p    {vddl b d1}         d1_n    ret_n    {vss b d1}}
-    {d2_p    inv_p    {vddl d1 bdone}     d2_n    ret_n    {bds d1 bdone}}
-    {bd_h    gate_p   {bdone holdn vddl}  bd_s    gate_n   {vss holdn bds}}
-    {hold_p1 hold_p   {vddl clamp holdn}  hold_n  hold_n   {vss clamp holdn}}
-    {hold_p2 hold_p   {holdn clamp vddl}  h_a     holder   {vss clamp a}}
-    {hold_p3 hold_p   {vddl clamp holdn}  h_b     holder   {vss clamp b}}
-    {-       -        -                   s1_t    td_limit {vss vddl t1}}
-    {-       -        -                   s2_t    td_limit {t2 vddl s2}}
-}
-
-# Channel tracks on metal2, 0 next to the p-channel row. Nets of one column only
-# run straight across on metal1 or metal3 and need none. holdn runs beside vddl and
-# t1. A weakly held net lies next to nets that switch before it in the same direction
-# or after it in the other, because the other orders push it past its rail.
-# a lies below vss, away from the t_d chain: between t1 and t2 it took 4.1 fF from
-# them, and as VDDL collapsed they took it 0.11 V below vss.
-set tracks {
-    vddl 0
-    pds 1  rx 1  holdn 1
-    pdn 2  c1p 2  c2p 2  t1 2
-    pds1 3  ry 3  ingn 3  bds 3
-    pds2 4  g2 4  qn 4  t2 4
-    q 5  s2 5
-    pd 6  c1n 6  c2n 6  s1 6  s3 6  d1 6  clamp 6
-    bdone 7
-    g1 8  b 8
-    vss 9
-    a 10
-}
-set track_pitch 0.48
-set y_p 0                       ;# bottom of the p-channel diffusions
-set gap_thin 0.3                ;# diffusion to diffusion between columns
-set gap_thick 0.45
-set gap_area 3.8                ;# thin to 5 V, for the 5 V n-well spacing
-
 source layout/common.tcl
+source layout/devices.tcl
+
+# FLOORPLAN
+# Four bands, each a p row and an n row facing one routing channel. The bands
+# alternate in direction, so neighbouring rows share one tap line and rail:
+#   A  recharge inverters, pd, pds, level-down    p over n
+#   B  input gate, C-element, handshake return     n over p
+#   C  cell drivers and input holders              p over n
+#   D  t_d chain                                   n over p
+# Gates face the channel. Sources run out to the rails on metal1, drains join
+# across the channel on metal3, and metal2 jogs at fixed levels in the channel
+# take them to the gates. The level-down pfets are 5 V devices and sit at the top
+# right in a well and ring of their own, 2 um from the thin well, under the pds
+# capacitor.
+load $cell
+box 0 0 0 0
+set dev {}
+set staging 0
+
+set tap_space 0.355             ;# diffusion edge to tap line centre
+set channel {A 2.2 B 2.2 C 2.2 D 1.75}
+set height {Ap 1.68 An 0.42 Bn 0.84 Bp 1.68 Cp 1.68 Cn 0.84 Dn 1.4 Dp 0.84}
+
+# row: channel edge, direction away from the channel
+set rows {}
+set taps 0
+set y 0
+foreach {band upper lower} {A Ap An B Bn Bp C Cp Cn D Dn Dp} {
+    set edge [expr {$y - $tap_space - [dict get $height $upper]}]
+    dict set rows $upper [list $edge 1]
+    set edge [expr {$edge - [dict get $channel $band]}]
+    dict set rows $lower [list $edge -1]
+    set y [expr {$edge - [dict get $height $lower] - $tap_space}]
+    lappend taps $y
+}
+lassign $taps y_t0 y_t1 y_t2 y_t3 y_t4
+
+proc row_of {name} { global where; dict get $where $name }
+proc edge {name} { global rows; lindex [dict get $rows [row_of $name]] 0 }
+proc dir {name} { global rows; lindex [dict get $rows [row_of $name]] 1 }
+proc far {name} { expr {[edge $name] + [dir $name] * [field $name width]} }
+proc inner {name} { expr {[edge $name] + [dir $name] * 0.21} }
+proc outer {name} { expr {[far $name] - [dir $name] * 0.17} }
+proc rail_y {name} {
+    global taps
+    set index [lsearch {Ap An Bn Bp Cp Cn Dn Dp} [row_of $name]]
+    lindex $taps [expr {($index + 1) / 2}]
+}
+
+# level k of a band's channel, counted from its lower row
+proc level {band k} {
+    global rows
+    set lower [dict get {A An B Bp C Cn D Dp} $band]
+    expr {[lindex [dict get $rows $lower] 0] + 0.65 + 0.45 * $k}
+}
+
+# device with its gates on the channel side, placed by its diffusion centre
+proc put {name model w l nf row x} {
+    global rows where dev
+    lassign [dict get $rows $row] y_edge sign
+    set gates [expr {$sign > 0 ? "bottom" : "top"}]
+    if {[string match p* $model]} {
+        set y [expr {$sign > 0 ? $y_edge : $y_edge - $w}]
+    } else {
+        set y [expr {$sign > 0 ? $y_edge + $w : $y_edge}]
+    }
+    dict set where $name $row
+    device $name $model $w $nf $x $y $l $gates
+    dict set dev $name width $w
+}
 
 # LOCAL HELPERS
-proc ring_strap {x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    sky130::mcon_draw
+proc sx {name i} { strip_x $name $i }
+proc gx {name {k 0}} { gate_x $name $k }
+
+proc m1v {x y1 y2 {half 0.115}} {
+    rect metal1 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc m1h {x1 x2 y {half 0.115}} {
+    rect metal1 [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc to_rail {name args} {
+    foreach i $args {
+        m1v [sx $name $i] [expr {[far $name] - [dir $name] * 0.02}] [rail_y $name]
+    }
+}
+
+proc drain {name i} { stack [sx $name $i] [inner $name] }
+
+# metal1 between two facing strips of neighbouring devices
+proc bar {a i b j} { m1h [sx $a $i] [sx $b $j] [inner $a] 0.13 }
+
+# via1 and via2 on a bar
+proc bar_stack {x y} {
+    via1 $x $y x
+    via2 $x $y
+}
+
+# metal2 over a row's far side between two strips
+proc far_bar {a i b j} {
+    set y [outer $a]
+    via1 [sx $a $i] $y
+    via1 [sx $b $j] $y
+    m2 [sx $a $i] [sx $b $j] $y
+}
+
+proc gate_line {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.115}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.115}]
+}
+
+proc glink {a b} { gate_line [gx $a] [field $a pad] [field $b pad] }
+
+# gate to a jog: metal1 from the pad and via1
+proc gate_tap {name y {k 0}} {
+    set x [gx $name $k]
+    gate_line $x [field $name pad] $y
+    via1 $x $y
+}
+
+# drains of one column, joined on metal3 across the channel
+proc column {p i n j} {
+    drain $p $i
+    drain $n $j
+    set x1 [expr {min([sx $p $i], [sx $n $j]) - 0.17}]
+    set x2 [expr {max([sx $p $i], [sx $n $j]) + 0.17}]
+    rect metal3 $x1 [expr {min([inner $p], [inner $n]) - 0.17}] $x2 [expr {max([inner $p], [inner $n]) + 0.17}]
 }
 
 proc via3 {x y} {
@@ -117,279 +137,445 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 
-proc m1v {x y1 y2} {
-    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-}
-
-proc m2h {x1 x2 y} {
-    rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.15}]
+proc tap_line {kind x1 x2 y} {
+    box values [u $x1] [u [expr {$y - 0.085}]] [u $x2] [u [expr {$y + 0.085}]]
+    paint [expr {$kind eq "n" ? "nsc" : "psc"}]
+    box grow e 0.08um
+    box grow w 0.08um
+    paint li
+    box grow e 0.04um
+    box grow w 0.04um
+    paint [expr {$kind eq "n" ? "nsd" : "psd"}]
+    box values [u $x1] [u [expr {$y - 0.085}]] [u $x2] [u [expr {$y + 0.085}]]
+    sky130::mcon_draw
 }
 
 # DEVICES
-load $cell
-box 0 0 0 0
-set dev {}
-set stage 0
-foreach column $columns {
-    foreach {name role nets} $column {
-        if {$name eq "-"} continue
-        lassign [dict get $size $role] type w l
-        set row [string index $type 0]
-        # instances of one generated cell can't share a spot, so stage them apart
-        box position [u [expr {-300 - 20 * [incr stage]}]] [u -300]
-        # gate contact on the outer side, away from the channel
-        magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 guard 0 \
-            topc [expr {$row eq "p"}] botc [expr {$row eq "n"}]
-        dict set dev $name [list $row $type $w $l $nets]
+# Band A. hold_p's three fingers are the three level-down pfets, each from vddl to holdn.
+# All drains of this band are the left strips.
+# r sits between rx and ry, so that r and rn, which switch together, are a column apart.
+foreach {stage x l} {rx 0.365 0.15 r 1.54 0.5 ry 2.715 0.15 rn 3.89 0.5 pdn 5.165 0.15} {
+    put ${stage}_p pfet_01v8 0.84 0.15 1 Ap $x
+    put ${stage}_n nfet_01v8 0.42 $l 1 An $x
+}
+put pds_p pfet_01v8 1.68 0.15 1 Ap 6.165
+put pds_n nfet_01v8 0.42 0.15 1 An 6.165
+put pds_r nfet_01v8 0.42 0.67 2 An 7.905
+put hold_p pfet_g5v0d10v5 0.84 0.5 3 Ap 11.04
+put hold_n nfet_g5v0d10v5 0.42 0.5 1 An 11.04
+
+# Band B. The C-element's columns mirror about its qn column.
+put g_nd nfet_01v8 0.42 0.15 1 Bn 0.365
+foreach {p n x} {g_pc g_nc 1.365 g_pb g_nb 2.365 g_pa g_na 3.365} {
+    put $p pfet_01v8 0.42 0.15 1 Bp $x
+    put $n nfet_01v8 0.84 0.15 1 Bn $x
+}
+foreach {p n x} {c_pa1 c_na1 4.365 c_pb1 c_nb1 5.365 c_pq c_nq 6.365 c_pb2 c_nb2 7.365 c_pa2 c_na2 8.365} {
+    put $p pfet_01v8 1.68 0.15 1 Bp $x
+    put $n nfet_01v8 0.84 0.15 1 Bn $x
+}
+put d1_p pfet_01v8 0.42 0.15 1 Bp 9.54
+put d1_n nfet_01v8 0.42 0.5 1 Bn 9.54
+put d2_p pfet_01v8 0.84 0.15 1 Bp 10.89
+put d2_n nfet_01v8 0.42 0.5 1 Bn 10.89
+put bd_h pfet_01v8 0.42 0.15 1 Bp 12.065
+put bd_s nfet_01v8 0.84 0.15 1 Bn 12.065
+
+# Band C
+put bn_p pfet_01v8 1.26 0.15 1 Cp 1.195
+put bn_n nfet_01v8 0.42 0.5 1 Cn 1.195
+put h_a nfet_g5v0d10v5 0.42 0.5 1 Cn 2.635
+put a_p pfet_01v8 1.68 0.15 1 Cp 4.075
+put a_n nfet_01v8 0.42 0.5 1 Cn 4.075
+put an_p pfet_01v8 1.68 0.15 1 Cp 5.3
+put an_n nfet_01v8 0.84 0.25 1 Cn 5.3
+put qn_p pfet_01v8 0.84 0.15 1 Cp 6.8
+put qn_n nfet_01v8 0.42 0.15 1 Cn 6.8
+put b_p pfet_01v8 1.26 0.15 1 Cp 7.975
+put b_n nfet_01v8 0.42 0.5 1 Cn 7.975
+put h_b nfet_g5v0d10v5 0.42 0.5 1 Cn 9.415
+put hold_c pfet_01v8 1.68 1.4 2 Cp 10.445
+
+# Band D. The t_d chain runs right to left under the drivers.
+put s3_p pfet_01v8 0.84 0.15 1 Dp 1.225
+put s3_n nfet_01v8 0.42 0.15 1 Dn 1.225
+put s2_c nfet_01v8 1.4 1.4 1 Dn 2.85
+put s2_t nfet_g5v0d10v5 0.42 1 1 Dn 4.99
+put s2_p pfet_01v8 0.84 0.15 1 Dp 6.505
+put s2_n nfet_01v8 0.42 0.15 1 Dn 6.505
+put s1_t nfet_g5v0d10v5 0.42 1 1 Dn 8.02
+put s1_p pfet_01v8 0.84 0.15 1 Dp 9.535
+put s1_n nfet_01v8 0.42 0.15 1 Dn 9.535
+put s1_c nfet_01v8 1.4 1.4 1 Dn 11.16
+
+# TAPS, RAILS AND WELLS
+# Tap lines run under the shared rails; the channels carry no taps.
+set x_left -0.7
+tap_line n -0.1 6.3 $y_t0
+tap_line p -0.1 12.9 $y_t1
+tap_line n -0.1 12.55 $y_t2
+tap_line p -0.1 12.9 $y_t3
+tap_line n 0.6 10.2 $y_t4
+foreach {y x1 x2} [list $y_t0 $x_left 12.0 $y_t1 -0.2 13.3 $y_t2 $x_left 12.65 $y_t3 -0.2 13.3 $y_t4 $x_left 10.3] {
+    rect metal1 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
+}
+rect nwell -0.48 [expr {[edge pds_p] - 0.5}] 6.71 [expr {$y_t0 + 0.265}]
+rect nwell -0.48 [expr {[edge a_p] - 0.5}] 12.91 [expr {[edge g_pa] + 0.5}]
+rect nwell 0.2 [expr {$y_t4 - 0.265}] 10.5 [expr {[edge s1_p] + 0.5}]
+
+# supply straps on metal3 at the block's sides: vddl at the left, vss at the right,
+# where it also takes the capacitor's bottom plate
+m3 -0.5 $y_t0 $y_t4
+foreach y [list $y_t0 $y_t2 $y_t4] {
+    via1 -0.5 $y x
+    via2 -0.5 $y
+}
+set x_vss 13.16
+m3 $x_vss -3.3 $y_t3
+foreach y [list $y_t1 $y_t3] {
+    via1 $x_vss $y x
+    via2 $x_vss $y
+}
+
+# LEVEL-DOWN ISLAND
+# The ring's top side is the rail; gate pads join on metal1 below the fingers.
+lassign [field hold_p core] x1 y1 x2 y2
+set ring_x1 [expr {$x1 - 0.525}]
+set ring_x2 [expr {$x2 + 0.525}]
+set ring_bottom [expr {$y1 - 0.4}]
+set ring_top [expr {$y_t0 - 0.21}]
+guard pfet $ring_x1 $ring_bottom $ring_x2 $ring_top top 5
+rect nwell [expr {$ring_x1 - 0.475}] [expr {$ring_bottom - 0.475}] [expr {$ring_x2 + 0.475}] [expr {$ring_top + 0.475}]
+foreach i {0 2} { m1v [sx hold_p $i] [far hold_p] $ring_top }
+to_rail hold_n 1
+set y_pad [field hold_p pad]
+m1h [gx hold_p 0] 12.61 $y_pad
+gate_line [gx hold_p 1] $y_pad [field hold_n pad]
+via1 [sx hold_p 1] [inner hold_p]
+via1 [sx hold_p 3] [inner hold_p]
+m2 [sx hold_p 1] [sx hold_p 3] [inner hold_p]
+
+# BAND A
+# rn's drains are its right strips, so that ry's jog to its gate stays clear of them
+foreach {stage drain} {rx 0 r 0 ry 0 rn 1 pdn 0} {
+    to_rail ${stage}_p [expr {1 - $drain}]
+    to_rail ${stage}_n [expr {1 - $drain}]
+    column ${stage}_p $drain ${stage}_n $drain
+    glink ${stage}_p ${stage}_n
+}
+to_rail pds_p 1
+to_rail pds_r 2
+column pds_p 0 pds_n 0
+glink pds_p pds_n
+bar pds_n 1 pds_r 0
+
+# rx to r and ry; ry to rn; pdn to pds; pd to the left side
+set a0 [level A 0]
+set a1 [level A 1]
+set a2 [level A 2]
+foreach {from targets y} [list rx_p {r_p ry_p} $a0 ry_p {rn_p} $a1 pdn_p {pds_p} $a0] {
+    set x [sx $from 0]
+    via2 $x $y
+    set x_end $x
+    foreach target $targets {
+        gate_tap $target $y
+        set x_end [gx $target]
     }
+    m2 $x $x_end $y
 }
-box position [u -300] [u -400]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 pds_c w $mim_size l $mim_size
+gate_tap pdn_p $a2
+m2 -0.5 [gx pdn_p] $a2
 
-# COLUMN POSITIONS
-set x_right 0
-set previous ""
-set column_x {}
-foreach column $columns {
-    set half 0
-    set thick 0
-    foreach {name role nets} $column {
-        if {$name eq "-"} continue
-        lassign [dict get $dev $name] row type w l
-        set half [expr {max($half, $l / 2.0 + 0.29)}]
-        set thick [string match *g5v0* $type]
-    }
-    if {$previous eq ""} {
-        set gap 0
-    } elseif {$thick && !$previous} {
-        set gap $gap_area
-    } else {
-        set gap [expr {$thick ? $gap_thick : $gap_thin}]
-    }
-    set x [expr {$x_right + $gap + $half}]
-    lappend column_x $x
-    set x_right [expr {$x + $half}]
-    set previous $thick
-}
+# pds_r gates to vddl, down from the top rail through the empty p slot
+set x_vddl 7.905
+m1v $x_vddl $y_t0 [field pds_r pad] 0.13
+m1h [gx pds_r 0] [gx pds_r 1] [field pds_r pad]
 
-# ROWS AND TRACKS
-set last_track 0
-dict for {net k} $tracks { set last_track [expr {max($last_track, $k)}] }
-proc track_y {k} { expr {$::y_p - 0.45 - $k * $::track_pitch} }
-set y_n [expr {[track_y $last_track] - 0.43}]     ;# top of the n-channel diffusions
-set y_mid [expr {([track_y 0] + [track_y $last_track]) / 2}]
+# holdn: down from the island on metal2, then along T1
+set y_holdn $y_t1
+set y_pdn [outer g_nb]
+via1 [sx hold_n 0] [inner hold_n]
+m2 [sx hold_n 0] [sx hold_n 0] [inner hold_p] $y_holdn
+m2 [gx g_pc] [gx bd_h] $y_holdn
 
-# PLACEMENT
-# Cells are placed by their boundary, which lies 0.31 um below a p-channel
-# diffusion (n-well) and 0.44 um below an n-channel one (gate contact).
-foreach column $columns x $column_x {
-    foreach {name role nets} $column {
-        if {$name eq "-"} continue
-        lassign [dict get $dev $name] row type w l
-        select cell $name
-        lassign [box values] x1 y1 x2 y2
-        set bottom [expr {$row eq "p" ? $y_p - 0.31 : $y_n - $w - 0.44}]
-        move to [u [expr {$x - ($x2 - $x1) / 400.0}]] [u $bottom]
-        dict lappend dev $name $x
-    }
-}
+# pdn: its column continues into band B, then over the n-channel row to g_b
+set x_pdn [sx pdn_n 0]
+m3 $x_pdn [inner pdn_n] $y_pdn
+via2 $x_pdn $y_pdn
+m2 $x_pdn [gx g_pb] $y_pdn
 
-# TERMINALS
-# Source and drain strips lie l/2 + 0.145 um off the gate center and span the
-# diffusion. Gate pads sit 0.32 um above a p-channel or 0.275 um below an
-# n-channel diffusion.
-proc strip_x {name side} {
-    lassign [dict get $::dev $name] row type w l nets x
-    expr {$x + $side * ($l / 2.0 + 0.145)}
-}
-proc edge_y {name} {
-    lassign [dict get $::dev $name] row type w l
-    expr {$row eq "p" ? $::y_p : $::y_n}
-}
-proc pad_y {name} {
-    lassign [dict get $::dev $name] row type w l
-    expr {$row eq "p" ? $::y_p + $w + 0.32 : $::y_n - $w - 0.275}
-}
+# clamp: down the right side on metal2, under the capacitor, then along T3
+set y_clamp [expr {$y_t3 - 0.45}]
+set x_clamp 12.61
+via1 $x_clamp $y_pad x
+m2 $x_clamp $x_clamp $y_pad $y_clamp
+m2 [gx h_a] $x_clamp $y_clamp
 
-# SOURCE AND DRAIN ROUTING
-# Strips run on metal1 into the channel, to their net's track or, for a net of
-# one column, to a bar at mid-channel.
-set reach {}
-proc land {net x} {
-    global reach
-    if {[dict exists $reach $net]} {
-        lassign [dict get $reach $net] x1 x2
-        dict set reach $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
-    } else {
-        dict set reach $net [list $x $x]
-    }
+# BAND B
+set b0 [level B 0]
+set b1 [level B 1]
+set b2 [level B 2]
+
+# input gate
+m1h [sx g_nd 0] -0.35 [inner g_nd]
+m1v -0.35 [inner g_nd] $y_t2
+via1 [sx g_nd 1] [inner g_nd]
+m2 [sx g_nd 1] 2.865 [inner g_nd]
+to_rail g_nc 0
+bar g_nc 1 g_nb 0
+bar g_nb 1 g_na 0
+via1 2.865 [inner g_nb] x
+to_rail g_pc 0
+to_rail g_pb 1
+to_rail g_pa 0
+bar g_pc 1 g_pb 0
+column g_pa 1 g_na 1
+foreach {p n} {g_pc g_nc g_pb g_nb g_pa g_na} { glink $p $n }
+
+# ingn: the bar of g_pc and g_pb, g_pa, and both ingn columns of the C-element
+set x_bar [expr {([sx g_pc 1] + [sx g_pb 0]) / 2}]
+bar_stack $x_bar [inner g_pc]
+m3 $x_bar [inner g_pc] $b0
+via2 $x_bar $b0
+via2 [sx g_pa 1] $b0
+gate_tap c_pa1 $b0
+gate_tap c_pa2 $b0
+m2 $x_bar [gx c_pa2] $b0
+
+# pd, holdn and pdn come down from above onto their gate links
+m2 -0.5 -0.5 $a2 $b1
+gate_tap g_nd $b1
+m2 -0.5 [gx g_nd] $b1
+set y_drop [expr {$y_t1 - 0.3}]
+m2 [gx g_pc] [gx g_pc] $y_holdn $y_drop
+foreach {name y_from} [list g_pc $y_drop g_pb $y_pdn] {
+    set x [gx $name]
+    via2 $x $y_from
+    m3 $x $y_from $b2
+    stack $x $b2
+    gate_line $x [field $name pad] $b2
 }
 
-foreach column $columns {
-    lassign $column p_name p_role p_nets n_name n_role n_nets
-    foreach side {-1 1} index {0 2} {
-        set bar {}
-        foreach name [list $p_name $n_name] {
-            if {$name eq "-"} continue
-            set net [lindex [dict get $dev $name] 4 $index]
-            set x [strip_x $name $side]
-            if {[dict exists $tracks $net]} {
-                set y [track_y [dict get $tracks $net]]
-                m1v $x [edge_y $name] $y
-                via1 $x $y
-                land $net $x
-            } else {
-                m1v $x [edge_y $name] $y_mid
-                lappend bar $x
-                set direct($net) [list metal1 $x $y_mid]
-            }
-        }
-        if {[llength $bar] == 2} {
-            lassign $bar x1 x2
-            rect metal1 [expr {min($x1, $x2) - 0.115}] [expr {$y_mid - 0.115}] \
-                [expr {max($x1, $x2) + 0.115}] [expr {$y_mid + 0.115}]
-        }
-    }
+# C-element
+to_rail c_pa1 0
+to_rail c_pb2 1
+to_rail c_pa2 0
+to_rail c_nb1 1
+to_rail c_nb2 1
+to_rail c_na2 0
+bar c_pa1 1 c_pb1 0
+bar c_pb1 1 c_pq 0
+bar c_pq 1 c_pb2 0
+far_bar c_pb2 0 c_pa2 1
+bar c_na1 1 c_nb1 0
+bar c_nq 1 c_nb2 0
+far_bar c_nb2 0 c_na2 1
+foreach {p n} {c_pa1 c_na1 c_pb1 c_nb1 c_pq c_nq c_pb2 c_nb2 c_pa2 c_na2} { glink $p $n }
+
+# q: both n-channel strips, then one column down to band C
+via1 [sx c_na1 0] [inner c_na1]
+m2 [sx c_na1 0] [sx c_nq 0] [inner c_nq]
+column c_pq 0 c_nq 0
+set x_q [sx c_pq 0]
+
+# handshake return
+to_rail d1_p 1
+to_rail d1_n 1
+column d1_p 0 d1_n 0
+glink d1_p d1_n
+to_rail d2_p 1
+column d2_p 0 d2_n 0
+glink d2_p d2_n
+to_rail bd_h 1
+to_rail bd_s 1
+bar d2_n 1 bd_s 0
+glink bd_h bd_s
+via1 [sx bd_h 0] [inner bd_h]
+m2 [sx d2_p 0] [sx bd_h 0] [inner bd_h]
+
+set x_d1 [sx d1_p 0]
+via2 $x_d1 $b0
+gate_tap d2_p $b0
+m2 $x_d1 [gx d2_p] $b0
+
+# bdone to both bdone columns of the C-element
+set x_bdone [sx d2_p 0]
+via2 $x_bdone $b1
+gate_tap c_pb1 $b1
+gate_tap c_pb2 $b1
+m2 [gx c_pb1] $x_bdone $b1
+
+# holdn to bd, on through band B to the capacitors in band C
+set x_holdn [gx bd_h]
+via2 $x_holdn $y_holdn
+m3 $x_holdn $y_holdn $b2
+stack $x_holdn $b2
+gate_line $x_holdn [field bd_h pad] $b2
+
+# BAND C
+set c0 [level C 0]
+set c1 [level C 1]
+set c2 [level C 2]
+to_rail bn_p 1
+to_rail bn_n 1
+column bn_p 0 bn_n 0
+glink bn_p bn_n
+to_rail h_a 1
+to_rail a_p 1
+to_rail a_n 1
+column a_p 0 a_n 0
+glink a_p a_n
+via1 [sx h_a 0] [inner h_a]
+m2 [sx h_a 0] [sx a_n 0] [inner a_n]
+to_rail an_p 1
+to_rail an_n 1
+column an_p 0 an_n 0
+glink an_p an_n
+to_rail qn_p 0
+to_rail qn_n 0
+column qn_p 1 qn_n 1
+glink qn_p qn_n
+to_rail b_p 0
+to_rail b_n 0
+column b_p 1 b_n 1
+glink b_p b_n
+to_rail h_b 1
+via1 [sx h_b 0] [inner h_b]
+m2 [sx b_n 1] [sx h_b 0] [inner b_n]
+to_rail hold_c 0 1 2
+
+# q to an and qn
+m3 $x_q [inner c_pq] $c2
+via2 $x_q $c2
+gate_tap an_p $c2
+gate_tap qn_p $c2
+m2 [gx an_p] [gx qn_p] $c2
+
+# qn up to the C-element and down to s1; across to a
+set x_qn [sx qn_p 1]
+m3 $x_qn [inner qn_n] $b2
+via2 $x_qn $b2
+gate_tap c_pq $b2
+m2 [gx c_pq] $x_qn $b2
+via2 $x_qn $c1
+gate_tap a_p $c1
+m2 [gx a_p] $x_qn $c1
+
+# b up to d1
+set x_b [sx b_p 1]
+m3 $x_b [inner b_p] $b2
+via2 $x_b $b2
+gate_tap d1_p $b2
+m2 $x_b [gx d1_p] $b2
+
+# holdn to the capacitor gates
+m3 $x_holdn $b2 $c2
+via2 $x_holdn $c2
+gate_tap hold_c $c2 0
+gate_tap hold_c $c2 1
+m2 [gx hold_c 0] $x_holdn $c2
+
+# clamp up to the input holders
+foreach name {h_a h_b} {
+    set x [gx $name]
+    via2 $x $y_clamp
+    m3 $x $y_clamp $c0
+    stack $x $c0
+    gate_line $x [field $name pad] $c0
 }
 
-# GATE ROUTING
-# Gate pads go up to metal3, which crosses the channel to the net's track. A column
-# whose two devices share the gate gets one metal3 line from pad to pad. Otherwise
-# each pad has its own line, and the p-channel gate's track must be the upper one.
-foreach column $columns x $column_x {
-    lassign $column p_name p_role p_nets n_name n_role n_nets
-    set lines {}
-    foreach name [list $p_name $n_name] {
-        if {$name eq "-"} continue
-        set net [lindex [dict get $dev $name] 4 1]
-        set y [pad_y $name]
-        via1 $x $y x
-        via2 $x $y
-        dict lappend lines $net $y
-    }
-    dict for {net ends} $lines {
-        if {[dict exists $tracks $net]} {
-            set y [track_y [dict get $tracks $net]]
-            via2 $x $y
-            lappend ends $y
-            land $net $x
-        } else {
-            set direct($net) [list metal3 $x $y_mid]
-        }
-        m3 $x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
-    }
-}
+# BAND D
+set d0 [level D 0]
+set d1 [level D 1]
+to_rail s3_p 0
+to_rail s3_n 0
+column s3_p 1 s3_n 1
+glink s3_p s3_n
+to_rail s2_c 0 1
+to_rail s2_p 1
+to_rail s2_n 1
+bar s2_t 1 s2_n 0
+glink s2_p s2_n
+to_rail s1_t 0
+bar s1_t 1 s1_n 0
+to_rail s1_p 0
+column s1_p 1 s1_n 1
+glink s1_p s1_n
+to_rail s1_c 0 1
 
-# WELLS AND TAP RINGS
-# Each ring is given by its contact centerlines. The thin-oxide p-channel devices
-# share one n-well and ring, the n-channel devices one p-tap ring; the 5 V pfet has
-# its own well, and the 5 V nfets share one ring.
-set thin_p {}
-set thin_n {}
-set thick_p {}
-set thick_n {}
-dict for {name record} $dev {
-    lassign $record row type w l nets x
-    set group [expr {[string match *g5v0* $type] ? "thick" : "thin"}]_$row
-    set left [expr {$x - $l / 2.0 - 0.29}]
-    set right [expr {$x + $l / 2.0 + 0.29}]
-    if {[set $group] eq ""} {
-        set $group [list $left $right $w]
-    } else {
-        lassign [set $group] x1 x2 w_max
-        set $group [list [expr {min($x1, $left)}] [expr {max($x2, $right)}] [expr {max($w_max, $w)}]]
-    }
-}
+# limiter gates to vddl, up from the bottom rail between the p-channel devices
+foreach name {s2_t s1_t} { m1v [gx $name] $y_t4 [field $name pad] 0.13 }
 
-lassign $thin_p x1 x2 w_max
-set ring(thin_p) [list [expr {$x1 - 0.5}] [expr {$y_p - 0.45}] [expr {$x2 + 0.5}] [expr {$y_p + $w_max + 0.8}]]
-lassign $thin_n x1 x2 w_max
-set ring(thin_n) [list [expr {$x1 - 0.5}] [expr {$y_n - $w_max - 0.76}] [expr {$x2 + 0.5}] [expr {$y_n + 0.43}]]
-lassign $thick_p x1 x2 w_max
-set ring(thick_p) [list [expr {$x1 - 0.6}] [expr {$y_p - 0.6}] [expr {$x2 + 0.6}] [expr {$y_p + $w_max + 0.9}]]
-lassign $thick_n x1 x2 w_max
-set ring(thick_n) [list [expr {$x1 - 0.6}] [expr {$y_n - $w_max - 0.86}] [expr {$x2 + 0.6}] [expr {$y_n + 0.6}]]
+# s3 up to bn
+set x_s3 [sx s3_n 1]
+set x_rise [expr {$x_s3 + 0.2}]
+m2 $x_s3 $x_rise [inner s3_n]
+via2 $x_rise [inner s3_n]
+m3 $x_rise [inner s3_n] $c0
+via2 $x_rise $c0
+gate_tap bn_p $c0
+m2 [gx bn_p] $x_rise $c0
 
-box values {*}[lmap v $ring(thin_p) {u $v}]
-sky130::nwell_draw
-box values {*}[lmap v $ring(thin_n) {u $v}]
-sky130::subconn_guard_draw
-box values {*}[lmap v $ring(thick_p) {u $v}]
-sky130::mvnwell_draw
-# The 5 V p-tap is widened to 0.3 um first, because thick oxide around a lone
-# 0.17 um tap is narrower than hvi.1 allows.
-lassign $ring(thick_n) x1 y1 x2 y2
-foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-    rect mvpsd [expr {$a - 0.15}] [expr {$b - 0.15}] [expr {$c + 0.15}] [expr {$d + 0.15}]
-}
-box values {*}[lmap v $ring(thick_n) {u $v}]
-sky130::mvsubconn_guard_draw
+# s2: both drains, s3, the capacitor and up to b
+set x_s2t [sx s2_t 0]
+set x_s2 [sx s2_p 0]
+drain s2_t 0
+drain s2_p 0
+m3 $x_s2t [inner s2_t] $d1
+m3 $x_s2 [inner s2_p] $c0
+via2 $x_s2t $d1
+via2 $x_s2 $d1
+gate_tap s3_n $d1
+gate_tap s2_c $d1
+m2 [gx s3_n] $x_s2 $d1
+via2 $x_s2 $c0
+gate_tap b_p $c0
+m2 $x_s2 [gx b_p] $c0
 
-# RING TIES
-# Each ring is strapped on one side, next to the supply track it lands on.
-set y_vddl [track_y 0]
-set y_vss [track_y [dict get $tracks vss]]
-foreach {name corner y_rail net} [list \
-        thin_p {0 1} $y_vddl vddl  thin_n {0 3} $y_vss vss \
-        thick_p {2 1} $y_vddl vddl  thick_n {2 3} $y_vss vss] {
-    lassign $corner i j
-    set x [lindex $ring($name) $i]
-    set y [lindex $ring($name) $j]
-    set y_strap [expr {$y + ($j == 1 ? 0.8 : -0.8)}]
-    ring_strap [expr {$x - 0.085}] [expr {min($y, $y_strap)}] [expr {$x + 0.085}] [expr {max($y, $y_strap)}]
-    m1v $x [expr {min($y, $y_rail)}] [expr {max($y, $y_rail)}]
-    via1 $x $y_rail
-    land $net $x
-}
+# s1 to s2 and its capacitor; qn down to s1
+set x_s1 [sx s1_p 1]
+via2 $x_s1 $d0
+gate_tap s2_p $d0
+gate_tap s1_c $d0
+m2 [gx s2_p] [gx s1_c] $d0
+m3 $x_qn [inner qn_n] $d1
+via2 $x_qn $d1
+gate_tap s1_n $d1
+m2 $x_qn [gx s1_n] $d1
 
 # PDS CAPACITOR
-# Mirrored so that its top plate faces the block. Other metal3 stays 1.2 um from
-# the bottom plate, so the top plate comes down on metal4 to a metal3 island
-# beside it. The bottom plate lies over the vss track and lands on it outside
-# the top plate.
-set x_island [expr {[lindex $ring(thin_p) 0] - 1.0}]
+# Over the level-down island. Its top plate comes left on metal4 to the pds
+# column, and its bottom plate meets the vss strap.
+set mim_x 8.45
+set mim_y -3.5
+box position [u -30] [u -30]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 pds_c w 3 l 3
 select cell pds_c
-sideways
-lassign [box values] x1 y1 x2 y2
-set mim_w [expr {($x2 - $x1) / 200.0}]
-set mim_h [expr {($y2 - $y1) / 200.0}]
-set mim_left [expr {$x_island - 0.25 - 1.25 - $mim_w}]
-set mim_bottom [expr {$y_vss - 0.4}]
-move to [u $mim_left] [u $mim_bottom]
-set x_plate [expr {$mim_left + $mim_w - 0.2 - $mim_size / 2.0}]
-set y_plate [expr {$mim_bottom + $mim_h / 2.0}]
-set y_pds [track_y [dict get $tracks pds]]
-rect metal4 [expr {$x_plate - 0.3}] [expr {$y_plate - 0.3}] [expr {$x_island + 0.3}] [expr {$y_plate + 0.3}]
-rect metal4 [expr {$x_island - 0.3}] [expr {min($y_plate, $y_pds) - 0.3}] \
-    [expr {$x_island + 0.3}] [expr {max($y_plate, $y_pds) + 0.3}]
-via3 $x_island $y_pds
-rect metal3 [expr {$x_island - 0.25}] [expr {$y_pds - 0.25}] [expr {$x_island + 0.25}] [expr {$y_pds + 0.25}]
-via2 $x_island $y_pds
-land pds $x_island
-set x_bottom [expr {$mim_left + 0.9}]
-via2 $x_bottom $y_vss
-land vss $x_bottom
-
-# TRACKS
-dict for {net span} $reach {
-    lassign $span x1 x2
-    m2h $x1 $x2 [track_y [dict get $tracks $net]]
-}
+move to [u $mim_x] [u $mim_y]
+set x_pds [sx pds_p 0]
+set y_m4 [expr {$mim_y + 1.7}]
+rect metal4 $x_pds [expr {$y_m4 - 0.3}] [expr {$mim_x + 1.0}] [expr {$y_m4 + 0.3}]
+m3 $x_pds [inner pds_p] $y_m4
+via3 $x_pds $y_m4
 
 # PORTS
+set ports [list \
+    in metal1 [gx g_pa] $b1 \
+    pd metal1 [gx pdn_p] $a1 \
+    rch metal1 [gx rx_p] $a1 \
+    clamp metal1 [gx hold_p] $y_pad \
+    a metal3 [sx a_p 0] $c2 \
+    an metal3 [sx an_p 0] $c1 \
+    b metal3 $x_b $c1 \
+    bn metal3 [sx bn_p 0] $c1 \
+    r metal3 [sx r_p 0] $a1 \
+    rn metal3 [sx rn_p 1] $a0 \
+    pdn metal3 $x_pdn $a1 \
+    pds metal3 $x_pds $a1 \
+    vddl metal1 3.0 $y_t0 \
+    vss metal1 3.0 $y_t1]
 set index 0
-foreach net {in pd rch clamp a an b bn r rn pdn pds vddl vss} {
-    if {[dict exists $tracks $net]} {
-        lassign [dict get $reach $net] x1 x2
-        label_port $net metal2 [expr {($x1 + $x2) / 2}] [track_y [dict get $tracks $net]] [incr index]
-    } else {
-        lassign $direct($net) layer x y
-        label_port $net $layer $x $y [incr index]
-    }
-}
+foreach {name layer x y} $ports { label_port $name $layer $x $y [incr index] }
 
-# OUTPUT
-file mkdir $out
-select top cell
-gds write $out/$cell.gds
+write_block
 quit -noprompt

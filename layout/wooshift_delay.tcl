@@ -215,13 +215,26 @@ tap_line n -0.1 6.3 $y_t0
 tap_line p -0.1 12.9 $y_t1
 tap_line n -0.1 12.55 $y_t2
 tap_line p -0.1 12.9 $y_t3
-tap_line n 0.6 10.2 $y_t4
 foreach {y x1 x2} [list $y_t0 $x_left 12.0 $y_t1 -0.2 13.3 $y_t2 $x_left 12.65 $y_t3 -0.2 13.3 $y_t4 $x_left 10.3] {
     rect metal1 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
 }
 rect nwell -0.48 [expr {[edge pds_p] - 0.5}] 6.71 [expr {$y_t0 + 0.265}]
-rect nwell -0.48 [expr {[edge a_p] - 0.5}] 12.91 [expr {[edge g_pa] + 0.5}]
-rect nwell 0.2 [expr {$y_t4 - 0.265}] 10.5 [expr {[edge s1_p] + 0.5}]
+# bands B and C share a well, cut back over the gap above h_a
+set well_bottom [expr {[edge a_p] - 0.5}]
+set well_top [expr {[edge g_pa] + 0.5}]
+set notch_x1 [expr {[sx bn_p 1] + 0.145 + 0.18}]
+set notch_x2 [expr {[sx a_p 0] - 0.145 - 0.18}]
+rect nwell -0.48 $well_bottom $notch_x1 $well_top
+rect nwell $notch_x2 $well_bottom 12.91 $well_top
+rect nwell $notch_x1 [expr {$y_t2 - 0.265}] $notch_x2 $well_top
+
+# band D's three pfets each get a well and tap of their own, to keep the well small
+foreach name {s3_p s2_p s1_p} {
+    set x1 [expr {[sx $name 0] - 0.145}]
+    set x2 [expr {[sx $name 1] + 0.145}]
+    tap_line n [expr {$x1 + 0.12}] [expr {$x2 - 0.12}] $y_t4
+    rect nwell [expr {$x1 - 0.18}] [expr {$y_t4 - 0.265}] [expr {$x2 + 0.18}] [expr {[edge $name] + 0.5}]
+}
 
 # supply straps on metal3 at the block's sides: vddl at the left, vss at the right,
 # where it also takes the capacitor's bottom plate

@@ -22,6 +22,11 @@ set dev {}
 set staging 0
 
 set tap_space 0.355             ;# diffusion edge to tap line centre
+set x_edge -0.5                 ;# vddl strap and pd's vertical, left of every column
+set x_clamp 12.61
+set x_vss 13.16
+set mim_x 8.45                  ;# pds capacitor, lower left corner
+set mim_y -3.5
 set channel {A 2.2 B 2.2 C 2.2 D 1.75}
 set height {Ap 1.68 An 0.42 Bn 0.84 Bp 1.68 Cp 1.68 Cn 0.84 Dn 1.4 Dp 0.84}
 
@@ -152,7 +157,6 @@ proc tap_line {kind x1 x2 y} {
 
 # DEVICES
 # Band A. hold_p's three fingers are the three level-down pfets, each from vddl to holdn.
-# All drains of this band are the left strips.
 # r sits between rx and ry, so that r and rn, which switch together, are a column apart.
 foreach {stage x l} {rx 0.365 0.15 r 1.54 0.5 ry 2.715 0.15 rn 3.89 0.5 pdn 5.165 0.15} {
     put ${stage}_p pfet_01v8 0.84 0.15 1 Ap $x
@@ -209,7 +213,7 @@ put s1_n nfet_01v8 0.42 0.15 1 Dn 9.535
 put s1_c nfet_01v8 1.4 1.4 1 Dn 11.16
 
 # TAPS, RAILS AND WELLS
-# Tap lines run under the shared rails; the channels carry no taps.
+# Tap lines run under the shared rails, and the channels carry none.
 set x_left -0.7
 tap_line n -0.1 6.3 $y_t0
 tap_line p -0.1 12.9 $y_t1
@@ -238,13 +242,12 @@ foreach name {s3_p s2_p s1_p} {
 
 # supply straps on metal3 at the block's sides: vddl at the left, vss at the right,
 # where it also takes the capacitor's bottom plate
-m3 -0.5 $y_t0 $y_t4
+m3 $x_edge $y_t0 $y_t4
 foreach y [list $y_t0 $y_t2 $y_t4] {
-    via1 -0.5 $y x
-    via2 -0.5 $y
+    via1 $x_edge $y x
+    via2 $x_edge $y
 }
-set x_vss 13.16
-m3 $x_vss -3.3 $y_t3
+m3 $x_vss [expr {$mim_y + 0.2}] $y_t3
 foreach y [list $y_t1 $y_t3] {
     via1 $x_vss $y x
     via2 $x_vss $y
@@ -262,7 +265,7 @@ rect nwell [expr {$ring_x1 - 0.475}] [expr {$ring_bottom - 0.475}] [expr {$ring_
 foreach i {0 2} { m1v [sx hold_p $i] [far hold_p] $ring_top }
 to_rail hold_n 1
 set y_pad [field hold_p pad]
-m1h [gx hold_p 0] 12.61 $y_pad
+m1h [gx hold_p 0] $x_clamp $y_pad
 gate_line [gx hold_p 1] $y_pad [field hold_n pad]
 via1 [sx hold_p 1] [inner hold_p]
 via1 [sx hold_p 3] [inner hold_p]
@@ -282,7 +285,7 @@ column pds_p 0 pds_n 0
 glink pds_p pds_n
 bar pds_n 1 pds_r 0
 
-# rx to r and ry; ry to rn; pdn to pds; pd to the left side
+# jogs: rx to r and ry, ry to rn, pdn to pds, and pd out to the left side
 set a0 [level A 0]
 set a1 [level A 1]
 set a2 [level A 2]
@@ -297,7 +300,7 @@ foreach {from targets y} [list rx_p {r_p ry_p} $a0 ry_p {rn_p} $a1 pdn_p {pds_p}
     m2 $x $x_end $y
 }
 gate_tap pdn_p $a2
-m2 -0.5 [gx pdn_p] $a2
+m2 $x_edge [gx pdn_p] $a2
 
 # pds_r gates to vddl, down from the top rail through the empty p slot
 set x_vddl 7.905
@@ -319,7 +322,6 @@ m2 $x_pdn [gx g_pb] $y_pdn
 
 # clamp: down the right side on metal2, under the capacitor, then along T3
 set y_clamp [expr {$y_t3 - 0.45}]
-set x_clamp 12.61
 via1 $x_clamp $y_pad x
 m2 $x_clamp $x_clamp $y_pad $y_clamp
 m2 [gx h_a] $x_clamp $y_clamp
@@ -329,15 +331,16 @@ set b0 [level B 0]
 set b1 [level B 1]
 set b2 [level B 2]
 
-# input gate
+# input gate. g_nd's vddl strip runs out to the left and down to the rail on metal1.
 m1h [sx g_nd 0] -0.35 [inner g_nd]
 m1v -0.35 [inner g_nd] $y_t2
+set x_g1 [expr {([sx g_nb 1] + [sx g_na 0]) / 2}]
 via1 [sx g_nd 1] [inner g_nd]
-m2 [sx g_nd 1] 2.865 [inner g_nd]
+m2 [sx g_nd 1] $x_g1 [inner g_nd]
 to_rail g_nc 0
 bar g_nc 1 g_nb 0
 bar g_nb 1 g_na 0
-via1 2.865 [inner g_nb] x
+via1 $x_g1 [inner g_nb] x
 to_rail g_pc 0
 to_rail g_pb 1
 to_rail g_pa 0
@@ -356,9 +359,9 @@ gate_tap c_pa2 $b0
 m2 $x_bar [gx c_pa2] $b0
 
 # pd, holdn and pdn come down from above onto their gate links
-m2 -0.5 -0.5 $a2 $b1
+m2 $x_edge $x_edge $a2 $b1
 gate_tap g_nd $b1
-m2 -0.5 [gx g_nd] $b1
+m2 $x_edge [gx g_nd] $b1
 set y_drop [expr {$y_t1 - 0.3}]
 m2 [gx g_pc] [gx g_pc] $y_holdn $y_drop
 foreach {name y_from} [list g_pc $y_drop g_pb $y_pdn] {
@@ -464,7 +467,7 @@ gate_tap an_p $c2
 gate_tap qn_p $c2
 m2 [gx an_p] [gx qn_p] $c2
 
-# qn up to the C-element and down to s1; across to a
+# qn up to the C-element and across to a
 set x_qn [sx qn_p 1]
 m3 $x_qn [inner qn_n] $b2
 via2 $x_qn $b2
@@ -545,7 +548,7 @@ via2 $x_s2 $c0
 gate_tap b_p $c0
 m2 $x_s2 [gx b_p] $c0
 
-# s1 to s2 and its capacitor; qn down to s1
+# s1 to s2 and its capacitor, and qn down to s1
 set x_s1 [sx s1_p 1]
 via2 $x_s1 $d0
 gate_tap s2_p $d0
@@ -559,8 +562,6 @@ m2 $x_qn [gx s1_n] $d1
 # PDS CAPACITOR
 # Over the level-down island. Its top plate comes left on metal4 to the pds
 # column, and its bottom plate meets the vss strap.
-set mim_x 8.45
-set mim_y -3.5
 box position [u -30] [u -30]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 pds_c w 3 l 3
 select cell pds_c

@@ -9,4 +9,4 @@ The drawing put the r and rn columns side by side and ran ry's jog to rn's gate 
 ## Fix
 r now sits between rx and ry, so r and rn are a column apart with ry's drain column between them. rn's drains are its right strips, so ry's jog ends at rn's gate without passing under them. The extraction gives no capacitor between r and rn and 0.26 fF from ry to rn. The toggle bench at ff_hot now reads 2.025 V on rn and the power-down bench 2.060 V at 4550.6 ns (front end of 6efea67).
 
-This is only part of the way back. Scratch runs of the toggle deck on the netlists of 6efea67, with the 0.26 fF moved to vss or with 1 fF added from rn to vss, bring rn below the dip of a, which then sets the figure at 2.024 V (see front-end-compact-timing.md). rn's metal3 column still overlaps the edge of ry's gate line, because rn_p's drain strip lies only 0.22 um from its gate, so the rest of that coupling stays.
+This is only part of the way back. Scratch runs of the toggle deck on the netlists of 6efea67, with the 0.26 fF moved to vss or with 1 fF added from rn to vss, bring rn below the dip of a, which then sets the figure at 2.024 V (see front-end-compact-timing.md). The power-down deck on the same netlists, with 1 fF added from each of rn and a to vss, still reads 2.051 V on rn, so no capacitance was drawn for it. rn's metal3 column still overlaps the edge of ry's gate line, because rn_p's drain strip lies only 0.22 um from its gate, so the rest of that coupling stays.

@@ -31,7 +31,7 @@ Scratch runs of the toggle deck at ff_hot on the extracted netlists of the first
 | 4 fF on s2 | 5.587 V | 0.075 V | 1.52 |
 | 4 fF on s2, 3 fF on a, r to rn moved to vss | 5.590 V | 0.076 V | 1.52 |
 
-The macro deck at VDDL 1.2 V and tt counted 90 errors with 4 fF on s2 and 3 fF on a, against 83 without, so drawing the capacitance back onto the t_d chain gives up the 1.2 V stretch that this redraw was meant to help. It was not drawn.
+The macro deck at VDDL 1.2 V and tt, on the same netlists, counted 90 errors with 4 fF on s2 and 3 fF on a, against 83 without, so drawing the capacitance back onto the t_d chain gives up the 1.2 V stretch that this redraw was meant to help. It was not drawn.
 
 ## Open
 The skew between b and bn and the length of t_d are now set by the front end's devices rather than by its wiring. Getting the old margins back needs a change to the schematic, such as a larger s2_c or a slower bn pull-down, which lies outside the layout. Cells A and B are being redrawn at the same time and will move these figures again, so the change is best chosen on the combined drawing.

@@ -187,17 +187,17 @@ put bd_s nfet_01v8 0.84 0.15 1 Bn 12.065
 
 # Band C
 put bn_p pfet_01v8 1.26 0.15 1 Cp 1.195
-put bn_n nfet_01v8 0.42 0.5 1 Cn 1.195
+put bn_n nfet_01v8 0.42 1 1 Cn 0.945
 put h_a nfet_g5v0d10v5 0.42 0.5 1 Cn 2.635
 put a_p pfet_01v8 1.68 0.15 1 Cp 4.075
-put a_n nfet_01v8 0.42 0.5 1 Cn 4.075
+put a_n nfet_01v8 0.84 0.25 1 Cn 4.075
 put an_p pfet_01v8 1.68 0.15 1 Cp 5.3
 put an_n nfet_01v8 0.84 0.25 1 Cn 5.3
 put qn_p pfet_01v8 0.84 0.15 1 Cp 6.8
 put qn_n nfet_01v8 0.42 0.15 1 Cn 6.8
 put b_p pfet_01v8 1.26 0.15 1 Cp 7.975
-put b_n nfet_01v8 0.42 0.5 1 Cn 7.975
-put h_b nfet_g5v0d10v5 0.42 0.5 1 Cn 9.415
+put b_n nfet_01v8 0.42 1 1 Cn 8.265
+put h_b nfet_g5v0d10v5 0.42 0.5 1 Cn 9.975
 put hold_c pfet_01v8 1.68 1.4 2 Cp 10.445
 
 # Band D. The t_d chain runs right to left under the drivers.

@@ -236,8 +236,8 @@ The landing with all six blocks drawn and extracted was read block by block, and
    * - 37
      - The six blocks cover 2,020 um2 because every device of cells A and B has its own guard ring, and the front end carries 125 fF of wiring.
      - Serious
-     - Not in this issue. The compact redraw is the next issue, guarded by the rows above.
-     - the area rows, energy_cells, function_1v2 (next issue)
+     - Cells A and B, the front end, the recharge block and the clamp are redrawn with one well and ring for each device type and body, series devices on shared diffusion and folded rows. The six blocks cover 1057.7 um2 (2065.6 um2 before), cells A and B 238.0 um2, and the front end carries 82.9 fF of wiring against a target of 60 fF, for the reasons given in ``doc/drawn_capacitance.md``. The faster edges were taken back where a floating node was kicked further (doc/failures: compact-recharge-edge-rate, cell-b-mid-node-float, front-end-driver-skew, cell-a-clamp-n-coupling).
+     - every block's own configuration (DRC, LVS, area and its own row) and the area rows, energy_cells, high_node_step, idle_droop, function_1v2 (attempt 2) and the device and thin rows, all in the CI run named in the README; ``make wiring``
    * - 38
      - signoff labelled the function, macro and idle rows "on the schematic", because the kit buffer that drives rch in the testbench had no layout key.
      - Minor
@@ -251,8 +251,8 @@ The landing with all six blocks drawn and extracted was read block by block, and
    * - 40
      - ``doc/crossings.md`` was made with cells A and B alone extracted.
      - Minor
-     - Not in this issue. The crossings are rerun on the compact blocks in the next issue.
-     - ``make crossings`` (next issue)
+     - The crossing configuration gives every drawn block its layout and records the high node step and the thin device voltage as well. ``make crossings`` was rerun on the compact blocks.
+     - ``make crossings``, recorded in ``doc/crossings.md`` (outside CI)
    * - 41
      - ``wake`` judged only the releases of pd with in high, and only by the first 90 % crossing of out.
      - Minor

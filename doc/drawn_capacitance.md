@@ -1,35 +1,69 @@
-# Capacitance added by drawing cells A and B
+# Capacitance of the drawn blocks
 
-Once drawn, cells A and B took 4.32 pJ of VDDH per input cycle at tt, 25 MHz, where their schematics had taken 2.62 pJ (energy bench of the CI run of 26ac41f). The extra charge comes from the wiring of the switching nets and from junction area that the extraction gives to the shorted dummies. The figures below were read from `build/extracted/wooshift_cell_a.spice` and `build/extracted/wooshift_cell_b.spice`, written by `signoff extract` from the layout of commit aa70f55, which first carried this note (cell B has since gained its input keepers, which add 1.0 fF of wiring to each of ob and obb and 1.3 fF to each of b and bn in the extracted cell of the CI run of 1727fe0: doc/failures/vddl-collapse-input-dip.md), by adding up the capacitors and the ad, as, pd and ps of every device on each net and comparing them with the schematic. Energy is counted as C times VDDH squared, 25 fJ for each fF at 5 V, for a net that is charged once per cycle.
+Every block is now drawn compact: the devices of one type and one body share a well and a ring, series devices share diffusion where their nets allow (the switch and pull-up of each half of cells A and B meet on one strip, the weak stacks of the recharge block and the clamp's sense pull-up are one diffusion each), and long rows are folded so that each stage sits beside the one it drives. Before the redraw every device of cells A and B had a ring of its own, and the front end, clamp and recharge block were long single rows.
 
-## Wiring
+The figures below come from the extracted netlists that `signoff extract` writes. "Before" is the layout of cc55a51, "after" the layout of 99a42f9, both read with `make wiring` (`python3 -m measure.wiring`), which adds up the capacitors of a block, and those on each net. A coupling between two nets counts under both. The areas are the bounding boxes that `signoff run` reports for each block.
 
-Each net's figure includes its coupling to the other nets of the cell, so a coupling between two switching nets appears under both.
+## Area and wiring
 
-| Net | Cell A (fF) | Cell B (fF) | Energy per cycle at 5 V (pJ) |
+| Block | Area before (um2) | Area after (um2) | Wiring before (fF) | Wiring after (fF) |
+|---|---|---|---|---|
+| cell A | 460.2 | 139.4 | 53.5 | 26.8 |
+| cell B | 241.4 | 98.6 | 41.1 | 21.7 |
+| front end | 621.5 | 296.9 | 145.1 | 82.9 |
+| buffer | 169.5 | 169.5 | 39.4 | 39.4 |
+| recharge block | 231.3 | 138.0 | 69.3 | 36.4 |
+| clamp | 341.7 | 215.3 | 88.1 | 68.2 |
+| all six | 2065.6 | 1057.7 | 436.5 | 275.4 |
+
+Cells A and B together take 238.0 um2 against the target of 420 um2, and the six blocks 1057.7 um2 against 1200 um2. The buffer was already drawn this way and was not changed.
+
+## Switching nets
+
+| Block | Net | Before (fF) | After (fF) |
 |---|---|---|---|
-| oa | 8.23 | 2.84 | 0.28 |
-| oab | 7.17 | 2.84 | 0.25 |
-| ob | 3.43 | 4.06 | 0.19 |
-| obb | 3.58 | 4.08 | 0.19 |
-| obi, obbi | 2.76, 2.64 | | 0.14 |
-| oai, oabi | | 3.58, 3.58 | 0.18 |
-| mid nodes | 1.50, 3.32 | 1.24, 1.25 | at most 0.18 |
+| cell A | oa, oab | 8.23, 7.17 | 4.01, 3.99 |
+| | ob, obb | 3.43, 3.58 | 2.18, 2.14 |
+| | obi, obbi | 2.76, 2.64 | 1.51, 1.58 |
+| | mid_oa, mid_oab | 1.50, 3.32 | 0.47, 1.85 |
+| cell B | ob, obb | 5.07, 5.09 | 3.62, 3.53 |
+| | oai, oabi | 4.25, 4.26 | 2.00, 2.00 |
+| | b, bn | 2.01, 2.01 | 0.94, 0.94 |
+| | mid_ob, mid_obb | 1.24, 1.24 | 1.13, 1.13 |
+| front end | ingn, q, qn | 9.06, 8.41, 8.71 | 4.10, 4.91, 6.41 |
+| | a, an | 6.90, 1.91 | 1.77, 1.54 |
+| | b, bn | 7.28, 1.71 | 3.64, 1.32 |
+| | s1, s2, s3 | 5.43, 10.73, 4.49 | 3.11, 4.96, 2.51 |
+| | bdone, holdn, pdn | 11.88, 16.81, 8.16 | 4.35, 9.10, 4.27 |
+| recharge block | oa, oab | 6.61, 4.54 | 1.21, 1.23 |
+| | rh, rhn | 11.53, 9.28 | 5.94, 6.02 |
+| clamp | clamp, clamp_n | 7.30, 10.56 | 6.69, 8.73 |
+| | sense, present | 14.14, 4.60 | 11.52, 3.92 |
 
-The wiring of the switching nets adds up to about 56 fF, or at most 1.4 pJ per cycle. The inter-block wires of the top netlist (4 fF on each of oa, oab, ob and obb) were already in the schematic figure.
+Cell B's mid nodes keep about the same figure because each now carries a 2 fF MIM capacitor, whose plate wiring is counted here (failures/cell-b-mid-node-float.md).
+
+## Front end wiring
+
+The front end carries 82.9 fF, against the target of 60 fF. The target is missed for two reasons:
+
+- About 19 fF of the figure lies between vddl and vss, most of it the junction of the n-wells of the four bands, which the extraction counts as capacitance to the substrate. The thin devices share tap lines under the rails rather than rings, and a ring side in every channel would cost about 40 um2.
+- clamp grew from 5.0 to 7.8 fF, because it runs from the level-down pfets at the top right, in a 5 V well of their own, to the input holders h_a and h_b in the third band.
+
+Without the supply pair the signal nets add up to about 64 fF, against 121 fF before.
+
+## What the redraw moved
+
+The lighter wiring makes every edge faster, which moved the figures below. "Before" is the CI run of 1727fe0, "after" the CI run named in the README, every block extracted.
+
+{{MOVED}}
+
+Some of the speed had to be taken back where a node that floats between edges was kicked further, each with its note in `doc/failures/`:
+
+- The recharge block's MIM plates on rh and rhn went from 1.5 x 1.5 um to 3 x 2.5 um, to slow the edges that lift the released node at the end of a pulse (compact-recharge-edge-rate.md).
+- Cell B's mid nodes each got a 2 fF MIM capacitor (cell-b-mid-node-float.md).
+- The front end's pull-downs on b and bn went from 0.5 to 1 um long, and the one on a to 0.84/0.25 um, so that a falling cell input still comes after the rising one (front-end-driver-skew.md).
+- In cell A, f_oab stands apart from the obb inverter, whose gate it had coupled to clamp_n (cell-a-clamp-n-coupling.md).
 
 ## Junction area
 
-The drawn diffusion of every device is the size that the schematic gives. The extraction, however, gives the whole diffusion area and perimeter of a node once more to the second terminal of a dummy whose source and drain are both on that node. This adds the following to what is simulated, though nothing more is drawn:
-
-| Net | n-diffusion (um2) | p-diffusion (um2) | Perimeter (um) | Capacitance at 0 V (fF) |
-|---|---|---|---|---|
-| oa, oab (each) | 3.49 to 5.58, 3.36 to 5.34 | 0.68 to 1.24 | 16 (n), 5 (p) | about 4.1 |
-| ob, obb (each) | | 0.53 to 0.95 | 4 | about 0.7 |
-
-At 5 V of reverse bias this is about half, so it costs at most 0.25 pJ per cycle. It is the 6.97 against 4.27 um2 of drain area on oa and oab that was seen before. We left it, since it makes the simulated cells slower and hungrier than the drawn ones, never the other way.
-
-## What was mended
-
-- The kick dummies of cell A were drawn 15 um below their inverters, so obi and obbi ran beside the oa and oab spines. They now sit right under the inverters, which took oa's coupling to obi from 1.58 to 0.74 fF and oab's to obbi from 0.92 to 0.45 fF (see failures/obi-coupling.md). With the recharge change of failures/high-node-step.md, the energy bench reads 4.17 pJ at tt (`signoff sim signoff/wooshift.toml energy --corner tt`, cells A, B and the buffer extracted).
-- Not mended: every device of cells A and B still has a guard ring of its own, which sets the length of every route. Sharing rings and diffusion is the next step for both cells.
+The drawn diffusion of every device is what the generator draws for the schematic's size, with shared strips counted once. The extraction gives the whole diffusion area and perimeter of a node once more to the second terminal of a dummy whose source and drain are both on that node. This adds junction capacitance that is simulated but not drawn, on oa and oab (the charge dummies of cell A, now two fingers of 2.4 um each) and on ob, obb, e4 and f4 (the kick dummies). We left it, since it makes the simulated blocks slower and hungrier than the drawn ones, never the other way.

@@ -8,10 +8,10 @@ These records come from the real-number model (model/wooshift_model.sv) driven w
 
 | Corner | VDDL (V) | VDDH (V) | Rise at VDDL 1.5 V (ns) | Fall at VDDL 1.5 V (ns) | Rise at 1.2 V (ns) | Fall at 1.2 V (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1.8 | 5 | 3.23 | 2.98 | 5.09 | 4.34 |
-| ss_cold | 1.5 | 4.5 | 3.76 | 3.45 | 7.70 | 6.52 |
-| ss_hot | 1.5 | 4.5 | 4.14 | 3.66 | 6.14 | 5.03 |
-| ff_hot | 1.95 | 5.5 | 2.96 | 2.74 | 4.06 | 3.52 |
+| tt | 1.8 | 5 | 2.68 | 2.44 | 4.10 | 3.45 |
+| ss_cold | 1.5 | 4.5 | 3.09 | 2.79 | 6.00 | 4.95 |
+| ss_hot | 1.5 | 4.5 | 3.46 | 3.04 | 5.01 | 4.07 |
+| ff_hot | 1.95 | 5.5 | 2.47 | 2.28 | 3.29 | 2.85 |
 
 ## Energy per input cycle
 
@@ -19,10 +19,10 @@ VDDH energy per input cycle, with the 1 pF load, the recharge pulses of idle inp
 
 | Corner | 10 kHz (pJ) | 100 kHz (pJ) | 1 MHz (pJ) | 25 MHz (pJ) |
 |---|---|---|---|---|
-| tt | 633.4 | 94.9 | 39.6 | 36.1 |
-| ss_cold | 512.6 | 76.0 | 31.2 | 28.3 |
-| ss_hot | 631.2 | 88.3 | 32.8 | 28.9 |
-| ff_hot | 780.2 | 118.0 | 50.1 | 45.8 |
+| tt | 767.3 | 107.0 | 39.2 | 35.0 |
+| ss_cold | 656.6 | 89.4 | 31.1 | 27.6 |
+| ss_hot | 1000.8 | 124.2 | 34.9 | 28.1 |
+| ff_hot | 883.5 | 126.6 | 48.8 | 44.1 |
 
 ## Random record
 
@@ -41,7 +41,7 @@ In high, PD asserted for 1 us, then the monitor's wake pulse.
 
 | Corner | PD to out low (ns) | PD release to out high (ns) | Wake pulse to out high (ns) |
 |---|---|---|---|
-| tt | 2.43 | 275.9 | 25.9 |
-| ss_cold | 3.29 | 278.3 | 28.3 |
-| ss_hot | 3.66 | 292.7 | 42.7 |
-| ff_hot | 2.22 | 274.5 | 24.5 |
+| tt | 2.03 | 275.1 | 25.1 |
+| ss_cold | 2.79 | 277.5 | 27.5 |
+| ss_hot | 3.04 | 291.4 | 41.4 |
+| ff_hot | 1.89 | 273.8 | 23.8 |

@@ -288,11 +288,16 @@ def summary_table(summaries):
 
 def netlist_text(logs, layouts):
     drawn, undrawn = layouts
-    netlists = sorted({verdict["netlist"] for log in logs for verdict in log["verdicts"].values()
-                       if verdict["netlist"]})
-    if not netlists:
+    verdicts = [verdict for log in logs for verdict in log["verdicts"].values()]
+    if not verdicts:
         return "No row was measured, so signoff named no netlist."
-    text = f"Every figure here comes from the {' and '.join(netlists)} netlists, as signoff reported for each row."
+    netlists = sorted({verdict["netlist"] for verdict in verdicts if verdict["netlist"]})
+    if netlists and all(verdict["netlist"] for verdict in verdicts):
+        text = f"Every figure here comes from the {' and '.join(netlists)} netlists, as signoff reported for each row."
+    elif netlists:
+        text = f"signoff marked some rows as run on the {' and '.join(netlists)} netlists and named none for the others."
+    else:
+        text = "signoff marked no row as run on a schematic netlist."
     if drawn and undrawn == []:
         text += (f" The configuration gives every block a layout ({', '.join(drawn)}), so every block is "
                  "simulated from its extracted netlist.")

@@ -140,3 +140,16 @@ def test_a_library_drawn_whole_is_said_so(tmp_path):
         output = tmp_path / "crossings.md"
         assert record.main(["--config", str(config), "--logs", str(CASES / "met"), "--output", str(output), "delay"]) == 0
         assert expected in output.read_text()
+
+
+@pytest.mark.parametrize("count, expected", [(None, "signoff marked no row as run on a schematic netlist."),
+                                             (1, "marked some rows as run on the schematic netlists and named none")])
+def test_rows_without_a_netlist_label_are_not_called_schematic(tmp_path, count, expected):
+    logs = tmp_path / "logs"
+    logs.mkdir()
+    text = (CASES / "met" / "delay.log").read_text()
+    logs.joinpath("delay.log").write_text(text.replace(" on the schematic", "", -1 if count is None else count))
+    output = tmp_path / "crossings.md"
+    assert record.main(["--config", str(CONFIG), "--logs", str(logs), "--output", str(output), "delay"]) == 0
+    assert expected in output.read_text()
+    assert "Every figure here comes from" not in output.read_text()

@@ -11,7 +11,7 @@ rq q_src q 50
 vqn qn_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 40n 0 40.2n {vdd})
 rqn qn_src qn 50
 Xa_p a qn vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xa_n a qn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xa_n a qn 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xan_p an q vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xan_n an q 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
 

@@ -11,9 +11,9 @@ rs2 s2_src s2 50
 vs3 s3_src 0 pwl(0 0 20n 0 20.2n {vdd} 50n {vdd} 50.2n 0)
 rs3 s3_src s3 50
 Xb_p b s2 vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-Xb_n b s2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xb_n b s2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xbn_p bn s3 vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-Xbn_n bn s3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xbn_n bn s3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CELL A STAND-IN
 * 5 V inverters flip oa and oab 10 ns before each edge of b

@@ -8,9 +8,9 @@ These records come from the real-number model (model/wooshift_model.sv) driven w
 
 | Corner | VDDL (V) | VDDH (V) | Rise at VDDL 1.5 V (ns) | Fall at VDDL 1.5 V (ns) | Rise at 1.2 V (ns) | Fall at 1.2 V (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1.8 | 5 | 2.68 | 2.44 | 4.10 | 3.45 |
-| ss_cold | 1.5 | 4.5 | 3.09 | 2.79 | 6.00 | 4.95 |
-| ss_hot | 1.5 | 4.5 | 3.46 | 3.04 | 5.01 | 4.07 |
+| tt | 1.8 | 5 | 2.68 | 2.44 | 4.10 | 3.44 |
+| ss_cold | 1.5 | 4.5 | 3.09 | 2.78 | 6.02 | 4.95 |
+| ss_hot | 1.5 | 4.5 | 3.46 | 3.04 | 5.02 | 4.08 |
 | ff_hot | 1.95 | 5.5 | 2.47 | 2.28 | 3.29 | 2.85 |
 
 ## Energy per input cycle
@@ -19,9 +19,9 @@ VDDH energy per input cycle, with the 1 pF load, the recharge pulses of idle inp
 
 | Corner | 10 kHz (pJ) | 100 kHz (pJ) | 1 MHz (pJ) | 25 MHz (pJ) |
 |---|---|---|---|---|
-| tt | 767.3 | 107.0 | 39.2 | 35.0 |
+| tt | 767.3 | 107.0 | 39.1 | 35.0 |
 | ss_cold | 656.6 | 89.4 | 31.1 | 27.6 |
-| ss_hot | 1000.8 | 124.2 | 34.9 | 28.1 |
+| ss_hot | 1000.8 | 124.1 | 34.9 | 28.1 |
 | ff_hot | 883.5 | 126.6 | 48.8 | 44.1 |
 
 ## Random record
@@ -42,6 +42,6 @@ In high, PD asserted for 1 us, then the monitor's wake pulse.
 | Corner | PD to out low (ns) | PD release to out high (ns) | Wake pulse to out high (ns) |
 |---|---|---|---|
 | tt | 2.03 | 275.1 | 25.1 |
-| ss_cold | 2.79 | 277.5 | 27.5 |
+| ss_cold | 2.78 | 277.5 | 27.5 |
 | ss_hot | 3.04 | 291.4 | 41.4 |
 | ff_hot | 1.89 | 273.8 | 23.8 |

@@ -35,34 +35,6 @@ proc m3 {x y1 y2} {
         [expr {$x + 0.17}] [expr {max($y1, $y2) + 0.2}]
 }
 
-# Terminal positions from the generator's drawing: source and drain strips 0.145 um
-# beyond the gate edge, gate contacts just beyond the channel ends, and the guard
-# ring's metal1 sides 0.325 um (nfet) or 0.475 um (pfet) inside the cell boundary.
-proc strip {name side} {
-    global dev
-    lassign [dict get $dev $name] type w x y l
-    list [expr {$x + $side * ($l / 2.0 + 0.145)}] $y
-}
-
-proc ring {name side} {
-    global dev
-    lassign [dict get $dev $name] type w x y l hw
-    expr {$x + $side * ($hw - ($type eq "nfet" ? 0.325 : 0.475))}
-}
-
-proc gate {name end} {
-    global dev
-    lassign [dict get $dev $name] type w x y
-    set reach [expr {$w / 2.0 + ($type eq "nfet" ? 0.275 : 0.32)}]
-    list $x [expr {$y + $end * $reach}]
-}
-
-proc tie {name side} {
-    global dev
-    lassign [dict get $dev $name] type w x y
-    rect metal1 [lindex [strip $name $side] 0] [expr {$y - 0.15}] [ring $name $side] [expr {$y + 0.15}]
-}
-
 proc label_port {name layer x y index} {
     box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
     label $name c $layer

@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUT_GDS)
 
 # Magic exits 0 after a script error, so the GDS is removed first and checked after.
-$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl layout/devices.tcl layout/rows.tcl layout/layout.mk
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl layout/devices.tcl layout/layout.mk
 	@mkdir -p $(LAYOUT_DIR)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT_DIR)/$*.log 2>&1

@@ -24,6 +24,12 @@ proc via2 {x y} {
     rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 
+# via3 from the kit's own procedure, 0.32 um square
+proc via3 {x y} {
+    box values [u [expr {$x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + 0.16}]] [u [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
 proc m2 {x1 x2 y1 {y2 {}}} {
     if {$y2 eq ""} { set y2 $y1 }
     rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {min($y1, $y2) - 0.15}] \

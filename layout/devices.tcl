@@ -1,3 +1,15 @@
+# BLOCK
+# Opens the block's cell with no devices placed yet; write_block saves it to build/layout.
+proc open_block {name} {
+    global cell out dev staging
+    set cell $name
+    set out build/layout
+    load $cell
+    box 0 0 0 0
+    set dev {}
+    set staging 0
+}
+
 # DEVICES WITHOUT RINGS
 # Each device is generated without a guard ring, measured in its own cell and
 # placed by its diffusion: bottom edge for a p row, top edge for an n row. The
@@ -29,7 +41,6 @@ proc measure {def model} {
 # by default an n row has them on top and a p row below, facing the other row.
 proc device {name model w nf x_center y_edge {l 0.5} {gates default}} {
     global cell dev staging
-    if {![info exists staging]} { set staging 0 }
     set type [string range $model 0 3]
     if {$gates eq "default"} { set gates [expr {$type eq "nfet" ? "top" : "bottom"}] }
     box position [u [expr {$staging * 25}]] [u 30]

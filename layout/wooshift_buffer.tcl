@@ -1,18 +1,12 @@
-set cell wooshift_buffer
-set out build/layout
-
 source layout/common.tcl
 source layout/devices.tcl
+open_block wooshift_buffer
 
 # DEVICES
 # Stages run left to right. Each stage's p and n devices share their centre, so
 # every gate column runs straight down from the p row to the n row. The first
 # stage's fingers are separate transistors with their own gates: p1 holds Xp1b
 # (clamp_n) and Xp1a (oa), n1 holds Xn1b (clamp_n, at vss) and Xn1a (oa, at x1).
-load $cell
-box 0 0 0 0
-set dev {}
-set staging 0
 set pitch 0.79
 set nf_out 6                    ;# output fingers, p4 4 um and n4 2 um each
 set out_strips {}

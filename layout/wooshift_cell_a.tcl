@@ -1,8 +1,6 @@
-set cell wooshift_cell_a
-set out build/layout
-
 source layout/common.tcl
 source layout/devices.tcl
+open_block wooshift_cell_a
 
 # FLOORPLAN
 # One p row in one well and n-tap ring at vddhc over one n row in one p-tap ring at
@@ -14,10 +12,6 @@ source layout/devices.tcl
 # The kick inverters stand at the outer edges, each on one gate column with its
 # output on one metal3 column, so obi and obbi stay well away from the oa and oab
 # spines (failures/obi-coupling.md). They reach their dummies above the p row.
-load $cell
-box 0 0 0 0
-set dev {}
-set staging 0
 set pitch 0.79                  ;# 5 V finger pitch at l = 0.5
 set x_dk 2.765
 set x_dm 2.37

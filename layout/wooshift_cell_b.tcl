@@ -1,8 +1,6 @@
-set cell wooshift_cell_b
-set out build/layout
-
 source layout/common.tcl
 source layout/devices.tcl
+open_block wooshift_cell_b
 
 # FLOORPLAN
 # One p row in a shared n-well and one n row in a shared p-tap ring, the ob half on the
@@ -13,9 +11,6 @@ source layout/devices.tcl
 # The kick dummies and the inverter-gated keepers share their gate columns, and so do
 # the two devices of each inverter. Gates face the channel between the rows, and every
 # source strip runs straight out to its ring.
-load $cell
-box 0 0 0 0
-set dev {}
 set gap 0.31                    ;# diffusion to diffusion within a row, close enough to merge the thick-oxide marker
 set pitch 0.79                  ;# strip pitch at l = 0.5
 set half_4 [expr {2 * $pitch + 0.145}]
@@ -148,10 +143,6 @@ foreach {gate y x_spine} [list 0 $y_cross_obb [strip_x sw_pu 4] 3 $y_cross_ob [s
 # Above the vddhc rail, mirrored, each bottom plate on the rail and each top plate dropped
 # on metal4 to a via stack on its mid strip. The stacks sit low in the strip, 1.2 um of
 # metal3 below the plates.
-proc via3 {x y} {
-    box values [u [expr {$x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + 0.16}]] [u [expr {$y + 0.16}]]
-    sky130::via3_draw
-}
 set y_cap [expr {$y_vddhc - 0.05}]
 set y_land [expr {[field sw_pu bottom] + 0.3}]
 foreach s {-1 1} side {ob obb} {

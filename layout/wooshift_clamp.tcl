@@ -1,13 +1,7 @@
-set cell wooshift_clamp
-set out build/layout
-
 source layout/common.tcl
 source layout/devices.tcl
+open_block wooshift_clamp
 
-load $cell
-box 0 0 0 0
-set dev {}
-set staging 0
 
 # LOCAL HELPERS
 proc m1 {x1 y1 x2 y2 {half 0.085}} {
@@ -31,11 +25,6 @@ proc poly_contact {x y} {
     rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     li $x [expr {$y - 0.08}] $x [expr {$y + 0.08}]
     mcon $x $y
-}
-
-proc via3 {x y} {
-    box values [u [expr {$x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + 0.16}]] [u [expr {$y + 0.16}]]
-    sky130::via3_draw
 }
 
 # metal1 up to metal4, with metal3 enough for its minimum area

@@ -1,8 +1,6 @@
-set cell wooshift_delay
-set out build/layout
-
 source layout/common.tcl
 source layout/devices.tcl
+open_block wooshift_delay
 
 # FLOORPLAN
 # Four bands, each a p row and an n row facing one routing channel. The bands
@@ -16,10 +14,6 @@ source layout/devices.tcl
 # take them to the gates. The level-down pfets are 5 V devices and sit at the top
 # right in a well and ring of their own, 2 um from the thin well, under the pds
 # capacitor.
-load $cell
-box 0 0 0 0
-set dev {}
-set staging 0
 
 set tap_space 0.355             ;# diffusion edge to tap line centre
 set x_edge -0.5                 ;# vddl strap and pd's vertical, left of every column
@@ -135,11 +129,6 @@ proc column {p i n j} {
     set x1 [expr {min([sx $p $i], [sx $n $j]) - 0.17}]
     set x2 [expr {max([sx $p $i], [sx $n $j]) + 0.17}]
     rect metal3 $x1 [expr {min([inner $p], [inner $n]) - 0.17}] $x2 [expr {max([inner $p], [inner $n]) + 0.17}]
-}
-
-proc via3 {x y} {
-    box values [u [expr {$x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + 0.16}]] [u [expr {$y + 0.16}]]
-    sky130::via3_draw
 }
 
 proc tap_line {kind x1 x2 y} {

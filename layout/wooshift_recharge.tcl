@@ -1,13 +1,6 @@
-set cell wooshift_recharge
-set out build/layout
-
 source layout/common.tcl
 source layout/devices.tcl
-
-proc via3 {x y} {
-    box values [u [expr {$x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + 0.16}]] [u [expr {$y + 0.16}]]
-    sky130::via3_draw
-}
+open_block wooshift_recharge
 
 # FLOORPLAN
 # Four p rows in one n-well, each series chain drawn as generated cells that share their
@@ -19,9 +12,6 @@ proc via3 {x y} {
 # Each pair of rows is mirrored about the channel between them, where their gate
 # contacts meet. The n-channel pair sits in its own ring left of the B rows, next to the
 # rh and rhn ends, and the two MIM plates lie over the weak stacks.
-load $cell
-box 0 0 0 0
-set dev {}
 set short 0.79                  ;# strip pitch at l = 0.5
 set long 1.29                   ;# at l = 1
 set limit 8.29                  ;# at l = 8

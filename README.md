@@ -19,7 +19,7 @@ wooshift is a hard-macro level shifter for an SKY130 industrial gate-driver chip
 
 The front end gates the input with pd and with the clamp state, and passes a new input level on to cell A only once cell B has followed the last one, so an input pulse shorter than the minimum pulse width is stretched rather than splitting the cells. In idle, cell A's high node floats and is topped up by 100 ns recharge pulses from the activity monitor, a small digital block on VDDL (`logic/wooshift_monitor.sv`). PD also drives the clamp's set device through its own fast-rising copy of pd, so out is forced low within 6 ns even when PD arrives while the cells are still switching.
 
-Every block is drawn by a short Magic script from the kit's device generators (`layout/`), with the halves of cells A and B, of the r shifter, of the clamp latch and of the C-element mirrored. Every bench simulates all six blocks from their extracted layouts (capacitance only). Only the wires between blocks are still estimated loads in the top netlist (`cells/wooshift.spice`).
+Every block is drawn compact by a short Magic script from the kit's device generators (`layout/`): the devices of one type and body share a well and a ring, series devices share diffusion, and the halves of cells A and B, of the r shifter, of the clamp latch and of the C-element are mirrored. The six blocks cover 1057.7 um2, cells A and B 238.0 um2 of it. Every bench simulates all six blocks from their extracted layouts (capacitance only). Only the wires between blocks are still estimated loads in the top netlist (`cells/wooshift.spice`).
 
 | Cell A | Cell B | Front end |
 |---|---|---|
@@ -29,72 +29,73 @@ Every block is drawn by a short Magic script from the kit's device generators (`
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 1727fe0, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row, and so is the kit buffer that drives rch in the testbench, from the kit's own layout (`parasitics = "c"` on its `[[cell]]`). That buffer belongs to the testbench, so no configuration in CI runs DRC or LVS on it; on a scratch configuration of kind analog, as a row cell between the kit's taps, it passed both. Worst is the worst corner or sample.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 6050f48, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row, and so is the kit buffer that drives rch in the testbench, from the kit's own layout (`parasitics = "c"` on its `[[cell]]`). That buffer belongs to the testbench, so no configuration in CI runs DRC or LVS on it; on a scratch configuration of kind analog, as a row cell between the kit's taps, it passed both. Worst is the worst corner or sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Delay, rising, VDDL 1.5 V, 1 pF | 6 ns | 4.19 ns | ss_hot | met |
-| Delay, falling, VDDL 1.5 V, 1 pF | 6 ns | 3.68 ns | ss_hot | met |
+| Delay, rising, VDDL 1.5 V, 1 pF | 6 ns | 3.49 ns | ss_hot | met |
+| Delay, falling, VDDL 1.5 V, 1 pF | 6 ns | 3.07 ns | ss_hot | met |
 | Missed half periods at 25 MHz | 0 | 0 | all | met |
-| Largest voltage across a device, toggle bench | 5.5 V | 5.589 V | ff_hot | out of reach |
-| Energy of cells A and B per cycle, 25 MHz | 6 pJ | 4.69 pJ | tt | met |
+| Largest voltage across a device, toggle bench | 5.5 V | 5.592 V | ff_hot | out of reach |
+| Energy of cells A and B per cycle, 25 MHz | 6 pJ | 3.79 pJ | tt | met |
 | Failed transitions, 200 mismatch samples | 0 | 0 | ss_cold | met |
-| Worst delay, 200 mismatch samples | 10 ns | 4.02 ns | ss_cold | met |
-| out while PD is asserted, also 0.5 to 4 ns after an input edge | 0.5 V | 7.0 mV | ss_hot | met |
+| Worst delay, 200 mismatch samples | 10 ns | 3.29 ns | ss_cold | met |
+| out while PD is asserted, also 0.5 to 4 ns after an input edge | 0.5 V | 3.2 mV | ss_hot | met |
 | out while VDDL ramps from 0 V | 0.5 V | 1.2 uV | ff_hot | met |
-| PD released to out following in, every release, in low or high | 500 ns | 326 ns | ss_hot | met |
-| out while VDDH ramps from 0 V, VDDL absent or PD asserted | 0.5 V | 19 mV | ss_cold | met |
-| Droop of the high latch nodes over 10 us idle, from 50 ns after the input edge | 0.25 V | 0.171 V | ff_hot | met |
-| Average VDDH current in idle | 2 uA | 1.29 uA | ff_hot | met |
-| Average VDDL current in idle (reported) | | 1.85 uA | ff_hot | reported |
+| PD released to out following in, every release, in low or high | 500 ns | 325 ns | ss_hot | met |
+| out while VDDH ramps from 0 V, VDDL absent or PD asserted | 0.5 V | 21 mV | ss_cold | met |
+| Droop of the high latch nodes over 10 us idle, from 50 ns after the input edge | 0.25 V | 0.127 V | ff_hot | met |
+| Average VDDH current in idle | 2 uA | 1.42 uA | ff_hot | met |
+| Average VDDL current in idle (reported) | | 1.83 uA | ff_hot | reported |
 | Macro errors with the monitor, every corner | 0 | 0 | all | met |
-| Model delay against the transistors, VDDL 1.5 V (model) | 15 % | 1.59 % | ss_cold | met |
+| Model delay against the transistors, VDDL 1.5 V (model) | 15 % | 1.39 % | ff_hot | met |
 | Monitor testbench around the model (RTL) | 0 | 0 | | met |
 | Monitor outputs unknown after reset (RTL, Icarus) | 0 | 0 | | met |
 | Routing violations, monitor through OpenROAD | 0 | 0 | | met |
 | Setup slack, slow Liberty, 5% derate | 0 ns | 17.99 ns | ss 100 C 1.40 V | met |
 | Hold slack, fast Liberty, 5% derate | 0 ns | 0.173 ns | ff -40 C 1.95 V | met |
-| Delay at typical, rising (stretch) | 3 ns | 2.60 ns | tt | met |
-| Macro errors at VDDL 1.2 V (stretch) | 0 | 87 | tt | missed |
+| Delay at typical, rising (stretch) | 3 ns | 2.19 ns | tt | met |
+| Macro errors at VDDL 1.2 V (stretch) | 0 | 81 | tt | missed |
 
 The project's own rows in the same configuration:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | out while VDDH ramps from 0 V, VDDL present, in low | 0.5 V | 22 mV | ss_cold | met |
-| VDDH at 4.5 V to out following in high, same ramps | 500 ns | 136 ns | ff_hot | met |
-| Cell A's high node below VDDH, 100 ns after each lone input edge | 0.1 V | 61 mV | ff_hot | met |
+| VDDH at 4.5 V to out following in high, same ramps | 500 ns | 0 ns | all | met |
+| Cell A's high node below VDDH, 100 ns after each lone input edge | 0.1 V | 7.3 mV | ss_cold | met |
 | out from the clamp's set after a loss of VDDL until VDDL returns | 0.5 V | 1.2 uV | ff_hot | met |
-| Loss of VDDL to out below 0.5 V (reported) | | 189 to 363 ns | ff_hot to ss_hot | reported |
-| Largest voltage across a 1.8 V device, toggle bench | 1.95 V | 2.018 V | ff_hot | open |
-| Largest voltage across a 1.8 V device, power-down bench | 1.95 V | 2.047 V | ff_hot | open |
-| Largest voltage across a device, delay, energy, idle and macro benches | 5.5 V | 5.593 V | ff_hot | out of reach |
-| Largest voltage across a device, power-down bench | 5.5 V | 5.590 V | ff_hot | open, as the toggle bench |
-| Largest voltage across a device, start-up bench | 5.5 V | 5.5005 V | ff_hot | open |
-| Largest voltage across a device, VDDH ramp bench | 5.5 V | 5.565 V | ff_hot | open |
+| Loss of VDDL to out below 0.5 V (reported) | | 185 to 355 ns | ff_hot to ss_hot | reported |
+| Largest voltage across a 1.8 V device, toggle bench | 1.95 V | 2.026 V | ff_hot | open |
+| Largest voltage across a 1.8 V device, power-down bench | 1.95 V | 2.045 V | ff_hot | open |
+| Largest voltage across a device, delay, energy, idle and macro benches | 5.5 V | 5.594 V | ff_hot | out of reach |
+| Largest voltage across a device, power-down bench | 5.5 V | 5.597 V | ff_hot | open |
+| Largest voltage across a device, start-up bench | 5.5 V | 5.5009 V | ff_hot | open |
+| Largest voltage across a device, VDDH ramp bench | 5.5 V | 5.575 V | ff_hot | open |
 
 Every device is judged against the rating of its own model: 5.5 V across any pair of terminals for the 5 V devices and the MIM capacitors, and 1.95 V, the range of the kit's models, for the 1.8 V devices. Every bench that prints one figure prints both. Every open row is listed in `signoff/pending` with its cause, and CI prints the list.
 
-- At ff_hot VDDH is 5.5 V, so any node outside the rails counts against the device limit. The toggle, delay, energy, idle and macro benches miss it only by small nodes that an edge couples past a rail, on cell B's kick inverters and the recharge block. These rows carry the records of three attempts as out of reach.
-- The power-down bench now misses it only by the toggle bench's overshoot, on the recharge block at an input edge (5.590 V). Its own causes were mended: cell B's mid_ob on each VDDL ramp, by driving the front end's C-element low while the clamp is set (`doc/failures/cell-b-mid-ob-vddl-ramp.md`), and the cell inputs dipping up to 0.115 V below vss as VDDL collapses, before the clamp sets, by two series keepers on each of cell B's inputs, gated by the cell's own state, and by moving a beside vss in the front end (`doc/failures/vddl-collapse-input-dip.md`). The start-up bench misses it by 0.5 mV on the clamp latch and the VDDH ramp bench by the recharge block's rn. The clamp's sense node, which caused all three before, now stays within its rails (`doc/failures/clamp-sense-vddl-ramp.md`, `doc/failures/clamp-sense-vddh-fall.md`), at the cost of 0.44 uA more idle current at ff_hot.
+- At ff_hot VDDH is 5.5 V, so any node outside the rails counts against the device limit. The toggle, delay, energy, idle and macro benches miss it only by small nodes that an edge couples past a rail: the buffer's first-stage node at the PD edge (5.592 V) and the recharge block's sel_oa at an input edge (5.575 to 5.588 V). These rows carry the records of three attempts as out of reach.
+- The compact redraw took the wiring off every switching net, so every edge is faster and each small floating node is kicked a little further. Where a kick grew by more than a few millivolts it was taken back in the circuit: larger MIM plates on the recharge block's rh and rhn, a 2 fF capacitor on each of cell B's mid nodes, 1 um pull-downs on b and bn and a stronger pull-down on a in the front end, and cell A's f_oab drawn apart from the obb inverter (`doc/failures/`: compact-recharge-edge-rate, cell-b-mid-node-float, front-end-driver-skew, cell-a-clamp-n-coupling). The device figures now read 0.4 to 10 mV higher than before the redraw on the toggle, power-down, start-up, VDDH ramp, idle and macro benches, and 14 mV lower on the delay and energy benches.
+- The power-down bench misses it on cell B's keeper series node as cell A flips under the clamp's set (5.597 V), the start-up bench by 0.9 mV, and the VDDH ramp bench by the recharge block's rn. The clamp's sense node, which caused all three before, stays within its rails (`doc/failures/clamp-sense-vddl-ramp.md`, `doc/failures/clamp-sense-vddh-fall.md`).
 - The 1.8 V devices miss 1.95 V only at ff_hot, where VDDL is 1.95 V and the front end's outputs overshoot the rail by up to 0.1 V at their own edges. The gross excursions on its inner nodes, up to 2.26 V, were mended (`doc/failures/pds-stack-charge.md` and four more).
-- Cell A's high node now sits 26 to 61 mV below VDDH after an edge. The mended t_d stage, and cell B's keepers on b and bn, give cell A more time before cell B opens its switch.
+- Cell A's high node now sits within 7.3 mV of VDDH after an edge at every corner (61 mV before the redraw at ff_hot), because the compact cells switch sooner after their inputs.
 
 The droop of the high latch nodes over 10 us of idle, from 50 ns after the input edge, and its margin to the 0.25 V limit, from the idle runs of the same CI run (the row itself is set at ff_hot):
 
 | Corner | Droop | Margin |
 |---|---|---|
 | tt | 73 mV | 177 mV |
-| ss_cold | 52 mV | 198 mV |
-| ss_hot | 63 mV | 187 mV |
-| ff_hot | 171 mV | 79 mV |
+| ss_cold | 45 mV | 205 mV |
+| ss_hot | 54 mV | 196 mV |
+| ff_hot | 127 mV | 123 mV |
 
 The four planted faults are caught in the same run. Each is a patch in `tests/faults/` whose first lines say what it breaks.
 
 | Fault | Caught by |
 |---|---|
 | cell A's ob and obb exchanged in its port order, schematic and layout alike | swing_25mhz, 20 missed half periods at ss_cold and at ss_hot |
-| the buffer's output pfet drawn with 0.42 um fingers and entered 2.52 um wide in place of 24 um, both views | delay_rise, 7.89 ns at ss_hot |
+| the buffer's output pfet drawn with 0.42 um fingers and entered 2.52 um wide in place of 24 um, both views | delay_rise, 7.20 ns at ss_hot |
 | the monitor's idle counter one bit wider | logic_bench, 597 failures |
 | cell A's switch gate straps moved in the layout | LVS of wooshift_cell_a |
 
@@ -102,14 +103,15 @@ Each drawn block has its own configuration of kind analog, `signoff/wooshift_<bl
 
 | Block | DRC | LVS | Area | Own row, worst corner | Verdict |
 |---|---|---|---|---|---|
-| wooshift_cell_a | 0 errors | match | 460.2 um2 | flip, 1.44 ns at ss_hot (at most 2 ns) | PASS |
-| wooshift_cell_b | 0 errors | match | 241.4 um2 | flip, 1.23 ns at ss_hot (at most 2 ns) | PASS |
-| wooshift_delay (front end) | 0 errors | match | 621.5 um2 | in to a or an, 1.34 ns at ss_cold (at most 1.5 ns) | PASS |
+| wooshift_cell_a | 0 errors | match | 139.4 um2 | flip, 1.19 ns at ss_hot (at most 2 ns) | PASS |
+| wooshift_cell_b | 0 errors | match | 98.6 um2 | flip, 1.22 ns at ss_hot (at most 2 ns) | PASS |
+| wooshift_delay (front end) | 0 errors | match | 296.9 um2 | in to a or an, 1.08 ns at ss_cold (at most 1.5 ns) | PASS |
 | wooshift_buffer | 0 errors | match | 169.5 um2 | oa to out into 1 pF, 1.30 ns at ss_hot (at most 1.5 ns) | PASS |
-| wooshift_recharge | 0 errors | match | 231.3 um2 | restore a 0.3 V droop, 16.9 ns at ss_hot (at most 50 ns) | PASS |
-| wooshift_clamp | 0 errors | match | 341.7 um2 | pd to clamp_n, 1.94 ns at ss_hot (at most 2 ns) | PASS |
+| wooshift_recharge | 0 errors | match | 138.0 um2 | restore a 0.3 V droop, 17.2 ns at ss_hot (at most 50 ns) | PASS |
+| wooshift_clamp | 0 errors | match | 215.3 um2 | pd to clamp_n, 1.90 ns at ss_hot (at most 2 ns) | PASS |
+| all six | | | 1057.7 um2 | | |
 
-The drawn blocks are slower than their schematics because of their wiring, and cells A and B still give every device a ring of its own. With every block extracted, the macro's rising delay at ss_hot went from 3.16 to 4.18 ns. The front end carries 145 fF of wiring (125 fF before its 1.8 V devices were mended, 136 fF before a moved off the t_d chain's tracks), and its own row reads 1.34 ns at ss_cold where its schematic read 0.70 ns (`signoff sim signoff/wooshift_delay.toml front_end --corner ss_cold --schematic`, run when it was first drawn). `doc/drawn_capacitance.md` breaks down what the drawing adds to cells A and B. Input pulses shorter than the minimum pulse width are stretched to about that length, and the macro bench checks only that the output ends at the right level after those under 5 ns.
+The compact redraw halved the area of the six blocks (2065.6 um2 before) and cut their wiring from 436.5 to 275.4 fF. With every block extracted, the macro's rising delay at ss_hot went from 4.19 to 3.49 ns, and the energy of cells A and B at tt from 4.69 to 3.79 pJ. The front end carries 82.9 fF of wiring, which misses its target of 60 fF: about 19 fF of it lies between vddl and vss, mostly n-well junction, and the clamp net grew where it crosses the block. `make wiring` lists the wiring of every block and of its switching nets, and `doc/drawn_capacitance.md` compares them with the blocks before the redraw. Input pulses shorter than the minimum pulse width are stretched to about that length, and the macro bench checks only that the output ends at the right level after those under 5 ns.
 
 ## Model, monitor and datasheet
 
@@ -119,7 +121,7 @@ The activity monitor has a self-checking testbench around the model (`make logic
 
 `make datasheet` writes `doc/datasheet.md` and its plots from the last sign-off run and the model records.
 
-`make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives outside the CI corners, and records every result in `doc/crossings.md`. It is not part of CI, and it was not rerun on the blocks drawn in this release. Its last run, with cells A and B alone drawn, met every row at every crossing except the device limit on the toggle bench, which is missed at all eight crossings with VDDH at 5.5 V.
+`make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives outside the CI corners, and records every result in `doc/crossings.md`. It is not part of CI. Its last run, with all six compact blocks extracted and the circuits of the CI run above (the power-down bench run again once the kit buffer on rch was extracted as in CI), met every delay, swing, high node, start-up and power-down row at all nine crossings. The device limit is missed on the toggle bench at the eight crossings with VDDH at 5.5 V (5.57 to 5.75 V, worst at ss, -40 C, VDDL 1.5 V), and the 1.8 V limit on the toggle and power-down benches at the two crossings with VDDL at 1.95 V (up to 2.057 V at ff, -40 C).
 
 ## Set-up
 
@@ -138,6 +140,7 @@ make test           # the measurement, crossing record and monitor tests
 | `make mc SEEDS=200` | the mismatch bench over fixed seeds at ss_cold |
 | `make macro-1v2` | the macro bench at VDDL 1.2 V once at every corner, recorded in `doc/macro_1v2.csv` for the datasheet |
 | `make layout`, `make layout-png` | every block into `build/layout/`, and the six pictures above |
+| `make wiring` | every block extracted, with the capacitance of each block and of its switching nets |
 | `make crossings` | the crossings, recorded in `doc/crossings.md` |
 | `make model`, `make model-records` | the model's block runs at every corner, then its long records in `doc/model_records.md` |
 | `make logic`, `make logic-reset` | the monitor's testbench around the model and its reset test, in Icarus |
@@ -167,7 +170,7 @@ make test           # the measurement, crossing record and monitor tests
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and the top `wooshift` with the estimated wire loads |
-| `layout/` | one Magic script for each block, the shared helpers and row placement of cells A and B, and the picture script |
+| `layout/` | one Magic script for each block, the shared drawing and device helpers, and the picture script |
 | `crossings/` | the configuration, make target and record script of the crossings |
 | `benches/` | the ngspice decks, one for each bench of the specification and one for each drawn block, and the clamp's block decks in `benches/clamp/` |
 | `model/` | the real-number model, its testbenches, its block decks and the typical figures that the logic bench uses |
@@ -182,23 +185,23 @@ make test           # the measurement, crossing record and monitor tests
 
 `.ci/run` installs what it needs, builds the monitor, draws every block, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It ends with SIGNOFF OPEN for `wooshift` and SIGNOFF PASS for the six blocks.
 
-On 8 cores, the run of commit 1727fe0 on a clean clone with an empty HOME took 13 minutes 18 seconds of wall time and 83.9 CPU minutes (user 82.3 and system 1.7, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else ran on the machine. Earlier clean runs on this kind of machine took 11 minutes 58 seconds and 74.6 CPU minutes (6b92cdd, before cell B's keepers) and 15 minutes 56 seconds and 100.4 CPU minutes (432afa7, whose circuits are those of 6b92cdd). In that slow run most benches took about a third longer (toggle 10 %, powerdown 50 %), and eight mismatch samples run side by side on ce507f2 and on its front end change took 59 and 58 s, so the difference came from the machine, not from a change; CI times here vary by that much. The minutes of each bench below are the sums of the wall times of its runs in the run of 1727fe0, each taken from the first and last file times in its own run folder under `build/signoff/`. They are wall times of runs that share the cores, so their sum is not the CPU time.
+On 8 cores, the run of commit 6050f48 on a clean clone with an empty HOME took 11 minutes 47 seconds of wall time and 74.2 CPU minutes (user 72.5 and system 1.7, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else ran on the machine. The run of 1727fe0, before the compact redraw, took 13 minutes 18 seconds and 83.9 CPU minutes. CI times on this kind of machine vary by up to a third between runs of the same circuits (100.4 CPU minutes once, for 432afa7), so the difference is not all the redraw's. The minutes of each bench below are the sums of the wall times of its runs in the run of 6050f48, each taken from the first and last file times in its own run folder under `build/signoff/`. They are wall times of runs that share the cores, so their sum is not the CPU time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| mismatch | 200 | 24.5 |
-| macro | 5 | 15.0 |
-| vddh_ramp | 4 | 12.9 |
-| powerdown | 4 | 6.8 |
-| idle | 4 | 6.1 |
-| model (block runs, model and macro delay) | 4 | 4.0 |
-| toggle | 4 | 3.4 |
-| toggle under the planted cell fault | 4 | 2.8 |
-| startup | 4 | 1.7 |
-| delay | 8 | 1.5 |
+| mismatch | 200 | 21.1 |
+| macro | 5 | 13.8 |
+| vddh_ramp | 4 | 12.3 |
+| powerdown | 4 | 5.9 |
+| idle | 4 | 5.8 |
+| model (block runs, model and macro delay) | 4 | 3.7 |
+| toggle | 4 | 3.1 |
+| toggle under the planted cell fault | 4 | 2.3 |
+| delay | 8 | 1.4 |
+| startup | 4 | 1.2 |
 | flow (on two cores) | 1 | 1.2 |
-| energy | 4 | 0.9 |
-| the six block benches, with cell A's planted layout fault | 25 | 0.9 |
-| delay under the planted buffer fault | 4 | 0.7 |
+| energy | 4 | 0.8 |
+| the six block benches, with cell A's planted layout fault | 24 | 0.7 |
+| delay under the planted buffer fault | 4 | 0.6 |
 | logic and logic_reset, with the planted monitor fault | 3 | less than 0.1 |
-| all benches | | 82.2 |
+| all benches | | 73.8 |

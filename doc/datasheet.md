@@ -6,8 +6,8 @@ wooshift is a hard-macro level shifter for an SKY130 industrial gate-driver chip
 
 We take every figure from one of two runs, and each table or plot names its own:
 
-- Sign-off: `values.csv` of the CI run of a clean clone of 1727fe0, made by `signoff run` on each configuration in `signoff/`. In the macro configuration every drawn block is simulated from its extracted layout (capacitance only), with the estimated wire loads between blocks of the top netlist. The kit buffer that drives rch in the testbench is simulated from the kit's own layout, extracted. Each block's own configuration simulates it from its extracted layout.
-- Model record: `build/model/records`, made by `make model-records` and summarised in [model_records.md](model_records.md). These run the real-number model (`model/wooshift_model.sv`) with the monitor's RTL in Icarus, at each corner's own VDDL and VDDH with 1 pF on out. The model's figures come from the block runs of `make model` at VDDL 1.5 V (every block extracted), kept in `build/model/figures`. The model's out is a step between 0 V and VDDH.
+- Sign-off: `values.csv` of the CI run of a clean clone of 6050f48, made by `signoff run` on each configuration in `signoff/`. In the macro configuration every drawn block is simulated from its extracted layout (capacitance only), with the estimated wire loads between blocks of the top netlist. The kit buffer that drives rch in the testbench is simulated from the kit's own layout, extracted. Each block's own configuration simulates it from its extracted layout.
+- Model record: `build/model/records`, made by `make model-records` and summarised in [model_records.md](model_records.md). These run the real-number model (`model/wooshift_model.sv`) with the monitor's RTL in Icarus, at each corner's own VDDL and VDDH with 1 pF on out. The model's figures come from make model on commit 6050f48 at VDDL 1.5 V (every block extracted), kept in `build/model/figures`. The model's out is a step between 0 V and VDDH.
 
 ## Pins
 
@@ -46,28 +46,28 @@ The sign-off corners are:
 
 ## Specification
 
-Every figure in these tables comes from the sign-off run, `values.csv` of the CI run of a clean clone of 1727fe0. The worst figure is the largest over every corner and sample for an at-most row, and the smallest for an at-least row. Rows with no limit report their largest figure. Where names the corner (and sample) of the worst figure, and the source says what was simulated. model_delay compares the model's delay with the transistors (every block extracted), and logic_bench, logic_reset and the flow rows judge the monitor's RTL and its OpenROAD flow.
+Every figure in these tables comes from the sign-off run, `values.csv` of the CI run of a clean clone of 6050f48. The worst figure is the largest over every corner and sample for an at-most row, and the smallest for an at-least row. Rows with no limit report their largest figure. Where names the corner (and sample) of the worst figure, and the source says what was simulated. model_delay compares the model's delay with the transistors (every block extracted), and logic_bench, logic_reset and the flow rows judge the monitor's RTL and its OpenROAD flow.
 
 ### Locked rows
 
 | Row | Description | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| delay_rise | Delay IN to OUT, rising, 50% to 50%, 1 pF, VDDL 1.5 V (extracted core) | at most 6 ns | 4.19 ns | ss_hot, VDDL 1.5 V | drawn layout | met |
-| delay_fall | Delay IN to OUT, falling, 50% to 50%, 1 pF, VDDL 1.5 V (extracted core) | at most 6 ns | 3.683 ns | ss_hot, VDDL 1.5 V | drawn layout | met |
+| delay_rise | Delay IN to OUT, rising, 50% to 50%, 1 pF, VDDL 1.5 V (extracted core) | at most 6 ns | 3.493 ns | ss_hot, VDDL 1.5 V | drawn layout | met |
+| delay_fall | Delay IN to OUT, falling, 50% to 50%, 1 pF, VDDL 1.5 V (extracted core) | at most 6 ns | 3.068 ns | ss_hot, VDDL 1.5 V | drawn layout | met |
 | swing_25mhz | Half periods at 25 MHz in which OUT fails to cross 10% and 90% of VDDH | at most 0 half periods | 0 half periods | all 4 corners | drawn layout | met |
-| device_voltage | Largest voltage across any pair of terminals of any device, 25 MHz switching | at most 5.5 V | 5.589 V | ff_hot | drawn layout | not met |
-| energy_cells | VDDH energy of cells A and B per input cycle, 25 MHz, 5.0 V | at most 6 pJ | 4.694 pJ | tt | drawn layout | met |
+| device_voltage | Largest voltage across any pair of terminals of any device, 25 MHz switching | at most 5.5 V | 5.592 V | ff_hot | drawn layout | not met |
+| energy_cells | VDDH energy of cells A and B per input cycle, 25 MHz, 5.0 V | at most 6 pJ | 3.788 pJ | tt | drawn layout | met |
 | mismatch_failures | Failed transitions over 200 mismatch samples, slow, VDDL 1.5 V, -40 C | at most 0 transitions | 0 transitions (200 samples) | all 200 samples | drawn layout | met |
-| mismatch_delay | Worst delay over 200 mismatch samples, slow, VDDL 1.5 V, -40 C | at most 10 ns | 4.024 ns (200 samples) | ss_cold, sample 91 | drawn layout | met |
-| pd_hold | OUT while PD is asserted and IN toggles | at most 0.5 V | 6.97 mV | ss_hot | drawn layout | met |
+| mismatch_delay | Worst delay over 200 mismatch samples, slow, VDDL 1.5 V, -40 C | at most 10 ns | 3.288 ns (200 samples) | ss_cold, sample 86 | drawn layout | met |
+| pd_hold | OUT while PD is asserted and IN toggles | at most 0.5 V | 3.236 mV | ss_hot | drawn layout | met |
 | ramp_hold | OUT while VDDL ramps from 0 V | at most 0.5 V | 1.192 uV | ff_hot | drawn layout | met |
-| wake | PD released to OUT following IN | at most 500 ns | 326.2 ns | ss_hot | drawn layout | met |
-| startup_hold | OUT while VDDH ramps from 0 V, VDDL absent or PD asserted (start-up of the VDDL sense) | at most 0.5 V | 19.01 mV | ss_cold | drawn layout | met |
-| idle_droop | Droop of the high latch nodes over 10 us idle, recharge running | at most 0.25 V | 0.1708 V | ff_hot | drawn layout | met |
-| idle_vddh_current | Average VDDH current over 10 us idle, recharge running | at most 2 uA | 1.294 uA | ff_hot | drawn layout | met |
+| wake | PD released to OUT following IN | at most 500 ns | 325.5 ns | ss_hot | drawn layout | met |
+| startup_hold | OUT while VDDH ramps from 0 V, VDDL absent or PD asserted (start-up of the VDDL sense) | at most 0.5 V | 20.55 mV | ss_cold | drawn layout | met |
+| idle_droop | Droop of the high latch nodes over 10 us idle, recharge running | at most 0.25 V | 0.1266 V | ff_hot | drawn layout | met |
+| idle_vddh_current | Average VDDH current over 10 us idle, recharge running | at most 2 uA | 1.419 uA | ff_hot | drawn layout | met |
 | function_typ | Whole macro with its activity monitor, typical: samples where OUT disagrees with IN | at most 0 errors | 0 errors | tt | drawn layout | met |
 | function | Whole macro with its activity monitor, every corner: samples where OUT disagrees with IN | at most 0 errors | 0 errors | all 4 corners | drawn layout | met |
-| model_delay | SystemVerilog model against the extracted transistors, worst edge delay | at most 15 % | 1.592 % | ss_cold, VDDL 1.5 V | model | met |
+| model_delay | SystemVerilog model against the extracted transistors, worst edge delay | at most 15 % | 1.386 % | ff_hot, VDDL 1.5 V | model | met |
 | logic_bench | Activity monitor, self-checking bench around the model | at most 0 failures | 0 failures | tt | RTL / flow | met |
 | logic_reset | Activity monitor, unknown outputs after reset | at most 0 outputs | 0 outputs | tt | RTL / flow | met |
 | flow_route | Activity monitor through the stock OpenROAD flow, routing violations | at most 0 violations | 0 violations | tt | RTL / flow | met |
@@ -78,75 +78,75 @@ Every figure in these tables comes from the sign-off run, `values.csv` of the CI
 
 | Row | Description | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_1v2 | Whole macro at VDDL 1.2 V, typical | at most 0 errors | 87 errors | tt, VDDL 1.2 V | drawn layout | not met |
-| delay_rise_fast | Delay IN to OUT, rising, typical (extracted core) | at most 3 ns | 2.598 ns | tt | drawn layout | met |
-| delay_fall_fast | Delay IN to OUT, falling, typical (extracted core) | at most 3 ns | 2.226 ns | tt | drawn layout | met |
-| idle_vddl_current | Average VDDL current over 10 us idle, recharge running | none | 1.854 uA | ff_hot | drawn layout | reported |
-| area_cell_a | Area of cell A with its switches and guard rings | none | 460.2 um2 | the bounding box of wooshift_cell_a | drawn layout | reported |
-| area_cell_b | Area of cell B with its switches and guard rings | none | 241.4 um2 | the bounding box of wooshift_cell_b | drawn layout | reported |
+| function_1v2 | Whole macro at VDDL 1.2 V, typical | at most 0 errors | 81 errors | tt, VDDL 1.2 V | drawn layout | not met |
+| delay_rise_fast | Delay IN to OUT, rising, typical (extracted core) | at most 3 ns | 2.189 ns | tt | drawn layout | met |
+| delay_fall_fast | Delay IN to OUT, falling, typical (extracted core) | at most 3 ns | 1.903 ns | tt | drawn layout | met |
+| idle_vddl_current | Average VDDL current over 10 us idle, recharge running | none | 1.835 uA | ff_hot | drawn layout | reported |
+| area_cell_a | Area of cell A with its switches and guard rings | none | 139.4 um2 | the bounding box of wooshift_cell_a | drawn layout | reported |
+| area_cell_b | Area of cell B with its switches and guard rings | none | 98.59 um2 | the bounding box of wooshift_cell_b | drawn layout | reported |
 
 ### Own rows
 
 | Row | Description | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| vddh_ramp_hold | OUT while VDDH ramps from 0 V in 1 us and 50 us with VDDL present, PD low and IN low | at most 0.5 V | 21.73 mV | ss_cold | drawn layout | met |
-| vddh_ramp_follow | VDDH reaching 4.5 V to OUT following IN high, same ramps | at most 500 ns | 136.4 ns | ff_hot | drawn layout | met |
-| high_node_step | Cell A's high node below VDDH 100 ns after each input edge left alone, 25 MHz toggle bench | at most 0.1 V | 60.77 mV | ff_hot | drawn layout | met |
+| vddh_ramp_hold | OUT while VDDH ramps from 0 V in 1 us and 50 us with VDDL present, PD low and IN low | at most 0.5 V | 21.64 mV | ss_cold | drawn layout | met |
+| vddh_ramp_follow | VDDH reaching 4.5 V to OUT following IN high, same ramps | at most 500 ns | 0 ns | all 4 corners | drawn layout | met |
+| high_node_step | Cell A's high node below VDDH 100 ns after each input edge left alone, 25 MHz toggle bench | at most 0.1 V | 7.28 mV | ss_cold | drawn layout | met |
 | collapse_hold | OUT from the clamp's set after a loss of VDDL until VDDL returns | at most 0.5 V | 1.192 uV | ff_hot | drawn layout | met |
-| collapse_out_low | VDDL starting to fall, with OUT high, to OUT below 0.5 V (reported) | none | 362.8 ns | ss_hot | drawn layout | reported |
-| thin_voltage_toggle | Largest voltage across any pair of terminals of any 1.8 V device, 25 MHz switching | at most 1.95 V | 2.018 V | ff_hot | drawn layout | not met |
-| thin_voltage_powerdown | Largest voltage across any pair of terminals of any 1.8 V device, power-down bench with VDDL ramps and collapses | at most 1.95 V | 2.047 V | ff_hot | drawn layout | not met |
-| device_voltage_delay | Largest voltage across any pair of terminals of any device, delay bench | at most 5.5 V | 5.589 V | ff_hot | drawn layout | not met |
-| device_voltage_energy | Largest voltage across any pair of terminals of any device, energy bench | at most 5.5 V | 5.589 V | ff_hot | drawn layout | not met |
-| device_voltage_powerdown | Largest voltage across any pair of terminals of any device, power-down bench with VDDL ramps and collapses | at most 5.5 V | 5.59 V | ff_hot | drawn layout | not met |
+| collapse_out_low | VDDL starting to fall, with OUT high, to OUT below 0.5 V (reported) | none | 355.5 ns | ss_hot | drawn layout | reported |
+| thin_voltage_toggle | Largest voltage across any pair of terminals of any 1.8 V device, 25 MHz switching | at most 1.95 V | 2.026 V | ff_hot | drawn layout | not met |
+| thin_voltage_powerdown | Largest voltage across any pair of terminals of any 1.8 V device, power-down bench with VDDL ramps and collapses | at most 1.95 V | 2.045 V | ff_hot | drawn layout | not met |
+| device_voltage_delay | Largest voltage across any pair of terminals of any device, delay bench | at most 5.5 V | 5.575 V | ff_hot | drawn layout | not met |
+| device_voltage_energy | Largest voltage across any pair of terminals of any device, energy bench | at most 5.5 V | 5.575 V | ff_hot | drawn layout | not met |
+| device_voltage_powerdown | Largest voltage across any pair of terminals of any device, power-down bench with VDDL ramps and collapses | at most 5.5 V | 5.597 V | ff_hot | drawn layout | not met |
 | device_voltage_startup | Largest voltage across any pair of terminals of any device, VDDH start-up bench | at most 5.5 V | 5.501 V | ff_hot | drawn layout | not met |
-| device_voltage_vddh_ramp | Largest voltage across any pair of terminals of any device, VDDH ramps with VDDL present | at most 5.5 V | 5.566 V | ff_hot | drawn layout | not met |
-| device_voltage_idle | Largest voltage across any pair of terminals of any device, 10 us idle with recharge | at most 5.5 V | 5.586 V | ff_hot | drawn layout | not met |
-| device_voltage_macro | Largest voltage across any pair of terminals of any device, whole macro with its monitor | at most 5.5 V | 5.593 V | ff_hot | drawn layout | not met |
-| area_front_end | Area of the front end, thin-oxide and 5 V parts | none | 621.5 um2 | the bounding box of wooshift_delay | drawn layout | reported |
+| device_voltage_vddh_ramp | Largest voltage across any pair of terminals of any device, VDDH ramps with VDDL present | at most 5.5 V | 5.575 V | ff_hot | drawn layout | not met |
+| device_voltage_idle | Largest voltage across any pair of terminals of any device, 10 us idle with recharge | at most 5.5 V | 5.588 V | ff_hot | drawn layout | not met |
+| device_voltage_macro | Largest voltage across any pair of terminals of any device, whole macro with its monitor | at most 5.5 V | 5.594 V | ff_hot | drawn layout | not met |
+| area_front_end | Area of the front end, thin-oxide and 5 V parts | none | 296.9 um2 | the bounding box of wooshift_delay | drawn layout | reported |
 | area_buffer | Area of the output buffer | none | 169.5 um2 | the bounding box of wooshift_buffer | drawn layout | reported |
-| area_recharge | Area of the recharge block | none | 231.3 um2 | the bounding box of wooshift_recharge | drawn layout | reported |
-| area_clamp | Area of the power-down clamp | none | 341.7 um2 | the bounding box of wooshift_clamp | drawn layout | reported |
+| area_recharge | Area of the recharge block | none | 138 um2 | the bounding box of wooshift_recharge | drawn layout | reported |
+| area_clamp | Area of the power-down clamp | none | 215.3 um2 | the bounding box of wooshift_clamp | drawn layout | reported |
 
 ### Cell rows
 
 | Row | Description | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
 | wooshift_buffer delay | Output buffer alone, oa crossing VDDH/2 to out crossing VDDH/2 with 1 pF on out, worse edge, oa driven by a copy of cell A's output stage with its neighbours' loads | at most 1.5 ns | 1.3 ns | ss_hot | extracted | met |
-| wooshift_cell_a flip | Cell A alone, input edge to the output crossing VDDH/2, worse edge, kit drivers and next-stage loads | at most 2 ns | 1.435 ns | ss_hot | extracted | met |
-| wooshift_cell_b flip | Cell B alone, input edge to the output crossing VDDH/2, worse edge, kit drivers and next-stage loads | at most 2 ns | 1.226 ns | ss_hot | extracted | met |
-| wooshift_clamp set | Clamp alone, pd rising through VDDL/2 to clamp_n falling through VDDH/2, pd from the front end's pds stage, with the gates that clamp and clamp_n drive in the macro as load | at most 2 ns | 1.943 ns | ss_hot | extracted | met |
-| wooshift_delay pass | Front end alone, in crossing VDDL/2 to the cell A input that rises crossing VDDL/2 (a for a rising input, an for a falling one), worse edge, with the gates of cells A and B, the clamp and the recharge shifters as load. Cell A and the buffer are held to 2 and 1.5 ns, so 1.5 ns here leaves 1 ns of the 6 ns budget for the wiring between blocks and mismatch | at most 1.5 ns | 1.34 ns | ss_cold | extracted | met |
-| wooshift_recharge restore | Recharge block alone, r rising to a floating 20 fF oa node back within 50 mV of VDDH from a 0.3 V droop. Half the 100 ns recharge pulse, so a shorter pulse or a deeper droop still ends settled | at most 50 ns | 16.91 ns | ss_hot | extracted | met |
+| wooshift_cell_a flip | Cell A alone, input edge to the output crossing VDDH/2, worse edge, kit drivers and next-stage loads | at most 2 ns | 1.191 ns | ss_hot | extracted | met |
+| wooshift_cell_b flip | Cell B alone, input edge to the output crossing VDDH/2, worse edge, kit drivers and next-stage loads | at most 2 ns | 1.217 ns | ss_hot | extracted | met |
+| wooshift_clamp set | Clamp alone, pd rising through VDDL/2 to clamp_n falling through VDDH/2, pd from the front end's pds stage, with the gates that clamp and clamp_n drive in the macro as load | at most 2 ns | 1.903 ns | ss_hot | extracted | met |
+| wooshift_delay pass | Front end alone, in crossing VDDL/2 to the cell A input that rises crossing VDDL/2 (a for a rising input, an for a falling one), worse edge, with the gates of cells A and B, the clamp and the recharge shifters as load. Cell A and the buffer are held to 2 and 1.5 ns, so 1.5 ns here leaves 1 ns of the 6 ns budget for the wiring between blocks and mismatch | at most 1.5 ns | 1.076 ns | ss_cold | extracted | met |
+| wooshift_recharge restore | Recharge block alone, r rising to a floating 20 fF oa node back within 50 mV of VDDH from a 0.3 V droop. Half the 100 ns recharge pulse, so a shorter pulse or a deeper droop still ends settled | at most 50 ns | 17.25 ns | ss_hot | extracted | met |
 
 ### Rows not met
 
-- device_voltage reads 5.589 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach: best 5.589 V at ff_hot (toggle bench). The worst device is the recharge block's x15, from e4 at 5.538 V to oa pulled 48 mV below vss at the first input edge, then cell B's kick inverter output oabi 86 mV above VDDH (5.586 V). Three attempts are recorded in doc/failures (switch-kick, cell-b-floating, recharge-shifter-kick, device-voltage-third-attempt, trapezoidal-ringing). The locked row gives its records as prose, and signoff reads each record as the name of a file, so the row reads as an error instead of out of reach.
-- function_1v2 (stretch) reads 87 errors at tt, VDDL 1.2 V, at most 0 errors allowed. Open item in `signoff/pending`: stretch row, attempt 1 of 3: the t_d limiters went from 2 to 1 um, which took the errors at VDDL 1.2 V, typical, from 68 to 1 on a scratch run with the front end as schematic. With the front end drawn CI read 91 errors (doc/failures/handshake-after-drawing.md), and now 87 with the front end and cell B changed for the VDDL collapse (not an attempt at this row). At the other corners the same deck reads 165 (ss_cold), 166 (ss_hot) and 1 (ff_hot) errors (doc/macro_1v2.csv). The front end's wiring is cut in the compact redraw.
-- thin_voltage_toggle reads 2.018 V at ff_hot, at most 1.95 V allowed. Open item in `signoff/pending`: 2.018 V at ff_hot, VDDL 1.95 V: the front end's rn and qn overshoot the VDDL rail by up to 68 mV at their own edges. The gross excursions (pds1 at -0.30 V, holdn at 2.12 V, an at -0.107 V, t2 at -0.115 V) were mended (doc/failures: pds-stack-charge, td-stage-charge, front-end-track-coupling, an-dummy-kick). The other three corners are met.
-- thin_voltage_powerdown reads 2.047 V at ff_hot, at most 1.95 V allowed. Open item in `signoff/pending`: 2.047 V at ff_hot, VDDL 1.95 V: rn's overshoot at its edge, as on the toggle bench; g2 and c1n dip below vss. The charge left on g1 in power-down was mended (doc/failures/input-gate-power-down-charge.md). 1.902 V at tt.
-- device_voltage_delay reads 5.589 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach, as device_voltage: 5.589 V at ff_hot, the same recharge block x15 and cell B kick inverter overshoot as the toggle bench.
-- device_voltage_energy reads 5.589 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach, as device_voltage: 5.589 V at ff_hot, the same recharge block x15 and cell B kick inverter overshoot as the toggle bench.
-- device_voltage_powerdown reads 5.59 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: 5.590 V at ff_hot: the recharge block's x15 at an input edge, the same overshoot as device_voltage on the toggle bench (5.589 V), which carries the records of three attempts. The bench's own causes were mended: cell B's mid_ob on each VDDL ramp, by driving the front end's C-element low while the clamp is set (doc/failures/cell-b-mid-ob-vddl-ramp.md), and the cell inputs dipping below vss as VDDL collapses, by cell B's input keepers and a moved beside vss (doc/failures/vddl-collapse-input-dip.md).
-- device_voltage_startup reads 5.501 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: 5.5005 V at ff_hot: the clamp latch's supply1 and the recharge block's rhn_s sit 0.5 mV above VDDH at the end of the 1 us VDDH ramp. A scratch copy of the deck with a 1 ns largest step read 5.5001 V, so most of it is the step. The sense node's dip below vss was mended (doc/failures/clamp-sense-vddh-fall.md).
-- device_voltage_vddh_ramp reads 5.566 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: 5.565 V at ff_hot: the recharge block's x28, from rh at VDDH to rn, which a recharge edge takes about 65 mV below vss (2750 ns, VDDH steady). The sense node's 0.121 V dip below vss, the cause before, was mended (doc/failures/clamp-sense-vddh-fall.md).
-- device_voltage_idle reads 5.586 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach, as device_voltage: 5.586 V at ff_hot, the same recharge block x15 overshoot as the toggle bench, at the input edge.
-- device_voltage_macro reads 5.593 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach, as device_voltage: 5.593 V at ff_hot, cell B's oai 93 mV above VDDH at a short input pulse, the same kick inverter overshoot.
+- device_voltage reads 5.592 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach: 5.592 V at ff_hot (toggle bench), against a best of 5.589 V before the compact redraw. The worst device is the buffer's Xn1b: at the PD edge the falling clamp_n ties n1 to x1 through Xn1h, and both are kicked 92 mV above VDDH (77 mV before, when clamp_n carried more wiring). The delay and energy benches read 5.575 V, on the recharge block's sel_oa. Three attempts are recorded in doc/failures (switch-kick, cell-b-floating, recharge-shifter-kick, device-voltage-third-attempt, trapezoidal-ringing), and the compact redraw's faster edges in four more (cell-a-compact-edges, front-end-compact-timing, compact-recharge-edge-rate, front-end-driver-skew). The locked row gives its records as prose, and signoff reads each record as the name of a file, so the row reads as an error instead of out of reach.
+- function_1v2 (stretch) reads 81 errors at tt, VDDL 1.2 V, at most 0 errors allowed. Open item in `signoff/pending`: stretch row, attempt 2 of 3: 81 errors at VDDL 1.2 V, typical. Attempt 1 took the t_d limiters from 2 to 1 um (68 to 1 error with the front end as schematic, 91 drawn, doc/failures/handshake-after-drawing.md). Attempt 2 is the compact front end, with 82.9 fF of wiring instead of 145 fF: with every block compact it read 3 errors on a scratch run, before the pull-downs on b and bn were lengthened for the device rows, and 81 after (doc/failures/front-end-driver-skew.md). The count sits at the edge of what the macro can follow in the deck's 60 MHz burst at 1.2 V and moves by tens of errors with any change of timing. At the other corners the same deck reads 158 (ss_cold), 87 (ss_hot) and 0 (ff_hot) errors, against 165, 166 and 1 before the redraw (doc/macro_1v2.csv).
+- thin_voltage_toggle reads 2.026 V at ff_hot, at most 1.95 V allowed. Open item in `signoff/pending`: 2.026 V at ff_hot, VDDL 1.95 V: the front end's an, lifted 76 mV above the VDDL rail through dm_oab's overlap as oab rises (2.018 V before the compact redraw, then on rn and qn). On the compact blocks a fell to -0.105 V through dm_oa (2.055 V), mended by a 0.84/0.25 um pull-down on a as an has (doc/failures/front-end-driver-skew.md), and r and ry lifted rn (doc/failures/front-end-rn-coupling.md). The gross excursions (pds1 at -0.30 V, holdn at 2.12 V, an at -0.107 V, t2 at -0.115 V) were mended (doc/failures: pds-stack-charge, td-stage-charge, front-end-track-coupling, an-dummy-kick). The other three corners are met.
+- thin_voltage_powerdown reads 2.045 V at ff_hot, at most 1.95 V allowed. Open item in `signoff/pending`: 2.045 V at ff_hot, VDDL 1.95 V: rn's overshoot at its edge (2.047 V before the compact redraw). The charge left on g1 in power-down was mended (doc/failures/input-gate-power-down-charge.md).
+- device_voltage_delay reads 5.575 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach, as device_voltage: 5.575 V at ff_hot, the recharge block's sel_oa from e4 to oa pulled below vss at the first input edge (5.589 V before the compact redraw).
+- device_voltage_energy reads 5.575 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach, as device_voltage: 5.575 V at ff_hot, the same sel_oa overshoot as the delay bench (5.589 V before the compact redraw).
+- device_voltage_powerdown reads 5.597 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: 5.597 V at ff_hot: cell B's kbn_2, from ob, left floating above VDDH as cell A flips under the clamp's set, to its series node kbn, which oabi's fall kicks below vss through kbn_1 (5.590 V before the compact redraw, on the recharge block). The compact cell A's clamp_n beside obb took the floating obb 0.107 V below vss first (5.608 V), mended by drawing f_oab apart (doc/failures/cell-a-clamp-n-coupling.md); a 2 fF capacitor on each keeper's series node bought 1.8 mV on a scratch run and was not drawn. The bench's earlier causes were mended: cell B's mid_ob on each VDDL ramp (doc/failures/cell-b-mid-ob-vddl-ramp.md), and the cell inputs dipping below vss as VDDL collapses (doc/failures/vddl-collapse-input-dip.md).
+- device_voltage_startup reads 5.501 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: 5.5009 V at ff_hot: the recharge block's sel_oa, from e4 to oa, at 1135 ns, just after the VDDH ramp (5.5005 V before the compact redraw, on the clamp latch's supply1 and the recharge block's rhn_s). A scratch copy of the deck with a 1 ns largest step read 5.5001 V before the redraw, so most of it is the step. The sense node's dip below vss was mended (doc/failures/clamp-sense-vddh-fall.md).
+- device_voltage_vddh_ramp reads 5.575 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: 5.575 V at ff_hot: the recharge block's x29, from rh at VDDH to rn, which a recharge edge takes about 75 mV below vss with VDDH steady (5.565 V and 65 mV before the compact redraw, whose front end drives rn on less wiring). The sense node's 0.121 V dip below vss, the cause before, was mended (doc/failures/clamp-sense-vddh-fall.md).
+- device_voltage_idle reads 5.588 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach, as device_voltage: 5.588 V at ff_hot, the recharge block's sel_oa at an input edge (5.586 V before the compact redraw). The compact front end's faster b fall first took the floating obb 0.106 V below vss (5.606 V), mended by 1 um pull-downs on b and bn (doc/failures/front-end-driver-skew.md).
+- device_voltage_macro reads 5.594 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach, as device_voltage: 5.594 V at ff_hot, the buffer's n1 at the PD edge, as on the toggle bench (5.593 V before the compact redraw).
 
 ## Delay
 
 ![delay against VDDL](datasheet_delay.png)
 
-The curves are the model records (delay.csv) at each corner's VDDH and temperature, and the crosses are the sign-off delay rows at VDDL 1.5 V (every block extracted). At worst the sign-off run reads 4.19 ns (ss_hot, VDDL 1.5 V) rising and 3.683 ns (ss_hot, VDDL 1.5 V) falling, against 6 ns. At the typical corner and VDDL 1.8 V it reads 2.598 ns rising and 2.226 ns falling. The model fits its delay law to block runs at VDDL 1.5 V and one more supply point, so its curve below 1.5 V is an extrapolation. At 1.2 V the model record gives 5.09 ns rising at tt, while the transistor macro at VDDL 1.2 V misses the stretch row function_1v2 with 87 errors.
+The curves are the model records (delay.csv) at each corner's VDDH and temperature, and the crosses are the sign-off delay rows at VDDL 1.5 V (every block extracted). At worst the sign-off run reads 3.493 ns (ss_hot, VDDL 1.5 V) rising and 3.068 ns (ss_hot, VDDL 1.5 V) falling, against 6 ns. At the typical corner and VDDL 1.8 V it reads 2.189 ns rising and 1.903 ns falling. The model fits its delay law to block runs at VDDL 1.5 V and one more supply point, so its curve below 1.5 V is an extrapolation. At 1.2 V the model record gives 4.10 ns rising at tt, while the transistor macro at VDDL 1.2 V misses the stretch row function_1v2 with 81 errors.
 
-The same macro deck at VDDL 1.2 V was run once at every corner, outside CI, by `make macro-1v2` (the run of make macro-1v2 at commit 1727fe0, every block extracted). Errors are samples in which out does not follow in within the deck's check time, and the delays are the worst of each edge over the deck:
+The same macro deck at VDDL 1.2 V was run once at every corner, outside CI, by `make macro-1v2` (make macro-1v2 on commit d38fa12). Errors are samples in which out does not follow in within the deck's check time, and the delays are the worst of each edge over the deck:
 
 | Corner | Errors | Samples | Worst rise | Worst fall |
 |---|---|---|---|---|
-| tt | 87 | 304 | 9.23 ns | 12.87 ns |
-| ss_cold | 165 | 304 | 19.82 ns | 21.18 ns |
-| ss_hot | 166 | 304 | 11.82 ns | 13.03 ns |
-| ff_hot | 1 | 304 | 4.30 ns | 5.60 ns |
+| tt | 81 | 304 | 7.88 ns | 8.32 ns |
+| ss_cold | 158 | 304 | 15.53 ns | 15.62 ns |
+| ss_hot | 87 | 304 | 9.84 ns | 12.99 ns |
+| ff_hot | 0 | 304 | 3.38 ns | 3.89 ns |
 
 ## Output at 25 MHz
 
@@ -165,11 +165,11 @@ The plot is the model record wave_25mhz.csv at tt. The sign-off toggle bench cou
 
 ![energy per cycle](datasheet_energy.png)
 
-The plot is the model record energy.csv: VDDH energy per input cycle with the 1 pF load (C VDDH squared, 25 pJ at 5 V), the buffer, the recharge pulses of an idle input and leakage. At low rates the recharge pulses and leakage dominate. The sign-off row energy_cells covers cells A and B alone on vddhc at 25 MHz and reads 4.694 pJ (tt), every block extracted. Over 10 us of idle the sign-off run reads an average VDDH current of 1.294 uA (ff_hot) and an average VDDL current of 1.854 uA (ff_hot).
+The plot is the model record energy.csv: VDDH energy per input cycle with the 1 pF load (C VDDH squared, 25 pJ at 5 V), the buffer, the recharge pulses of an idle input and leakage. At low rates the recharge pulses and leakage dominate. The sign-off row energy_cells covers cells A and B alone on vddhc at 25 MHz and reads 3.788 pJ (tt), every block extracted. Over 10 us of idle the sign-off run reads an average VDDH current of 1.419 uA (ff_hot) and an average VDDL current of 1.835 uA (ff_hot).
 
 ## Power-down, wake and recharge
 
-pd sets the clamp through a fast-rising copy of itself, so out falls within a few ns even while the cells are switching. The sign-off row pd_hold checks out from 6 ns after pd rises, also when pd arrives 0.5 to 4 ns after an input edge, and reads at most 6.97 mV (ss_hot). Releasing pd does not release the clamp. The monitor synchronises pd over two flip-flops and then gives one wake pulse on rch, which clears the clamp and lets out follow in.
+pd sets the clamp through a fast-rising copy of itself, so out falls within a few ns even while the cells are switching. The sign-off row pd_hold checks out from 6 ns after pd rises, also when pd arrives 0.5 to 4 ns after an input edge, and reads at most 3.236 mV (ss_hot). Releasing pd does not release the clamp. The monitor synchronises pd over two flip-flops and then gives one wake pulse on rch, which clears the clamp and lets out follow in.
 
 The monitor (`logic/wooshift_monitor.sv`) drives rch by these rules, each pulse lasting one clock cycle (100 ns in the model record wake.csv at tt):
 
@@ -183,10 +183,10 @@ The plot is the model record wake.csv at tt: in high, pd high for 1 us, then the
 
 | Corner | pd to out low, model (ns) | Wake pulse to out high, model (ns) | pd released to out high, model (ns) | pd released to out following in, sign-off (ns) |
 |---|---|---|---|---|
-| tt | 2.43 | 25.9 | 275.9 | 309.6 |
-| ss_cold | 3.29 | 28.3 | 278.3 | 314.7 |
-| ss_hot | 3.66 | 42.7 | 292.7 | 326.2 |
-| ff_hot | 2.22 | 24.5 | 274.5 | 308.3 |
+| tt | 2.03 | 25.1 | 275.1 | 309.1 |
+| ss_cold | 2.78 | 27.5 | 277.5 | 314.2 |
+| ss_hot | 3.04 | 41.4 | 291.4 | 325.5 |
+| ff_hot | 1.89 | 23.8 | 273.8 | 307.8 |
 
 The sign-off row wake allows 500 ns. The rows ramp_hold, startup_hold and vddh_ramp_hold keep out below 0.5 V while VDDL or VDDH ramps from 0 V, and the worst of them is in the specification tables above.
 
@@ -194,21 +194,21 @@ When VDDL is lost with in high, out stays at VDDH until the clamp's sense sets t
 
 | Corner | VDDL (V) | Temperature (C) | VDDL lost to out below 0.5 V, sign-off (ns) |
 |---|---|---|---|
-| tt | 1.8 | 27 | 217 |
-| ss_cold | 1.5 | -40 | 254 |
-| ss_hot | 1.5 | 125 | 363 |
-| ff_hot | 1.95 | 125 | 189 |
+| tt | 1.8 | 27 | 213 |
+| ss_cold | 1.5 | -40 | 249 |
+| ss_hot | 1.5 | 125 | 355 |
+| ff_hot | 1.95 | 125 | 185 |
 
 ## Minimum pulse width
 
-The front end passes a new input level to cell A only once cell B has followed the last one, so an input pulse shorter than this handshake time is stretched to about its length rather than splitting the cells. The table gives the model's min_pulse_ns, measured from the C-element's output to cell B's done signal in the front-end block run of the block runs of `make model` at VDDL 1.5 V (every block extracted), in `build/model/figures`. The sign-off macro bench sends pulses of 0.2 to 12 ns and checks only the level that a pulse shorter than 5 ns leaves behind.
+The front end passes a new input level to cell A only once cell B has followed the last one, so an input pulse shorter than this handshake time is stretched to about its length rather than splitting the cells. The table gives the model's min_pulse_ns, measured from the C-element's output to cell B's done signal in the front-end block run of make model on commit 6050f48 at VDDL 1.5 V (every block extracted), in `build/model/figures`. The sign-off macro bench sends pulses of 0.2 to 12 ns and checks only the level that a pulse shorter than 5 ns leaves behind.
 
 | Corner | VDDH (V) | Temperature (C) | Minimum pulse width, VDDL 1.5 V (ns) |
 |---|---|---|---|
-| tt | 5 | 27 | 4.76 |
-| ss_cold | 4.5 | -40 | 6.23 |
-| ss_hot | 4.5 | 125 | 5.97 |
-| ff_hot | 5.5 | 125 | 3.58 |
+| tt | 5 | 27 | 3.96 |
+| ss_cold | 4.5 | -40 | 5.10 |
+| ss_hot | 4.5 | 125 | 5.03 |
+| ff_hot | 5.5 | 125 | 2.97 |
 
 ## Layout
 
@@ -216,9 +216,10 @@ Every block is drawn by a short Magic script from the kit's device generators, w
 
 | Block | Layout | Area |
 |---|---|---|
-| cell A | ![cell A](layout_cell_a.png) | 460.2 um2 |
-| cell B | ![cell B](layout_cell_b.png) | 241.4 um2 |
-| front end | ![front end](layout_delay.png) | 621.5 um2 |
+| cell A | ![cell A](layout_cell_a.png) | 139.4 um2 |
+| cell B | ![cell B](layout_cell_b.png) | 98.59 um2 |
+| front end | ![front end](layout_delay.png) | 296.9 um2 |
 | buffer | ![buffer](layout_buffer.png) | 169.5 um2 |
-| recharge block | ![recharge block](layout_recharge.png) | 231.3 um2 |
-| clamp | ![clamp](layout_clamp.png) | 341.7 um2 |
+| recharge block | ![recharge block](layout_recharge.png) | 138 um2 |
+| clamp | ![clamp](layout_clamp.png) | 215.3 um2 |
+| all six blocks |  | 1058 um2 |

@@ -53,9 +53,23 @@ Without the supply pair the signal nets add up to about 64 fF, against 121 fF be
 
 ## What the redraw moved
 
-The lighter wiring makes every edge faster, which moved the figures below. "Before" is the CI run of 1727fe0, "after" the CI run named in the README, every block extracted.
+The lighter wiring makes every edge faster, which moved the figures below. "Before" is the CI run of 1727fe0 and "after" the CI run of 6050f48, both on a clean clone with every block extracted.
 
-{{MOVED}}
+| Figure | Before | After |
+|---|---|---|
+| Energy of cells A and B per cycle, tt, 25 MHz (energy_cells) | 4.69 pJ | 3.79 pJ |
+| Delay, rising and falling, VDDL 1.5 V, ss_hot | 4.19 and 3.68 ns | 3.49 and 3.07 ns |
+| Delay, rising, typical | 2.60 ns | 2.19 ns |
+| Front end, in to a or an, ss_cold (its own row) | 1.34 ns | 1.08 ns |
+| Errors at VDDL 1.2 V, typical (function_1v2) | 87 | 81 |
+| Cell A's high node after an edge (high_node_step) | 61 mV at ff_hot | 7.3 mV at ss_cold |
+| Idle droop at ff_hot (idle_droop) | 0.171 V | 0.127 V |
+| Idle VDDH current at ff_hot | 1.29 uA | 1.42 uA |
+| Largest voltage across a device, toggle bench, ff_hot | 5.589 V | 5.592 V |
+| Largest voltage across a device, power-down bench, ff_hot | 5.590 V | 5.597 V |
+| Largest voltage across a 1.8 V device, toggle bench, ff_hot | 2.018 V | 2.026 V |
+
+The idle VDDH current rose mostly because the recharge block's larger plates on rh and rhn are charged at every recharge pulse. The model's block runs at tt put a pulse at 2.77 pJ of VDDH, against 2.14 pJ before, and the clamp's static current at 0.78 uA, against 0.66 uA (`model/wooshift_params_tt.txt`), so the model's VDDH energy per input cycle at 10 kHz and tt rose from 633 to 767 pJ (`doc/model_records.md`). The errors at 1.2 V read 3 on the compact blocks before the front end's pull-downs were lengthened, and the count jumps by tens with any change of timing (failures/front-end-driver-skew.md).
 
 Some of the speed had to be taken back where a node that floats between edges was kicked further, each with its note in `doc/failures/`:
 

@@ -822,7 +822,8 @@ def document(ctx):
         "",
         "## Layout",
         "",
-        "Every block is drawn by a short Magic script from the kit's device generators, with the halves of cells A "
+        "Every block is drawn by a short Magic script from the kit's device generators, with the devices of one "
+        "type and body in a shared well and ring, series devices on shared diffusion, and the halves of cells A "
         "and B, of the r shifter, of the clamp latch and of the C-element mirrored. The areas are the bounding "
         "boxes of the drawn blocks in the sign-off run.",
         "",

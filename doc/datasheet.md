@@ -212,7 +212,7 @@ The front end passes a new input level to cell A only once cell B has followed t
 
 ## Layout
 
-Every block is drawn by a short Magic script from the kit's device generators, with the halves of cells A and B, of the r shifter, of the clamp latch and of the C-element mirrored. The areas are the bounding boxes of the drawn blocks in the sign-off run.
+Every block is drawn by a short Magic script from the kit's device generators, with the devices of one type and body in a shared well and ring, series devices on shared diffusion, and the halves of cells A and B, of the r shifter, of the clamp latch and of the C-element mirrored. The areas are the bounding boxes of the drawn blocks in the sign-off run.
 
 | Block | Layout | Area |
 |---|---|---|

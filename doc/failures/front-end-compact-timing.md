@@ -1,7 +1,7 @@
 # Compact front end sped up b, bn and t_d
 
 ## What was seen
-With the compact front end (commit 6efea67) and the other blocks as drawn in 3b89f08, every block extracted, the benches at ff_hot read worse than with the old front end in the same worktree:
+With the compact front end (commit 6efea67) and the other blocks as drawn in 3b89f08, every block extracted, the benches at ff_hot read worse than with the old front end on the same checkout:
 
 | Bench | Figure | Old front end | Compact front end |
 |---|---|---|---|

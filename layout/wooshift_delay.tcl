@@ -131,6 +131,15 @@ proc column {p i n j} {
     rect metal3 $x1 [expr {min([inner $p], [inner $n]) - 0.17}] $x2 [expr {max([inner $p], [inner $n]) + 0.17}]
 }
 
+# an inverter: sources out to the rails, drains joined, gates linked
+proc inverter {p n {source 1}} {
+    set drain [expr {1 - $source}]
+    to_rail $p $source
+    to_rail $n $source
+    column $p $drain $n $drain
+    glink $p $n
+}
+
 proc tap_line {kind x1 x2 y} {
     box values [u $x1] [u [expr {$y - 0.085}]] [u $x2] [u [expr {$y + 0.085}]]
     paint [expr {$kind eq "n" ? "nsc" : "psc"}]
@@ -384,10 +393,7 @@ column c_pq 0 c_nq 0
 set x_q [sx c_pq 0]
 
 # handshake return
-to_rail d1_p 1
-to_rail d1_n 1
-column d1_p 0 d1_n 0
-glink d1_p d1_n
+inverter d1_p d1_n
 to_rail d2_p 1
 column d2_p 0 d2_n 0
 glink d2_p d2_n
@@ -421,29 +427,14 @@ gate_line $x_holdn [field bd_h pad] $b2
 set c0 [level C 0]
 set c1 [level C 1]
 set c2 [level C 2]
-to_rail bn_p 1
-to_rail bn_n 1
-column bn_p 0 bn_n 0
-glink bn_p bn_n
+inverter bn_p bn_n
 to_rail h_a 1
-to_rail a_p 1
-to_rail a_n 1
-column a_p 0 a_n 0
-glink a_p a_n
+inverter a_p a_n
 via1 [sx h_a 0] [inner h_a]
 m2 [sx h_a 0] [sx a_n 0] [inner a_n]
-to_rail an_p 1
-to_rail an_n 1
-column an_p 0 an_n 0
-glink an_p an_n
-to_rail qn_p 0
-to_rail qn_n 0
-column qn_p 1 qn_n 1
-glink qn_p qn_n
-to_rail b_p 0
-to_rail b_n 0
-column b_p 1 b_n 1
-glink b_p b_n
+inverter an_p an_n
+inverter qn_p qn_n 0
+inverter b_p b_n 0
 to_rail h_b 1
 via1 [sx h_b 0] [inner h_b]
 m2 [sx b_n 1] [sx h_b 0] [inner b_n]
@@ -492,10 +483,7 @@ foreach name {h_a h_b} {
 # BAND D
 set d0 [level D 0]
 set d1 [level D 1]
-to_rail s3_p 0
-to_rail s3_n 0
-column s3_p 1 s3_n 1
-glink s3_p s3_n
+inverter s3_p s3_n 0
 to_rail s2_c 0 1
 to_rail s2_p 1
 to_rail s2_n 1

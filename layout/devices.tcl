@@ -37,10 +37,14 @@ proc measure {def model} {
     return $part
 }
 
-# gates: the side of the diffusion with the gate contacts (top, bottom or both);
-# by default an n row has them on top and a p row below, facing the other row.
+# gates: the side of the diffusion with the gate contacts (top, bottom, both or none);
+# by default an n row has them on top and a p row below, facing the other row. With
+# none the recorded pad position means nothing.
 proc device {name model w nf x_center y_edge {l 0.5} {gates default}} {
     global cell dev staging
+    # Below 0.26 um the generator alternates the contacts of several fingers between
+    # the two sides whatever is asked, so such stacks are drawn as separate devices.
+    if {$nf > 1 && $l < 0.26} { error "$name: $nf fingers of $l um would get alternating gate contacts" }
     set type [string range $model 0 3]
     if {$gates eq "default"} { set gates [expr {$type eq "nfet" ? "top" : "bottom"}] }
     box position [u [expr {$staging * 25}]] [u 30]

@@ -2,7 +2,7 @@
 
 Every block is now drawn compact: the devices of one type and one body share a well and a ring, series devices share diffusion where their nets allow (the switch and pull-up of each half of cells A and B meet on one strip, the weak stacks of the recharge block are one diffusion each, and the clamp's sense pull-up is a 12 by 2 array of two-finger devices on one poly net), and long rows are folded so that each stage sits beside the one it drives. Before the redraw every device of cells A and B had a ring of its own, and the front end, clamp and recharge block were long single rows.
 
-The figures below come from the extracted netlists that `signoff extract` writes. "Before" is the layout of cc55a51, "after" the layout of 99a42f9, both read with `make wiring` (`python3 -m measure.wiring`), which adds up the capacitors of a block, and those on each net. A coupling between two nets counts under both. The areas are the bounding boxes that `signoff run` reports for each block.
+The figures below come from the extracted netlists that `signoff extract` writes. "Before" is the layout of cc55a51, "after" the layout of 99a42f9, both read with `make wiring` (`python3 -m measure.wiring`), which adds up the capacitors of a block, and those on each net. A coupling between two nets counts under both, and each block's total equals the wiring figure that `signoff run` reports for it. The areas are the bounding boxes that `signoff run` reports for each block.
 
 ## Area and wiring
 

@@ -33,6 +33,8 @@ LAYOUT_BLOCKS = [
     ("area_clamp", "clamp"),
 ]
 LAYOUT_PICTURES = {"area_front_end": "delay"}
+# Conditions that a locked row's description leaves out
+ROW_CONDITIONS = {"ramp_hold": "monitor in reset until VDDL reaches 1.5 V"}
 PLOT_SIZE = (6.0, 3.5)  # inches at 100 dpi
 PLOT_DPI = 100
 
@@ -312,6 +314,12 @@ def status_text(result):
     return result.status
 
 
+def description(row):
+    about = row.spec.get("about", "")
+    condition = ROW_CONDITIONS.get(row.name)
+    return f"{about}, {condition}" if condition else about
+
+
 def row_label(result):
     if result.row.group == "cell":
         return f"{result.row.config} {result.row.name}"
@@ -588,10 +596,11 @@ def document(ctx):
     ]
     lines += table(["Pin", "Domain", "Direction", "Function"], [
         ["in", "VDDL", "input", "logic input, out follows it when the macro is awake"],
-        ["pd", "VDDL", "input", "power-down, active high. Forces out low and sets the clamp, which only a wake "
-                                "pulse on rch clears after pd falls"],
+        ["pd", "VDDL", "input", "power-down, active high. Forces out low and sets the clamp, which stays set "
+                                "after pd falls until the next pulse on rch"],
         ["rch", "VDDL", "input", "wake and recharge pulses from the activity monitor (100 ns). A pulse with pd low "
-                                 "and VDDL present releases the clamp, and every pulse tops up cell A's high node"],
+                                 "and VDDL present releases the clamp (wake and idle pulses alike), and every pulse "
+                                 "tops up cell A's high node"],
         ["out", "VDDH", "output", "level-shifted in, drives the 1 pF gate-driver input. Low while pd is high, "
                                   "VDDL is absent or the clamp is set"],
         ["vddl", "VDDL", "supply", "front end, t_d chain and C-element. Sensed by the clamp, which sets when it "
@@ -616,7 +625,14 @@ def document(ctx):
         ["Input rate, full swing", "", "", "25", "MHz"],
         ["Monitor clock", "", f"{ctx['clock_mhz']:g}", "", "MHz"],
     ])
-    lines += ["", "The sign-off corners are:", ""]
+    lines += [
+        "",
+        "Hold the monitor's rst_n low while VDDL is below 1.5 V, at power-up and after any loss of VDDL "
+        "(see Power-down, wake and recharge).",
+        "",
+        "The sign-off corners are:",
+        "",
+    ]
     lines += table(["Corner", "Process", "VDDL (V)", "VDDH (V)", "Temperature (C)", "Resistors and capacitors"],
                    [[c.name, c.process, f"{c.vddl:g}", f"{c.vddh:g}", f"{c.temp:g}", c.passives] for c in corners])
 
@@ -640,10 +656,10 @@ def document(ctx):
         body = []
         for result in chosen:
             if result.worst is None:
-                body.append([row_label(result), result.row.spec.get("about", ""), limit_text(result.row.spec),
+                body.append([row_label(result), description(result.row), limit_text(result.row.spec),
                              "", "", result.source, "not run"])
             else:
-                body.append([row_label(result), result.row.spec.get("about", ""), limit_text(result.row.spec),
+                body.append([row_label(result), description(result.row), limit_text(result.row.spec),
                              worst_text(result), where_column(result), result.source, status_text(result)])
         lines += table(["Row", "Description", "Limit", "Worst", "Where", "Source", "Status"], body)
 
@@ -688,14 +704,18 @@ def document(ctx):
         "runs at VDDL 1.5 V and one more supply point, so its curve below 1.5 V is an extrapolation. At "
         f"{lowest['vddl_v']:g} V the model record gives {lowest['rise_ns']:.2f} ns rising at {typical.name}, "
         f"while the transistor macro at VDDL 1.2 V misses the stretch row function_1v2 with "
-        f"{figure_only(find(results, top, 'function_1v2'))}.",
+        f"{figure_only(find(results, top, 'function_1v2'))}. In a run of the macro deck at VDDL 1.2 V and tt on "
+        "commit 0c3da4b with every error listed, 78 of its 81 errors fall in the deck's 60 MHz burst (8.1 ns "
+        "pulses), above the rated 25 MHz input rate. The other 3 are the checks 6 ns after the end of 5 and 6 ns "
+        "input pulses, and the level that each pulse leaves is right.",
     ]
     low_rows, low_run = ctx["low_supply"]
     lines += [
         "",
         f"The same macro deck at VDDL 1.2 V was run once at every corner, outside CI, by `make macro-1v2` "
         f"({low_run}). Errors are samples in which out does not follow in within the deck's check time, and "
-        "the delays are the worst of each edge over the deck:",
+        "the delays are the worst of each edge over the deck. The deck holds a 30-cycle burst at 60 MHz, above "
+        "the rated 25 MHz input rate, and most of the errors at tt lie in it:",
         "",
     ]
     lines += table(["Corner", "Errors", "Samples", "Worst rise", "Worst fall"],
@@ -785,6 +805,12 @@ def document(ctx):
         "",
         f"The sign-off row wake allows {wake_limit}. The rows ramp_hold, startup_hold and vddh_ramp_hold keep out "
         "below 0.5 V while VDDL or VDDH ramps from 0 V, and the worst of them is in the specification tables above.",
+        "",
+        "ramp_hold holds only with the monitor's rst_n low until VDDL reaches 1.5 V, at power-up and after any "
+        "loss of VDDL, as the powerdown bench holds it. The clamp senses VDDL present from 0.80 V (fast hot, "
+        "schematic, in the section Sense threshold and current of the Power-down clamp note), and any rch pulse "
+        "with pd low then releases it, so with the monitor running during a slow VDDL ramp out follows in part "
+        "way up the ramp and fails ramp_hold.",
         "",
         "When VDDL is lost with in high, out stays at VDDH until the clamp's sense sets the clamp, and then stays "
         "low until VDDL has returned and a wake pulse clears the clamp. The row collapse_hold judges out from the "

@@ -33,12 +33,12 @@ First review
    * - 4
      - VDDL ramps while the VDDH-domain latches hold random states, and a recharge pull-up left on lifts oa.
      - Serious
-     - Recharge enables are cut while the clamp is set. The clamp is released only by a wake pulse.
+     - Recharge enables are cut while the clamp is set.
      - powerdown bench, VDDL ramp windows (row ramp_hold)
    * - 5
      - VDDL ramps with pd low and in high, and a voltage threshold below 1.5 V releases the clamp during the ramp.
      - Serious
-     - The clamp is a set-reset latch released only by the monitor's wake pulse, and the monitor is held in reset until VDDL is valid.
+     - Every rch pulse with pd low releases the set-reset clamp once the sense reads VDDL present (0.80 to 1.04 V), so the monitor's rst_n must stay low until VDDL reaches 1.5 V, at power-up and after a VDDL loss.
      - powerdown bench, ramps with pd low and in low, and with pd low and in high (row ramp_hold)
    * - 6
      - Benches start from a DC point where cell A's floating node sits at a level set by leakage and gmin.

@@ -124,3 +124,13 @@ def test_total_area_adds_every_block_or_none():
     assert datasheet.total_area(areas + [None]) is None
     assert datasheet.total_area(areas + [Result(worst=None)]) is None
     assert datasheet.total_area([]) is None
+
+
+# DESCRIPTIONS
+def test_ramp_hold_names_its_reset_condition():
+    spec = {"name": "ramp_hold", "figure": "powerdown.out_ramp_max_v", "unit": "V",
+            "about": "OUT while VDDL ramps from 0 V"}
+    row = datasheet.Row("demo", spec, "binding")
+    assert datasheet.description(row) == "OUT while VDDL ramps from 0 V, monitor in reset until VDDL reaches 1.5 V"
+    other = datasheet.Row("demo", dict(spec, name="pd_hold", about="OUT while PD is asserted"), "binding")
+    assert datasheet.description(other) == "OUT while PD is asserted"

@@ -1,6 +1,6 @@
 # Power-down clamp
 
-The clamp is a set-reset latch in the VDDH domain that decides whether the output may follow the input. While `clamp` is high and `clamp_n` is low the output stage is forced. The latch is set by a sense of VDDL or by `pd`, and it is cleared only by a wake pulse on `r` while `pdn` is high and VDDL is present. All devices are 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5) and all capacitors are sky130_fd_pr__cap_mim_m3_1. The netlist is `cells/wooshift_clamp.spice`.
+The clamp is a set-reset latch in the VDDH domain that decides whether the output may follow the input. While `clamp` is high and `clamp_n` is low the output stage is forced. The latch is set by a sense of VDDL or by `pd`, and it is cleared by any pulse on `r`, wake or recharge alike, while `pdn` is high and VDDL is present. All devices are 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5) and all capacitors are sky130_fd_pr__cap_mim_m3_1. The netlist is `cells/wooshift_clamp.spice`.
 
 | Port | Domain | Direction | Function |
 |------|--------|-----------|----------|

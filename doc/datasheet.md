@@ -14,8 +14,8 @@ We take every figure from one of two runs, and each table or plot names its own:
 | Pin | Domain | Direction | Function |
 |---|---|---|---|
 | in | VDDL | input | logic input, out follows it when the macro is awake |
-| pd | VDDL | input | power-down, active high. Forces out low and sets the clamp, which only a wake pulse on rch clears after pd falls |
-| rch | VDDL | input | wake and recharge pulses from the activity monitor (100 ns). A pulse with pd low and VDDL present releases the clamp, and every pulse tops up cell A's high node |
+| pd | VDDL | input | power-down, active high. Forces out low and sets the clamp, which stays set after pd falls until the next pulse on rch |
+| rch | VDDL | input | wake and recharge pulses from the activity monitor (100 ns). A pulse with pd low and VDDL present releases the clamp (wake and idle pulses alike), and every pulse tops up cell A's high node |
 | out | VDDH | output | level-shifted in, drives the 1 pF gate-driver input. Low while pd is high, VDDL is absent or the clamp is set |
 | vddl | VDDL | supply | front end, t_d chain and C-element. Sensed by the clamp, which sets when it is absent |
 | vddh | VDDH | supply | output buffer, recharge pull-ups and clamp |
@@ -34,6 +34,8 @@ The corners of the specification bound the conditions below. Every bench loads o
 | Load on out |  | 1 |  | pF |
 | Input rate, full swing |  |  | 25 | MHz |
 | Monitor clock |  | 10 |  | MHz |
+
+Hold the monitor's rst_n low while VDDL is below 1.5 V, at power-up and after any loss of VDDL (see Power-down, wake and recharge).
 
 The sign-off corners are:
 
@@ -60,7 +62,7 @@ Every figure in these tables comes from the sign-off run, `values.csv` of the CI
 | mismatch_failures | Failed transitions over 200 mismatch samples, slow, VDDL 1.5 V, -40 C | at most 0 transitions | 0 transitions (200 samples) | all 200 samples | drawn layout | met |
 | mismatch_delay | Worst delay over 200 mismatch samples, slow, VDDL 1.5 V, -40 C | at most 10 ns | 3.288 ns (200 samples) | ss_cold, sample 86 | drawn layout | met |
 | pd_hold | OUT while PD is asserted and IN toggles | at most 0.5 V | 3.236 mV | ss_hot | drawn layout | met |
-| ramp_hold | OUT while VDDL ramps from 0 V | at most 0.5 V | 1.192 uV | ff_hot | drawn layout | met |
+| ramp_hold | OUT while VDDL ramps from 0 V, monitor in reset until VDDL reaches 1.5 V | at most 0.5 V | 1.192 uV | ff_hot | drawn layout | met |
 | wake | PD released to OUT following IN | at most 500 ns | 325.5 ns | ss_hot | drawn layout | met |
 | startup_hold | OUT while VDDH ramps from 0 V, VDDL absent or PD asserted (start-up of the VDDL sense) | at most 0.5 V | 20.55 mV | ss_cold | drawn layout | met |
 | idle_droop | Droop of the high latch nodes over 10 us idle, recharge running | at most 0.25 V | 0.1266 V | ff_hot | drawn layout | met |
@@ -137,9 +139,9 @@ Every figure in these tables comes from the sign-off run, `values.csv` of the CI
 
 ![delay against VDDL](datasheet_delay.png)
 
-The curves are the model records (delay.csv) at each corner's VDDH and temperature, and the crosses are the sign-off delay rows at VDDL 1.5 V (every block extracted). At worst the sign-off run reads 3.493 ns (ss_hot, VDDL 1.5 V) rising and 3.068 ns (ss_hot, VDDL 1.5 V) falling, against 6 ns. At the typical corner and VDDL 1.8 V it reads 2.189 ns rising and 1.903 ns falling. The model fits its delay law to block runs at VDDL 1.5 V and one more supply point, so its curve below 1.5 V is an extrapolation. At 1.2 V the model record gives 4.10 ns rising at tt, while the transistor macro at VDDL 1.2 V misses the stretch row function_1v2 with 81 errors.
+The curves are the model records (delay.csv) at each corner's VDDH and temperature, and the crosses are the sign-off delay rows at VDDL 1.5 V (every block extracted). At worst the sign-off run reads 3.493 ns (ss_hot, VDDL 1.5 V) rising and 3.068 ns (ss_hot, VDDL 1.5 V) falling, against 6 ns. At the typical corner and VDDL 1.8 V it reads 2.189 ns rising and 1.903 ns falling. The model fits its delay law to block runs at VDDL 1.5 V and one more supply point, so its curve below 1.5 V is an extrapolation. At 1.2 V the model record gives 4.10 ns rising at tt, while the transistor macro at VDDL 1.2 V misses the stretch row function_1v2 with 81 errors. In a run of the macro deck at VDDL 1.2 V and tt on commit 0c3da4b with every error listed, 78 of its 81 errors fall in the deck's 60 MHz burst (8.1 ns pulses), above the rated 25 MHz input rate. The other 3 are the checks 6 ns after the end of 5 and 6 ns input pulses, and the level that each pulse leaves is right.
 
-The same macro deck at VDDL 1.2 V was run once at every corner, outside CI, by `make macro-1v2` (make macro-1v2 on commit d38fa12). Errors are samples in which out does not follow in within the deck's check time, and the delays are the worst of each edge over the deck:
+The same macro deck at VDDL 1.2 V was run once at every corner, outside CI, by `make macro-1v2` (make macro-1v2 on commit d38fa12). Errors are samples in which out does not follow in within the deck's check time, and the delays are the worst of each edge over the deck. The deck holds a 30-cycle burst at 60 MHz, above the rated 25 MHz input rate, and most of the errors at tt lie in it:
 
 | Corner | Errors | Samples | Worst rise | Worst fall |
 |---|---|---|---|---|
@@ -189,6 +191,8 @@ The plot is the model record wake.csv at tt: in high, pd high for 1 us, then the
 | ff_hot | 1.89 | 23.8 | 273.8 | 307.8 |
 
 The sign-off row wake allows 500 ns. The rows ramp_hold, startup_hold and vddh_ramp_hold keep out below 0.5 V while VDDL or VDDH ramps from 0 V, and the worst of them is in the specification tables above.
+
+ramp_hold holds only with the monitor's rst_n low until VDDL reaches 1.5 V, at power-up and after any loss of VDDL, as the powerdown bench holds it. The clamp senses VDDL present from 0.80 V (fast hot, schematic, in the section Sense threshold and current of the Power-down clamp note), and any rch pulse with pd low then releases it, so with the monitor running during a slow VDDL ramp out follows in part way up the ramp and fails ramp_hold.
 
 When VDDL is lost with in high, out stays at VDDH until the clamp's sense sets the clamp, and then stays low until VDDL has returned and a wake pulse clears the clamp. The row collapse_hold judges out from the clamp's set until VDDL is back at 10 % and reads at most 1.192 uV (ff_hot). The table gives the time from VDDL falling through 99 % of its level, in 100 ns, to out below 0.5 V, from the same powerdown runs (row collapse_out_low, every block extracted).
 

@@ -4,7 +4,6 @@ from . import MeasureError, signals
 from .signals import FALL, RISE
 
 SENSE = {RISE: "rising", FALL: "falling"}
-NOTE_LIMIT = 5  # failures listed by name before the rest are only counted
 
 
 def ns(seconds):
@@ -58,7 +57,7 @@ def toggle(run):
     for k in range(periods):
         if swing(run, "out", directions[k], times[k], times[k + 1]) is None:
             missed += 1
-            if missed <= NOTE_LIMIT:
+            if missed <= run.note_limit:
                 run.note(f"missed {SENSE[directions[k]]} half period {k} from {ns(times[k]):.6g} ns")
 
     figures = [("missed_half_periods", missed)]
@@ -165,7 +164,7 @@ def mismatch(run):
         if passed is None:
             failed += 1
             elapsed = limit
-            if failed <= NOTE_LIMIT:
+            if failed <= run.note_limit:
                 run.note(f"failed {SENSE[direction]} transition {k} at {ns(moment):.6g} ns")
         else:
             middle = run.edge("out", run.vddh / 2, direction, passed[0])
@@ -389,7 +388,7 @@ def macro(run):
         out = run.at("out", moment)
         if (expected and out < 0.9 * run.vddh) or (not expected and out > 0.1 * run.vddh):
             errors += 1
-            if errors <= NOTE_LIMIT:
+            if errors <= run.note_limit:
                 run.note(f"error at {ns(moment):.6g} ns, expected {int(expected)}, out {out:.4g} V")
     return [("errors", errors), ("samples", len(samples)),
             ("tpd_rise_max_ns", ns(max(delays[RISE]))), ("tpd_fall_max_ns", ns(max(delays[FALL])))]

@@ -6,7 +6,7 @@ import sys
 from . import MeasureError
 from .benches import BENCHES
 from .devices import FIGURES, device_voltages
-from .run import Run
+from .run import NOTE_LIMIT, Run
 
 
 def format_figure(name, value):
@@ -15,9 +15,19 @@ def format_figure(name, value):
     return f"{name} = {value:.6g}"
 
 
-def measure(folder, bench, instance="xdut", device_check=True):
+def read_note_limit(environ):
+    """Failures that a bench lists by name: MEASURE_NOTE_LIMIT where it is set."""
+    text = environ.get("MEASURE_NOTE_LIMIT")
+    if text is None:
+        return NOTE_LIMIT
+    if not text.strip().isdigit() or int(text) < 1:
+        raise MeasureError(f"MEASURE_NOTE_LIMIT must be a positive whole number, not {text!r}")
+    return int(text)
+
+
+def measure(folder, bench, instance="xdut", device_check=True, note_limit=NOTE_LIMIT):
     """Figures and notes of one bench run."""
-    run = Run(folder, bench)
+    run = Run(folder, bench, note_limit)
     figures = BENCHES[bench](run)
     if device_check:
         voltages = device_voltages(run, instance)
@@ -50,7 +60,8 @@ def main(argv=None, environ=None, stdout=None, stderr=None):
     try:
         if not folder:
             raise MeasureError("SIGNOFF_DIR is not set")
-        figures, notes = measure(folder, args.bench, args.instance, not args.no_device_voltage)
+        figures, notes = measure(folder, args.bench, args.instance, not args.no_device_voltage,
+                                 read_note_limit(environ))
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=stderr)
         return 1

@@ -7,11 +7,13 @@ from . import signals
 from .netlist import Deck
 from .rawfile import read_raw
 
+NOTE_LIMIT = 5  # failures listed by name before the rest are only counted
+
 
 class Run:
     """One bench run folder: the deck, the leaf cells and the waveforms."""
 
-    def __init__(self, folder, bench):
+    def __init__(self, folder, bench, note_limit=NOTE_LIMIT):
         folder = Path(folder)
         if not folder.is_dir():
             raise MeasureError(f"run folder {folder} does not exist")
@@ -23,6 +25,7 @@ class Run:
         self.waves = read_raw(folder / f"{bench}.raw")
         self.time = self.waves.time
         self.notes = []
+        self.note_limit = note_limit
         self.edge_cache = {}
 
     @property

@@ -825,6 +825,27 @@ def test_cli_prints_figures(tmp_path):
     assert len(lines) > len(figure_lines)
 
 
+@pytest.mark.parametrize("limit, listed", [(None, 2), ("1", 1), ("3", 2)])
+def test_cli_lists_failures_up_to_the_note_limit(tmp_path, limit, listed):
+    environ = {"SIGNOFF_DIR": str(macro_case(tmp_path, stuck=True))}
+    if limit is not None:
+        environ["MEASURE_NOTE_LIMIT"] = limit
+    stdout, stderr = io.StringIO(), io.StringIO()
+    assert main(["macro"], environ, stdout, stderr) == 0, stderr.getvalue()
+    lines = stdout.getvalue().splitlines()
+    assert "errors = 2" in lines
+    assert [line for line in lines if line.startswith("error at")][:1] == ["error at 1606 ns, expected 0, out 5 V"]
+    assert len([line for line in lines if line.startswith("error at")]) == listed
+
+
+@pytest.mark.parametrize("limit", ["0", "-2", "two", ""])
+def test_cli_garbled_note_limit_fails(tmp_path, limit):
+    environ = {"SIGNOFF_DIR": str(macro_case(tmp_path, stuck=True)), "MEASURE_NOTE_LIMIT": limit}
+    stdout, stderr = io.StringIO(), io.StringIO()
+    assert main(["macro"], environ, stdout, stderr) == 1
+    assert "MEASURE_NOTE_LIMIT" in stderr.getvalue()
+
+
 def test_cli_without_device_voltage(tmp_path):
     folder = make_case(tmp_path, "startup", grid(10 * NS), {"out": 0.2, "xdut.a": None})
     stdout, stderr = io.StringIO(), io.StringIO()

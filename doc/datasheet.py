@@ -704,8 +704,9 @@ def document(ctx):
         "runs at VDDL 1.5 V and one more supply point, so its curve below 1.5 V is an extrapolation. At "
         f"{lowest['vddl_v']:g} V the model record gives {lowest['rise_ns']:.2f} ns rising at {typical.name}, "
         f"while the transistor macro at VDDL 1.2 V misses the stretch row function_1v2 with "
-        f"{figure_only(find(results, top, 'function_1v2'))}. In a run of the macro deck at VDDL 1.2 V and tt on "
-        "commit 0c3da4b with every error listed, 78 of its 81 errors fall in the deck's 60 MHz burst (8.1 ns "
+        f"{figure_only(find(results, top, 'function_1v2'))}. In the post.log of `MEASURE_NOTE_LIMIT=200 signoff sim "
+        "signoff/wooshift.toml macro --corner tt --at vdd=1.2` on commit 1df8858, which lists every error, 78 of "
+        "its 81 errors fall in the deck's 60 MHz burst (8.1 ns "
         "pulses), above the rated 25 MHz input rate. The other 3 are the checks 6 ns after the end of 5 and 6 ns "
         "input pulses, and the level that each pulse leaves is right.",
     ]

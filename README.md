@@ -80,7 +80,7 @@ Every device is judged against the rating of its own model: 5.5 V across any pai
 - The power-down bench misses it on cell B's keeper series node as cell A flips under the clamp's set (5.597 V), the start-up bench by 0.9 mV, and the VDDH ramp bench by the recharge block's rn. The clamp's sense node, which caused all three before, stays within its rails (`doc/failures/clamp-sense-vddl-ramp.md`, `doc/failures/clamp-sense-vddh-fall.md`).
 - The 1.8 V devices miss 1.95 V only at ff_hot, where VDDL is 1.95 V and the front end's outputs overshoot the rail by up to 0.1 V at their own edges. The gross excursions on its inner nodes, up to 2.26 V, were mended (`doc/failures/pds-stack-charge.md` and four more).
 - Cell A's high node now sits within 7.3 mV of VDDH after an edge at every corner (61 mV before the redraw at ff_hot), because the compact cells switch sooner after their inputs.
-- At VDDL 1.2 V, 78 of the 81 macro errors fall in the macro deck's 60 MHz burst (8.1 ns pulses), above the rated 25 MHz input rate. The other 3 are the checks 6 ns after the end of 5 and 6 ns input pulses, and the level that each pulse leaves is right. The split comes from the deck of `signoff sim signoff/wooshift.toml macro --corner tt --at vdd=1.2` on commit 0c3da4b (81 errors), run again with its waveforms kept and measured with every error listed.
+- At VDDL 1.2 V, 78 of the 81 macro errors fall in the macro deck's 60 MHz burst (8.1 ns pulses), above the rated 25 MHz input rate. The other 3 are the checks 6 ns after the end of 5 and 6 ns input pulses, and the level that each pulse leaves is right. The split comes from the post.log of `MEASURE_NOTE_LIMIT=200 signoff sim signoff/wooshift.toml macro --corner tt --at vdd=1.2` on commit 1df8858, which lists all 81 errors.
 
 The droop of the high latch nodes over 10 us of idle, from 50 ns after the input edge, and its margin to the 0.25 V limit, from the idle runs of the same CI run (the row itself is set at ff_hot):
 

@@ -139,7 +139,7 @@ Every figure in these tables comes from the sign-off run, `values.csv` of the CI
 
 ![delay against VDDL](datasheet_delay.png)
 
-The curves are the model records (delay.csv) at each corner's VDDH and temperature, and the crosses are the sign-off delay rows at VDDL 1.5 V (every block extracted). At worst the sign-off run reads 3.493 ns (ss_hot, VDDL 1.5 V) rising and 3.068 ns (ss_hot, VDDL 1.5 V) falling, against 6 ns. At the typical corner and VDDL 1.8 V it reads 2.189 ns rising and 1.903 ns falling. The model fits its delay law to block runs at VDDL 1.5 V and one more supply point, so its curve below 1.5 V is an extrapolation. At 1.2 V the model record gives 4.10 ns rising at tt, while the transistor macro at VDDL 1.2 V misses the stretch row function_1v2 with 81 errors. In a run of the macro deck at VDDL 1.2 V and tt on commit 0c3da4b with every error listed, 78 of its 81 errors fall in the deck's 60 MHz burst (8.1 ns pulses), above the rated 25 MHz input rate. The other 3 are the checks 6 ns after the end of 5 and 6 ns input pulses, and the level that each pulse leaves is right.
+The curves are the model records (delay.csv) at each corner's VDDH and temperature, and the crosses are the sign-off delay rows at VDDL 1.5 V (every block extracted). At worst the sign-off run reads 3.493 ns (ss_hot, VDDL 1.5 V) rising and 3.068 ns (ss_hot, VDDL 1.5 V) falling, against 6 ns. At the typical corner and VDDL 1.8 V it reads 2.189 ns rising and 1.903 ns falling. The model fits its delay law to block runs at VDDL 1.5 V and one more supply point, so its curve below 1.5 V is an extrapolation. At 1.2 V the model record gives 4.10 ns rising at tt, while the transistor macro at VDDL 1.2 V misses the stretch row function_1v2 with 81 errors. In the post.log of `MEASURE_NOTE_LIMIT=200 signoff sim signoff/wooshift.toml macro --corner tt --at vdd=1.2` on commit 1df8858, which lists every error, 78 of its 81 errors fall in the deck's 60 MHz burst (8.1 ns pulses), above the rated 25 MHz input rate. The other 3 are the checks 6 ns after the end of 5 and 6 ns input pulses, and the level that each pulse leaves is right.
 
 The same macro deck at VDDL 1.2 V was run once at every corner, outside CI, by `make macro-1v2` (make macro-1v2 on commit d38fa12). Errors are samples in which out does not follow in within the deck's check time, and the delays are the worst of each edge over the deck. The deck holds a 30-cycle burst at 60 MHz, above the rated 25 MHz input rate, and most of the errors at tt lie in it:
 

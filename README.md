@@ -186,23 +186,23 @@ make test           # the measurement, crossing record and monitor tests
 
 `.ci/run` installs what it needs, builds the monitor, draws every block, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It ends with SIGNOFF OPEN for `wooshift` and SIGNOFF PASS for the six blocks.
 
-On 8 cores, the run of commit 6050f48 on a clean clone with an empty HOME took 11 minutes 47 seconds of wall time and 74.2 CPU minutes (user 72.5 and system 1.7, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else ran on the machine. The run of 1727fe0, before the compact redraw, took 13 minutes 18 seconds and 83.9 CPU minutes. CI times on this kind of machine vary by up to a third between runs of the same circuits (100.4 CPU minutes once, for 432afa7), so the difference is not all the redraw's. The minutes of each bench below are the sums of the wall times of its runs in the run of 6050f48, each taken from the first and last file times in its own run folder under `build/signoff/`. They are wall times of runs that share the cores, so their sum is not the CPU time.
+On 8 cores, the run of commit 14a7d0b on a clean clone with an empty HOME took 15 minutes 33 seconds of wall time and 98.2 CPU minutes (user 94.8 and system 3.4, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else of ours ran on the machine. It simulates the same circuits as the run of 6050f48 that the results above come from, which took 11 minutes 47 seconds and 74.2 CPU minutes, and the run of 2190d59 took 16 minutes 18 seconds and 103.5 CPU minutes. CI times on this kind of machine vary by a third or more between runs of the same circuits. The minutes of each bench below are the sums of the wall times of its runs in the run of 14a7d0b, each taken from the first and last file times in its own run folder under `build/signoff/`. They are wall times of runs that share the cores, so their sum is not the CPU time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| mismatch | 200 | 21.1 |
-| macro | 5 | 13.8 |
-| vddh_ramp | 4 | 12.3 |
-| powerdown | 4 | 5.9 |
-| idle | 4 | 5.8 |
-| model (block runs, model and macro delay) | 4 | 3.7 |
-| toggle | 4 | 3.1 |
-| toggle under the planted cell fault | 4 | 2.3 |
-| delay | 8 | 1.4 |
-| startup | 4 | 1.2 |
-| flow (on two cores) | 1 | 1.2 |
-| energy | 4 | 0.8 |
-| the six block benches, with cell A's planted layout fault | 24 | 0.7 |
-| delay under the planted buffer fault | 4 | 0.6 |
+| mismatch | 200 | 27.3 |
+| macro | 5 | 17.8 |
+| vddh_ramp | 4 | 17.0 |
+| idle | 4 | 8.2 |
+| powerdown | 4 | 7.4 |
+| model (block runs, model and macro delay) | 4 | 4.8 |
+| toggle | 4 | 3.2 |
+| toggle under the planted cell fault | 4 | 3.0 |
+| delay | 8 | 1.7 |
+| startup | 4 | 1.6 |
+| flow (on two cores) | 1 | 1.6 |
+| energy | 4 | 1.0 |
+| the six block benches, with cell A's planted layout fault | 24 | 1.0 |
+| delay under the planted buffer fault | 4 | 0.7 |
 | logic and logic_reset, with the planted monitor fault | 3 | less than 0.1 |
-| all benches | | 73.8 |
+| all benches | | 96.2 |

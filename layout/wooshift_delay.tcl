@@ -214,7 +214,11 @@ put s1_c nfet_01v8 1.4 1.4 1 Dn 11.16
 # Tap lines run under the shared rails, and the channels carry none.
 set x_left -0.7
 tap_line n -0.1 6.3 $y_t0
-tap_line p -0.1 12.9 $y_t1
+# T1 breaks under hold_n: a 5 V device's hvi and hvntm reach 0.185 past its diffusion,
+# a thin tap keeps 0.185 clear of both (hvdifftap.23, hvntm.6a), and tap_line's
+# diffusion reaches 0.12 past the ends it is given
+tap_line p -0.1 [expr {[field hold_n left] - 0.49}] $y_t1
+tap_line p [expr {[field hold_n right] + 0.49}] 12.9 $y_t1
 tap_line n -0.1 12.55 $y_t2
 tap_line p -0.1 12.9 $y_t3
 foreach {y x1 x2} [list $y_t0 $x_left 12.0 $y_t1 -0.2 13.3 $y_t2 $x_left 12.65 $y_t3 -0.2 13.3 $y_t4 $x_left 10.3] {

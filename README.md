@@ -29,7 +29,7 @@ Every block is drawn compact by a short Magic script from the kit's device gener
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 6050f48, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row, and so is the kit buffer that drives rch in the testbench, from the kit's own layout (`parasitics = "c"` on its `[[cell]]`). That buffer belongs to the testbench, so no configuration in CI runs DRC or LVS on it; on a scratch configuration of kind analog, as a row cell between the kit's taps, it passed both. Worst is the worst corner or sample.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 7ca10a6, which ran `signoff run signoff/wooshift.toml` over the corners tt (1.8 V, 5.0 V, 27 C), ss_cold (1.5 V, 4.5 V, -40 C), ss_hot (1.5 V, 4.5 V, 125 C) and ff_hot (1.95 V, 5.5 V, 125 C). All six blocks are extracted in every row, and so is the kit buffer that drives rch in the testbench, from the kit's own layout (`parasitics = "c"` on its `[[cell]]`). That buffer belongs to the testbench, so no configuration in CI runs DRC or LVS on it; on a scratch configuration of kind analog, as a row cell between the kit's taps, it passed both. Worst is the worst corner or sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -71,12 +71,12 @@ The project's own rows in the same configuration:
 | Largest voltage across a device, delay, energy, idle and macro benches | 5.5 V | 5.594 V | ff_hot | out of reach |
 | Largest voltage across a device, power-down bench | 5.5 V | 5.597 V | ff_hot | open |
 | Largest voltage across a device, start-up bench | 5.5 V | 5.5009 V | ff_hot | open |
-| Largest voltage across a device, VDDH ramp bench | 5.5 V | 5.575 V | ff_hot | open |
+| Largest voltage across a device, VDDH ramp bench | 5.5 V | 5.580 V | ff_hot | open |
 
 Every device is judged against the rating of its own model: 5.5 V across any pair of terminals for the 5 V devices and the MIM capacitors, and 1.95 V, the range of the kit's models, for the 1.8 V devices. Every bench that prints one figure prints both. Every open row is listed in `signoff/pending` with its cause, and CI prints the list.
 
 - At ff_hot VDDH is 5.5 V, so any node outside the rails counts against the device limit. The toggle, delay, energy, idle and macro benches miss it only by small nodes that an edge couples past a rail: the buffer's first-stage node at the PD edge (5.592 V) and the recharge block's sel_oa at an input edge (5.575 to 5.588 V). These rows carry the records of three attempts as out of reach.
-- The compact redraw took the wiring off every switching net, so every edge is faster and each small floating node is kicked a little further. Where a kick grew by more than a few millivolts it was taken back in the circuit: larger MIM plates on the recharge block's rh and rhn, a 2 fF capacitor on each of cell B's mid nodes, 1 um pull-downs on b and bn and a stronger pull-down on a in the front end, and cell A's f_oab drawn apart from the obb inverter (`doc/failures/`: compact-recharge-edge-rate, cell-b-mid-node-float, front-end-driver-skew, cell-a-clamp-n-coupling). The device figures now read 0.4 to 10 mV higher than before the redraw on the toggle, power-down, start-up, VDDH ramp, idle and macro benches, and 14 mV lower on the delay and energy benches.
+- The compact redraw took the wiring off every switching net, so every edge is faster and each small floating node is kicked a little further. Where a kick grew by more than a few millivolts it was taken back in the circuit: larger MIM plates on the recharge block's rh and rhn, a 2 fF capacitor on each of cell B's mid nodes, 1 um pull-downs on b and bn and a stronger pull-down on a in the front end, and cell A's f_oab drawn apart from the obb inverter (`doc/failures/`: compact-recharge-edge-rate, cell-b-mid-node-float, front-end-driver-skew, cell-a-clamp-n-coupling). The device figures now read 0.4 to 15 mV higher than before the redraw on the toggle, power-down, start-up, VDDH ramp, idle and macro benches, and 14 mV lower on the delay and energy benches.
 - The power-down bench misses it on cell B's keeper series node as cell A flips under the clamp's set (5.597 V), the start-up bench by 0.9 mV, and the VDDH ramp bench by the recharge block's rn. The clamp's sense node, which caused all three before, stays within its rails (`doc/failures/clamp-sense-vddl-ramp.md`, `doc/failures/clamp-sense-vddh-fall.md`).
 - The 1.8 V devices miss 1.95 V only at ff_hot, where VDDL is 1.95 V and the front end's outputs overshoot the rail by up to 0.1 V at their own edges. The gross excursions on its inner nodes, up to 2.26 V, were mended (`doc/failures/pds-stack-charge.md` and four more).
 - Cell A's high node now sits within 7.3 mV of VDDH after an edge at every corner (61 mV before the redraw at ff_hot), because the compact cells switch sooner after their inputs.
@@ -188,23 +188,23 @@ make test           # the measurement, crossing record and monitor tests
 
 `.ci/run` installs what it needs, builds the monitor, draws every block, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It ends with SIGNOFF OPEN for `wooshift` and SIGNOFF PASS for the six blocks.
 
-On 8 cores, the run of commit 14a7d0b on a clean clone with an empty HOME took 15 minutes 33 seconds of wall time and 98.2 CPU minutes (user 94.8 and system 3.4, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else of ours ran on the machine. It simulates the same circuits as the run of 6050f48 that the results above come from, which took 11 minutes 47 seconds and 74.2 CPU minutes, and the run of 2190d59 took 16 minutes 18 seconds and 103.5 CPU minutes. CI times on this kind of machine vary by a third or more between runs of the same circuits. The minutes of each bench below are the sums of the wall times of its runs in the run of 14a7d0b, each taken from the first and last file times in its own run folder under `build/signoff/`. They are wall times of runs that share the cores, so their sum is not the CPU time.
+On 8 cores, the run of commit 7ca10a6 on a clean clone with an empty HOME took 14 minutes 12 seconds of wall time and 89.8 CPU minutes (user 86.3 and system 3.4, from `time` around the whole `.ci/run`), against the aim of 100 CPU minutes. Nothing else of ours ran on the machine. The run of 14a7d0b, whose circuits differ only in the front end's tap line, took 15 minutes 33 seconds and 98.2 CPU minutes, and the run of 2190d59 took 16 minutes 18 seconds and 103.5 CPU minutes. CI times on this kind of machine vary by a third or more between runs of the same circuits. The minutes of each bench below are the sums of the wall times of its runs in the run of 7ca10a6, each taken from the first and last file times in its own run folder under `build/signoff/`. They are wall times of runs that share the cores, so their sum is not the CPU time.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| mismatch | 200 | 27.3 |
-| macro | 5 | 17.8 |
-| vddh_ramp | 4 | 17.0 |
-| idle | 4 | 8.2 |
-| powerdown | 4 | 7.4 |
-| model (block runs, model and macro delay) | 4 | 4.8 |
-| toggle | 4 | 3.2 |
+| mismatch | 200 | 24.2 |
+| macro | 5 | 17.3 |
+| vddh_ramp | 4 | 14.1 |
+| powerdown | 4 | 7.2 |
+| idle | 4 | 6.9 |
+| model (block runs, model and macro delay) | 4 | 5.0 |
+| toggle | 4 | 3.1 |
 | toggle under the planted cell fault | 4 | 3.0 |
-| delay | 8 | 1.7 |
 | startup | 4 | 1.6 |
-| flow (on two cores) | 1 | 1.6 |
-| energy | 4 | 1.0 |
+| flow (on two cores) | 1 | 1.5 |
+| delay | 8 | 1.5 |
 | the six block benches, with cell A's planted layout fault | 24 | 1.0 |
+| energy | 4 | 0.8 |
 | delay under the planted buffer fault | 4 | 0.7 |
 | logic and logic_reset, with the planted monitor fault | 3 | less than 0.1 |
-| all benches | | 96.2 |
+| all benches | | 87.9 |

@@ -6,8 +6,8 @@ wooshift is a hard-macro level shifter for an SKY130 industrial gate-driver chip
 
 We take every figure from one of two runs, and each table or plot names its own:
 
-- Sign-off: `values.csv` of the CI run of a clean clone of 6050f48, made by `signoff run` on each configuration in `signoff/`. In the macro configuration every drawn block is simulated from its extracted layout (capacitance only), with the estimated wire loads between blocks of the top netlist. The kit buffer that drives rch in the testbench is simulated from the kit's own layout, extracted. Each block's own configuration simulates it from its extracted layout.
-- Model record: `build/model/records`, made by `make model-records` and summarised in [model_records.md](model_records.md). These run the real-number model (`model/wooshift_model.sv`) with the monitor's RTL in Icarus, at each corner's own VDDL and VDDH with 1 pF on out. The model's figures come from make model on commit 6050f48 at VDDL 1.5 V (every block extracted), kept in `build/model/figures`. The model's out is a step between 0 V and VDDH.
+- Sign-off: `values.csv` of the CI run of a clean clone of 7ca10a6, made by `signoff run` on each configuration in `signoff/`. In the macro configuration every drawn block is simulated from its extracted layout (capacitance only), with the estimated wire loads between blocks of the top netlist. The kit buffer that drives rch in the testbench is simulated from the kit's own layout, extracted. Each block's own configuration simulates it from its extracted layout.
+- Model record: `build/model/records`, made by `make model-records` and summarised in [model_records.md](model_records.md). These run the real-number model (`model/wooshift_model.sv`) with the monitor's RTL in Icarus, at each corner's own VDDL and VDDH with 1 pF on out. The model's figures come from the model bench (make model's block runs) of the CI run of a clean clone of 7ca10a6 at VDDL 1.5 V (every block extracted), kept in `build/model/figures`. The model's out is a step between 0 V and VDDH.
 
 ## Pins
 
@@ -48,7 +48,7 @@ The sign-off corners are:
 
 ## Specification
 
-Every figure in these tables comes from the sign-off run, `values.csv` of the CI run of a clean clone of 6050f48. The worst figure is the largest over every corner and sample for an at-most row, and the smallest for an at-least row. Rows with no limit report their largest figure. Where names the corner (and sample) of the worst figure, and the source says what was simulated. model_delay compares the model's delay with the transistors (every block extracted), and logic_bench, logic_reset and the flow rows judge the monitor's RTL and its OpenROAD flow.
+Every figure in these tables comes from the sign-off run, `values.csv` of the CI run of a clean clone of 7ca10a6. The worst figure is the largest over every corner and sample for an at-most row, and the smallest for an at-least row. Rows with no limit report their largest figure. Where names the corner (and sample) of the worst figure, and the source says what was simulated. model_delay compares the model's delay with the transistors (every block extracted), and logic_bench, logic_reset and the flow rows judge the monitor's RTL and its OpenROAD flow.
 
 ### Locked rows
 
@@ -61,11 +61,11 @@ Every figure in these tables comes from the sign-off run, `values.csv` of the CI
 | energy_cells | VDDH energy of cells A and B per input cycle, 25 MHz, 5.0 V | at most 6 pJ | 3.788 pJ | tt | drawn layout | met |
 | mismatch_failures | Failed transitions over 200 mismatch samples, slow, VDDL 1.5 V, -40 C | at most 0 transitions | 0 transitions (200 samples) | all 200 samples | drawn layout | met |
 | mismatch_delay | Worst delay over 200 mismatch samples, slow, VDDL 1.5 V, -40 C | at most 10 ns | 3.288 ns (200 samples) | ss_cold, sample 86 | drawn layout | met |
-| pd_hold | OUT while PD is asserted and IN toggles | at most 0.5 V | 3.236 mV | ss_hot | drawn layout | met |
+| pd_hold | OUT while PD is asserted and IN toggles | at most 0.5 V | 3.217 mV | ss_hot | drawn layout | met |
 | ramp_hold | OUT while VDDL ramps from 0 V, monitor in reset until VDDL reaches 1.5 V | at most 0.5 V | 1.192 uV | ff_hot | drawn layout | met |
 | wake | PD released to OUT following IN | at most 500 ns | 325.5 ns | ss_hot | drawn layout | met |
 | startup_hold | OUT while VDDH ramps from 0 V, VDDL absent or PD asserted (start-up of the VDDL sense) | at most 0.5 V | 20.55 mV | ss_cold | drawn layout | met |
-| idle_droop | Droop of the high latch nodes over 10 us idle, recharge running | at most 0.25 V | 0.1266 V | ff_hot | drawn layout | met |
+| idle_droop | Droop of the high latch nodes over 10 us idle, recharge running | at most 0.25 V | 0.1267 V | ff_hot | drawn layout | met |
 | idle_vddh_current | Average VDDH current over 10 us idle, recharge running | at most 2 uA | 1.419 uA | ff_hot | drawn layout | met |
 | function_typ | Whole macro with its activity monitor, typical: samples where OUT disagrees with IN | at most 0 errors | 0 errors | tt | drawn layout | met |
 | function | Whole macro with its activity monitor, every corner: samples where OUT disagrees with IN | at most 0 errors | 0 errors | all 4 corners | drawn layout | met |
@@ -91,7 +91,7 @@ Every figure in these tables comes from the sign-off run, `values.csv` of the CI
 
 | Row | Description | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| vddh_ramp_hold | OUT while VDDH ramps from 0 V in 1 us and 50 us with VDDL present, PD low and IN low | at most 0.5 V | 21.64 mV | ss_cold | drawn layout | met |
+| vddh_ramp_hold | OUT while VDDH ramps from 0 V in 1 us and 50 us with VDDL present, PD low and IN low | at most 0.5 V | 21.63 mV | ss_cold | drawn layout | met |
 | vddh_ramp_follow | VDDH reaching 4.5 V to OUT following IN high, same ramps | at most 500 ns | 0 ns | all 4 corners | drawn layout | met |
 | high_node_step | Cell A's high node below VDDH 100 ns after each input edge left alone, 25 MHz toggle bench | at most 0.1 V | 7.28 mV | ss_cold | drawn layout | met |
 | collapse_hold | OUT from the clamp's set after a loss of VDDL until VDDL returns | at most 0.5 V | 1.192 uV | ff_hot | drawn layout | met |
@@ -102,7 +102,7 @@ Every figure in these tables comes from the sign-off run, `values.csv` of the CI
 | device_voltage_energy | Largest voltage across any pair of terminals of any device, energy bench | at most 5.5 V | 5.575 V | ff_hot | drawn layout | not met |
 | device_voltage_powerdown | Largest voltage across any pair of terminals of any device, power-down bench with VDDL ramps and collapses | at most 5.5 V | 5.597 V | ff_hot | drawn layout | not met |
 | device_voltage_startup | Largest voltage across any pair of terminals of any device, VDDH start-up bench | at most 5.5 V | 5.501 V | ff_hot | drawn layout | not met |
-| device_voltage_vddh_ramp | Largest voltage across any pair of terminals of any device, VDDH ramps with VDDL present | at most 5.5 V | 5.575 V | ff_hot | drawn layout | not met |
+| device_voltage_vddh_ramp | Largest voltage across any pair of terminals of any device, VDDH ramps with VDDL present | at most 5.5 V | 5.58 V | ff_hot | drawn layout | not met |
 | device_voltage_idle | Largest voltage across any pair of terminals of any device, 10 us idle with recharge | at most 5.5 V | 5.588 V | ff_hot | drawn layout | not met |
 | device_voltage_macro | Largest voltage across any pair of terminals of any device, whole macro with its monitor | at most 5.5 V | 5.594 V | ff_hot | drawn layout | not met |
 | area_front_end | Area of the front end, thin-oxide and 5 V parts | none | 296.9 um2 | the bounding box of wooshift_delay | drawn layout | reported |
@@ -131,7 +131,7 @@ Every figure in these tables comes from the sign-off run, `values.csv` of the CI
 - device_voltage_energy reads 5.575 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach, as device_voltage: 5.575 V at ff_hot, the same sel_oa overshoot as the delay bench (5.589 V before the compact redraw).
 - device_voltage_powerdown reads 5.597 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: 5.597 V at ff_hot: cell B's kbn_2, from ob, left floating above VDDH as cell A flips under the clamp's set, to its series node kbn, which oabi's fall kicks below vss through kbn_1 (5.590 V before the compact redraw, on the recharge block). The compact cell A's clamp_n beside obb took the floating obb 0.107 V below vss first (5.608 V), mended by drawing f_oab apart (doc/failures/cell-a-clamp-n-coupling.md); a 2 fF capacitor on each keeper's series node bought 1.8 mV on a scratch run and was not drawn. The bench's earlier causes were mended: cell B's mid_ob on each VDDL ramp (doc/failures/cell-b-mid-ob-vddl-ramp.md), and the cell inputs dipping below vss as VDDL collapses (doc/failures/vddl-collapse-input-dip.md).
 - device_voltage_startup reads 5.501 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: 5.5009 V at ff_hot: the recharge block's sel_oa, from e4 to oa, at 1135 ns, just after the VDDH ramp (5.5005 V before the compact redraw, on the clamp latch's supply1 and the recharge block's rhn_s). A scratch copy of the deck with a 1 ns largest step read 5.5001 V before the redraw, so most of it is the step. The sense node's dip below vss was mended (doc/failures/clamp-sense-vddh-fall.md).
-- device_voltage_vddh_ramp reads 5.575 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: 5.575 V at ff_hot: the recharge block's x29, from rh at VDDH to rn, which a recharge edge takes about 75 mV below vss with VDDH steady (5.565 V and 65 mV before the compact redraw, whose front end drives rn on less wiring). The sense node's 0.121 V dip below vss, the cause before, was mended (doc/failures/clamp-sense-vddh-fall.md).
+- device_voltage_vddh_ramp reads 5.58 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: 5.580 V at ff_hot: the recharge block's x29, from rh at VDDH to rn, which a recharge edge takes about 80 mV below vss with VDDH steady (5.565 V and 65 mV before the compact redraw, whose front end drives rn on less wiring). The sense node's 0.121 V dip below vss, the cause before, was mended (doc/failures/clamp-sense-vddh-fall.md).
 - device_voltage_idle reads 5.588 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach, as device_voltage: 5.588 V at ff_hot, the recharge block's sel_oa at an input edge (5.586 V before the compact redraw). The compact front end's faster b fall first took the floating obb 0.106 V below vss (5.606 V), mended by 1 um pull-downs on b and bn (doc/failures/front-end-driver-skew.md).
 - device_voltage_macro reads 5.594 V at ff_hot, at most 5.5 V allowed. Open item in `signoff/pending`: out of reach, as device_voltage: 5.594 V at ff_hot, the buffer's n1 at the PD edge, as on the toggle bench (5.593 V before the compact redraw).
 
@@ -141,14 +141,14 @@ Every figure in these tables comes from the sign-off run, `values.csv` of the CI
 
 The curves are the model records (delay.csv) at each corner's VDDH and temperature, and the crosses are the sign-off delay rows at VDDL 1.5 V (every block extracted). At worst the sign-off run reads 3.493 ns (ss_hot, VDDL 1.5 V) rising and 3.068 ns (ss_hot, VDDL 1.5 V) falling, against 6 ns. At the typical corner and VDDL 1.8 V it reads 2.189 ns rising and 1.903 ns falling. The model fits its delay law to block runs at VDDL 1.5 V and one more supply point, so its curve below 1.5 V is an extrapolation. At 1.2 V the model record gives 4.10 ns rising at tt, while the transistor macro at VDDL 1.2 V misses the stretch row function_1v2 with 81 errors. In the post.log of `MEASURE_NOTE_LIMIT=200 signoff sim signoff/wooshift.toml macro --corner tt --at vdd=1.2` on commit 1df8858, which lists every error, 78 of its 81 errors fall in the deck's 60 MHz burst (8.1 ns pulses), above the rated 25 MHz input rate. The other 3 are the checks 6 ns after the end of 5 and 6 ns input pulses, and the level that each pulse leaves is right.
 
-The same macro deck at VDDL 1.2 V was run once at every corner, outside CI, by `make macro-1v2` (make macro-1v2 on commit d38fa12). Errors are samples in which out does not follow in within the deck's check time, and the delays are the worst of each edge over the deck. The deck holds a 30-cycle burst at 60 MHz, above the rated 25 MHz input rate, and most of the errors at tt lie in it:
+The same macro deck at VDDL 1.2 V was run once at every corner, outside CI, by `make macro-1v2` (make macro-1v2 on commit 7ca10a6). Errors are samples in which out does not follow in within the deck's check time, and the delays are the worst of each edge over the deck. The deck holds a 30-cycle burst at 60 MHz, above the rated 25 MHz input rate, and most of the errors at tt lie in it:
 
 | Corner | Errors | Samples | Worst rise | Worst fall |
 |---|---|---|---|---|
-| tt | 81 | 304 | 7.88 ns | 8.32 ns |
-| ss_cold | 158 | 304 | 15.53 ns | 15.62 ns |
+| tt | 81 | 304 | 7.90 ns | 8.17 ns |
+| ss_cold | 158 | 304 | 15.54 ns | 15.62 ns |
 | ss_hot | 87 | 304 | 9.84 ns | 12.99 ns |
-| ff_hot | 0 | 304 | 3.38 ns | 3.89 ns |
+| ff_hot | 0 | 304 | 3.37 ns | 3.89 ns |
 
 ## Output at 25 MHz
 
@@ -171,7 +171,7 @@ The plot is the model record energy.csv: VDDH energy per input cycle with the 1 
 
 ## Power-down, wake and recharge
 
-pd sets the clamp through a fast-rising copy of itself, so out falls within a few ns even while the cells are switching. The sign-off row pd_hold checks out from 6 ns after pd rises, also when pd arrives 0.5 to 4 ns after an input edge, and reads at most 3.236 mV (ss_hot). Releasing pd does not release the clamp. The monitor synchronises pd over two flip-flops and then gives one wake pulse on rch, which clears the clamp and lets out follow in.
+pd sets the clamp through a fast-rising copy of itself, so out falls within a few ns even while the cells are switching. The sign-off row pd_hold checks out from 6 ns after pd rises, also when pd arrives 0.5 to 4 ns after an input edge, and reads at most 3.217 mV (ss_hot). Releasing pd does not release the clamp. The monitor synchronises pd over two flip-flops and then gives one wake pulse on rch, which clears the clamp and lets out follow in.
 
 The monitor (`logic/wooshift_monitor.sv`) drives rch by these rules, each pulse lasting one clock cycle (100 ns in the model record wake.csv at tt):
 
@@ -205,7 +205,7 @@ When VDDL is lost with in high, out stays at VDDH until the clamp's sense sets t
 
 ## Minimum pulse width
 
-The front end passes a new input level to cell A only once cell B has followed the last one, so an input pulse shorter than this handshake time is stretched to about its length rather than splitting the cells. The table gives the model's min_pulse_ns, measured from the C-element's output to cell B's done signal in the front-end block run of make model on commit 6050f48 at VDDL 1.5 V (every block extracted), in `build/model/figures`. The sign-off macro bench sends pulses of 0.2 to 12 ns and checks only the level that a pulse shorter than 5 ns leaves behind.
+The front end passes a new input level to cell A only once cell B has followed the last one, so an input pulse shorter than this handshake time is stretched to about its length rather than splitting the cells. The table gives the model's min_pulse_ns, measured from the C-element's output to cell B's done signal in the front-end block run of the model bench (make model's block runs) of the CI run of a clean clone of 7ca10a6 at VDDL 1.5 V (every block extracted), in `build/model/figures`. The sign-off macro bench sends pulses of 0.2 to 12 ns and checks only the level that a pulse shorter than 5 ns leaves behind.
 
 | Corner | VDDH (V) | Temperature (C) | Minimum pulse width, VDDL 1.5 V (ns) |
 |---|---|---|---|

@@ -112,7 +112,7 @@ Each drawn block has its own configuration of kind analog, `signoff/wooshift_<bl
 | wooshift_clamp | 0 errors | match | 215.3 um2 | pd to clamp_n, 1.90 ns at ss_hot (at most 2 ns) | PASS |
 | all six | | | 1057.7 um2 | | |
 
-The DRC column is the sign-off's: Magic's full rules and the kit's KLayout deck `sky130A_mr.drc`, neither of which checks the space from a thin diffusion or tap to the 5 V markers hvi and hvntm (hvdifftap.23 and hvntm.6a in the kit's older deck `sky130A.lydrc`). In the front end, the substrate tap line under the rail between bands A and B breaks beneath hold_n, the band's one 5 V nfet, to keep 0.185 um from both.
+The DRC column is the sign-off's: Magic's full rules and the kit's KLayout deck `sky130A_mr.drc`, neither of which checks the space from a thin diffusion or tap to the 5 V markers hvi and hvntm (hvdifftap.23 and hvntm.6a in the kit's older deck `sky130A.lydrc`). In the front end, the substrate tap line under the rail between bands A and B breaks beneath hold_n, the band's one 5 V nfet, to keep 0.185 um from both. Five thin diffusions in bands C and D sit 0.175 um from the hvi of the 5 V nfets h_a, s2_t and s1_t: Magic's rule of 0.36 um between thin and 5 V diffusion leaves that much, where `sky130A.lydrc` asks 0.18 um.
 
 The compact redraw halved the area of the six blocks (2065.6 um2 before) and cut their wiring from 436.5 to 275.4 fF. With every block extracted, the macro's rising delay at ss_hot went from 4.19 to 3.49 ns, and the energy of cells A and B at tt from 4.69 to 3.79 pJ. The front end carries 82.9 fF of wiring, which misses its target of 60 fF: about 19 fF of it lies between vddl and vss, mostly n-well junction, and the clamp net grew where it crosses the block. `make wiring` lists the wiring of every block and of its switching nets, and `doc/drawn_capacitance.md` compares them with the blocks before the redraw. Input pulses shorter than the minimum pulse width are stretched to about that length, and the macro bench checks only that the output ends at the right level after those under 5 ns.
 
